@@ -1,0 +1,323 @@
+# Rows, channels and trunks
+
+import dataclasses
+
+import klayout.db as db
+
+from wintab import tech
+
+VIA = 0.19
+STUB = 0.20
+TRACK = 0.20
+TRACK_PITCH = 0.48
+TRUNK_PITCH = 0.56
+CHANNEL_MARGIN = 0.45
+DEVICE_GAP = 1.0
+
+
+@dataclasses.dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track) or down (Metal4 from above)
+
+
+class Drawing:
+    def __init__(self, name):
+        tech.load_pcells()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.layers = {key: self.layout.layer(*value) for key, value in tech.LAYERS.items()}
+        self._pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((tech.snap(x1), tech.snap(x2)))
+        bottom, top = sorted((tech.snap(y1), tech.snap(y2)))
+        self.cell.shapes(self.layers[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, number, x, y):
+        self.square(f"Via{number}", x, y, VIA)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self._pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"the kit PCell {name} did not build with {params}")
+            self._pcells[key] = cell
+        return self._pcells[key]
+
+    def place(self, cell, x, y):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(tech.snap(x), tech.snap(y))))
+
+    def label(self, layer, net, x1, y1, x2, y2):
+        self.box(f"{layer}.pin", x1, y1, x2, y2)
+        self.cell.shapes(self.layers[f"{layer}.pin"]).insert(
+            db.DText(net, db.DTrans(tech.snap((x1 + x2) / 2), tech.snap((y1 + y2) / 2))))
+
+    def shapes_of(self, cell, layer):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.layers[layer])
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                boxes.append(shape.dbox.transformed(iterator.dtrans()))
+            iterator.next()
+        return boxes
+
+    def bbox(self):
+        return self.cell.dbbox()
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+@dataclasses.dataclass
+class Mos:
+    """One transistor as a kit PCell with a gate strap above its fingers."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    d: str
+    g: str
+    s: str
+    b: str
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+    def spice(self):
+        model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[self.kind]
+        return (f"X{self.name} {self.d} {self.g} {self.s} {self.b} {model} "
+                f"w={self.w:.4g}u l={self.l:.4g}u ng={self.ng}")
+
+    def width(self):
+        cell_width = self.ng * (self.l + 0.38) + 0.3
+        return 0.55 + cell_width
+
+    def draw(self, drawing, x, y):
+        """Place with the left end of the strap at x and the bottom of Activ at y."""
+        params = {"w": f"{self.w:.4g}u", "l": f"{self.l:.4g}u", "ng": str(self.ng)}
+        cell = drawing.pcell(self.kind, params)
+        origin = x + 0.55
+        drawing.place(cell, origin, y)
+        strips = sorted(drawing.shapes_of(cell, "Metal1"), key=lambda item: item.left)
+        strips = _distinct(strips)
+        gates = sorted(_distinct(drawing.shapes_of(cell, "GatPoly")), key=lambda item: item.left)
+        if len(strips) != self.ng + 1 or len(gates) != self.ng:
+            raise RuntimeError(f"{self.name}: unexpected PCell geometry "
+                               f"({len(strips)} strips, {len(gates)} gates)")
+        top = y + self.finger
+        pins = []
+
+        # Via on each source and drain strip
+        for index, strip in enumerate(strips):
+            center = origin + strip.center().x
+            net = self.s if index % 2 == 0 else self.d
+            drawing.box("Metal1", center - 0.105, top - 0.29, center + 0.105, top)
+            drawing.via(1, center, top - 0.145)
+            pins.append(Pin(net, center, top - 0.145))
+
+        # Gate strap with contacts and one via at its left end
+        left = x
+        contacts = [x + 0.15] + [origin + gate.center().x for gate in gates]
+        right = max(origin + gates[-1].right, contacts[-1] + 0.16)
+        drawing.box("GatPoly", left, top + 0.14, right, top + 0.44)
+        for gate in gates:
+            drawing.box("GatPoly", origin + gate.left, top, origin + gate.right, top + 0.44)
+        for center in contacts:
+            drawing.box("Cont", center - 0.08, top + 0.21, center + 0.08, top + 0.37)
+        drawing.box("Metal1", left + 0.005, top + 0.19, right, top + 0.42)
+        drawing.via(1, x + 0.15, top + 0.305)
+        pins.append(Pin(self.g, x + 0.15, top + 0.305))
+        return pins, top + 0.44
+
+
+@dataclasses.dataclass
+class Resistor:
+    """An rppd string of equal segments in series, joined by Metal1 bridges."""
+    name: str
+    segments: int
+    w: float
+    l: float
+    a: str
+    b: str
+    bulk: str = "vss"
+
+    PITCH = 1.7
+
+    def nodes(self):
+        return [self.a] + [f"{self.name.lower()}_{index}" for index in range(1, self.segments)] + [self.b]
+
+    def spice(self):
+        nodes = self.nodes()
+        return "\n".join(
+            f"X{self.name}_{index} {nodes[index]} {nodes[index + 1]} {self.bulk} rppd "
+            f"w={self.w:.4g}u l={self.l:.4g}u b=0"
+            for index in range(self.segments))
+
+    def width(self):
+        return self.segments * self.PITCH + 0.2
+
+    def draw(self, drawing, x, y):
+        cell = drawing.pcell("rppd", {"w": f"{self.w:.4g}u", "l": f"{self.l:.4g}u"})
+        pads = sorted(drawing.shapes_of(cell, "Metal1"), key=lambda item: item.bottom)
+        low_pad, high_pad = pads[0], pads[-1]
+        offset = -low_pad.bottom
+        origins = [x + 0.2 + index * self.PITCH for index in range(self.segments)]
+        for origin in origins:
+            drawing.place(cell, origin, y + offset)
+
+        # Bridge alternate ends
+        for index in range(self.segments - 1):
+            pad = high_pad if index % 2 == 0 else low_pad
+            left = origins[index] + pad.left
+            right = origins[index + 1] + pad.right
+            drawing.box("Metal1", left, y + offset + pad.bottom, right, y + offset + pad.top)
+
+        # End pins, the lower one taken up beside the body
+        pins = []
+        ends = [(origins[0], low_pad, self.a)]
+        last_pad = high_pad if self.segments % 2 == 1 else low_pad
+        ends.append((origins[-1], last_pad, self.b))
+        for origin, pad, net in ends:
+            middle = y + offset + pad.center().y
+            if pad is low_pad:
+                reach = origin + pad.right + 0.5
+                drawing.box("Metal1", origin + pad.left, y + offset + pad.bottom,
+                            reach, y + offset + pad.top)
+                drawing.via(1, reach - 0.145, middle)
+                pins.append(Pin(net, reach - 0.145, middle))
+            else:
+                center = origin + pad.center().x
+                drawing.via(1, center, middle)
+                pins.append(Pin(net, center, middle))
+        return pins, y + offset + high_pad.top
+
+
+def _distinct(boxes):
+    unique = []
+    for item in boxes:
+        if not any(item == other for other in unique):
+            unique.append(item)
+    merged = []
+    for item in sorted(unique, key=lambda box: (box.left, box.bottom)):
+        if merged and merged[-1].overlaps(item):
+            merged[-1] = merged[-1] + item
+        else:
+            merged.append(item)
+    return merged
+
+
+class Router:
+    """Channel tracks on Metal3 and trunks on Metal4 for the pins of a stack of rows."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.channels = []
+
+    def channel(self, bottom, pins, extra=()):
+        nets = []
+        for pin in sorted(pins, key=lambda item: item.x):
+            if pin.net not in nets:
+                nets.append(pin.net)
+        nets += [net for net in extra if net not in nets]
+        tracks = {net: bottom + CHANNEL_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
+        entry = {"pins": list(pins), "tracks": tracks, "extra": {}}
+        self.channels.append(entry)
+        top = bottom + 2 * CHANNEL_MARGIN + max(0, len(nets) - 1) * TRACK_PITCH
+        return top, tracks
+
+    def finish(self, trunk_left, ring_pins=()):
+        drawing = self.drawing
+        spans = {}
+        trunk_nets = {}
+        for index, entry in enumerate(self.channels):
+            for net in entry["tracks"]:
+                trunk_nets.setdefault(net, []).append(index)
+        for pin in ring_pins:
+            trunk_nets.setdefault(pin.net, [])
+        multi = [net for net, where in trunk_nets.items() if len(where) > 1]
+        trunks = {net: trunk_left + index * TRUNK_PITCH for index, net in enumerate(multi)}
+
+        # Stubs and track spans
+        for index, entry in enumerate(self.channels):
+            for pin in entry["pins"]:
+                track_y = entry["tracks"][pin.net]
+                if pin.kind == "stub":
+                    drawing.box("Metal2", pin.x - STUB / 2, pin.y - 0.145,
+                                pin.x + STUB / 2, track_y + 0.145)
+                    drawing.via(2, pin.x, track_y)
+                elif pin.kind == "stack":
+                    drawing.box("Metal2", pin.x - 0.19, track_y - 0.19, pin.x + 0.19, track_y + 0.19)
+                    drawing.via(1, pin.x, track_y)
+                    drawing.via(2, pin.x, track_y)
+                elif pin.kind == "down":
+                    drawing.box("Metal4", pin.x - STUB / 2, track_y - 0.145,
+                                pin.x + STUB / 2, pin.y)
+                    drawing.via(3, pin.x, track_y)
+                else:
+                    raise ValueError(f"unknown pin kind {pin.kind}")
+                spans.setdefault((index, pin.net), []).append(pin.x)
+            for net in entry["tracks"]:
+                if net in trunks:
+                    spans.setdefault((index, net), []).append(trunks[net])
+                    drawing.via(3, trunks[net], entry["tracks"][net])
+
+        # Keep every track above the Metal3 minimum area
+        for (index, net), xs in spans.items():
+            track_y = self.channels[index]["tracks"][net]
+            left, right = min(xs) - 0.145, max(xs) + 0.145
+            if right - left < 0.8:
+                right = left + 0.8
+            drawing.box("Metal3", left, track_y - TRACK / 2, right, track_y + TRACK / 2)
+
+        # Trunks
+        for net, x in trunks.items():
+            ys = [self.channels[index]["tracks"][net] for index in trunk_nets[net]]
+            drawing.box("Metal4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+        return trunks, spans
+
+
+def ring(drawing, x1, y1, x2, y2, kind, width=0.36):
+    """A closed tap ring on Activ with contacts and Metal1; kind is ptap or ntap."""
+    for layer in ("Activ",):
+        _frame(drawing, layer, x1, y1, x2, y2, width)
+    if kind == "ptap":
+        _frame(drawing, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03, width + 0.06)
+    _frame(drawing, "Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02, width - 0.04)
+    half = width / 2
+
+    # Contacts along each side, kept off the corners
+    for horizontal_y in (y1 + half, y2 - half):
+        _contact_row(drawing, x1 + width + 0.1, x2 - width - 0.1, horizontal_y, horizontal=True)
+    for vertical_x in (x1 + half, x2 - half):
+        _contact_row(drawing, y1 + width + 0.1, y2 - width - 0.1, vertical_x, horizontal=False)
+
+
+def _frame(drawing, layer, x1, y1, x2, y2, width):
+    drawing.box(layer, x1, y1, x2, y1 + width)
+    drawing.box(layer, x1, y2 - width, x2, y2)
+    drawing.box(layer, x1, y1, x1 + width, y2)
+    drawing.box(layer, x2 - width, y1, x2, y2)
+
+
+def _contact_row(drawing, start, stop, middle, horizontal):
+    pitch = 0.5
+    count = int((stop - start - 0.16) / pitch) + 1
+    for index in range(max(count, 0)):
+        position = start + 0.08 + index * pitch
+        if horizontal:
+            drawing.square("Cont", position, middle, 0.16)
+        else:
+            drawing.square("Cont", middle, position, 0.16)
