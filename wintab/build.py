@@ -1,0 +1,42 @@
+# Build every cell's views under build/
+
+import argparse
+import os
+import sys
+
+from wintab.blocks import opamp
+from wintab.views.lef import write_lef
+
+DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
+              "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT"}
+
+
+def cells():
+    return [opamp.oa1(), opamp.oa2()]
+
+
+def build(root, names=None):
+    for folder in ("gds", "spice", "lef"):
+        os.makedirs(os.path.join(root, folder), exist_ok=True)
+    for cell in cells():
+        if names and cell.name not in names:
+            continue
+        print(f"building {cell.name}", flush=True)
+        with open(os.path.join(root, "spice", f"{cell.name}.spice"), "w") as handle:
+            handle.write(cell.spice())
+        drawing = cell.draw()
+        drawing.write(os.path.join(root, "gds", f"{cell.name}.gds"))
+        write_lef(drawing, cell.pins, DIRECTIONS, os.path.join(root, "lef", f"{cell.name}.lef"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write GDS, SPICE and LEF of every cell")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args(argv)
+    build(arguments.out, arguments.cells)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
