@@ -1,7 +1,7 @@
 # Wintab build, sign-off and tests
 
 PYTHON ?= python3
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all views gmid signoff test clean
 

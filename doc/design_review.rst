@@ -1,0 +1,139 @@
+Design review findings
+======================
+
+Before any design work, the plan of the biquad section went through the design
+review of the architecture, which left seven findings. The plan was changed
+where each finding called for it, and no requirement or limit was eased. The
+table gives each finding with the case that failed, the change made and the
+run that now catches it. Where the run belongs to a later part of the work,
+the table says so. Until that part lands, you should treat the finding as
+fixed on paper but not yet exercised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 27 28 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1\. Ladder centring (the design review of the architecture, finding 1)
+     - Blocker
+     - At the slow corner (1.08 V) code 0 lands at 36.2 to 36.9 MHz, under
+       the 38 MHz edge, so the tuning row gives 0 against 0.95. The 600 MHz
+       GBW with the Q lead pulls f-3dB down by about 8%, and the switch grows
+       from 122 Ω at tt to 202 Ω at slow.
+     - Every resistor is scaled by about 0.92 (R_0 near 2.5 kΩ) with the 7%
+       steps kept. ``wintab.design.filter`` sizes the ladder from the
+       simulated section, including the switch at its corner, finite GBW and
+       DC gain, the lead and the second-order temperature term of rppd, and
+       must leave at least 2% past the worst corner at both ends. The plan's
+       span within 3.6% is corrected to 0.764 to 1.312.
+     - A later part. The test of ``wintab.design.filter`` against an AC run
+       at slow code 0 and fast code 7, and the tuning row of the ac bench.
+   * - 2\. Eighth-width switch fault (the design review of the architecture,
+       finding 2)
+     - Blocker for an acceptance line
+     - Switches of 1.25 µm at the summing nodes give -84, -72, -64 and
+       -95 dBc at tt, slow, ss at -40 °C and fast, well inside the -50 dBc
+       limit. Differential operation cancels the even orders, and the
+       opposite signals in R1 and R3 at 1 MHz cancel the odd orders.
+     - The switches stay at the summing nodes because moving them would
+       weaken the design. The thd bench measures at the code that tunes the
+       corner. A corner with no such code prints no ``thd_dbc`` and fails
+       the row, and ``thd_nearest_dbc`` records the distortion at the nearest
+       code. The fault is caught through the lost tuned code at tt and slow.
+       Distortion alone stays near -72 dBc.
+     - A later part. The thd and ac benches run with the
+       ``switch_eighth_width`` fault on the section schematic. If the row
+       still passes, the fault stays a listed miss with its figures.
+   * - 3\. Sign of H(s) and the Q reading (the design review of the
+       architecture, finding 3)
+     - Serious
+     - As built, the gain from (inp - inn) to (lpp - lpn) is +1 at DC and
+       the phase falls from 0 to -180°, against a minus sign in the plan.
+       A Q measure at -90° then finds no crossing and voids the run, and a
+       model signed from the plan fails against a correct build.
+     - H(s) has a plus sign for the ports as built. Q is read where the
+       phase has moved 90° away from its value at 100 kHz. The model takes
+       its sign from the measured phase.
+     - A later part. The test of ``wintab.design.filter``, which compares
+       complex values at one frequency, the Q reading of the ac bench and
+       the model comparison on the unpatched build.
+   * - 4\. Noise budget (the design review of the architecture, finding 4)
+     - Blocker
+     - At the slow corner, code 7, an 80 µm / 0.5 µm PMOS pair at 72 µA a
+       side gives 10.5 nV/√Hz at 1 MHz, mostly flicker noise. Scaled by
+       3.16 to 33.2 nV/√Hz and added to the 30.2 nV/√Hz of the banks, it
+       gives a total of 44.9 nV/√Hz against 40.
+     - The first stage runs near 150 µA a side with L of 0.5 µm or more. The
+       op-amp target is 7.5 nV/√Hz at the slow corner, pair and loads
+       included. With the scaling of finding 1 the banks drop to about
+       29 nV/√Hz and the total to about 37.5 nV/√Hz.
+     - Now. The rows ``oa1_noise`` and ``oa2_noise`` (at most 7.5 nV/√Hz at
+       1 MHz) with ``benches/oa1_noise.sp`` and ``benches/oa2_noise.sp``,
+       run by ``signoff run signoff/biquad.toml`` on the extracted op-amp
+       cells at tt, slow and fast. The section noise
+       row at every code comes in a later part with the section's schematic
+       benches.
+   * - 5\. GBW and phase margin (the design review of the architecture,
+       finding 5)
+     - Blocker
+     - An output stage at 228 µA a side driving 0.88 pF a side (a 0.5 pF
+       bench load, C2 in series with the summing node and the CMFB sense)
+       has its second pole near 338 MHz against a 600 MHz crossover. The
+       phase margin is about 29°, or 47° with a nulling zero, before the
+       bcs corner is even applied.
+     - OA1 and OA2 each get an output stage sized for its own load. The
+       bench load stands for the next section's R1 bank at its middle code
+       plus about 200 µm of wiring (3.2 kΩ to vcm and 0.2 pF). Every op-amp
+       must reach 50 dB DC gain, 55° differential and 45° common-mode phase
+       margin at every corner in its own feedback network.
+     - Now. The rows ``oa1_dc_gain``, ``oa1_gbw``, ``oa1_pm``,
+       ``oa1_cm_pm`` and the same for OA2, from ``benches/oa1_loop.sp`` and
+       ``benches/oa2_loop.sp``, which take the Middlebrook loop gain in each
+       op-amp's feedback network, in the same sign-off run. Gain and both
+       margins run at tt, slow and fast, and the 600 MHz GBW row at tt.
+   * - 6\. Supply current (the design review of the architecture, finding 6)
+     - Blocker
+     - With findings 4 and 5 fixed, an op-amp draws about 0.8 mA and the
+       section about 1.8 mA at tt. A constant-gm reference feeding every
+       stage grows about 1.9 times at 125 °C with rppd 10% low, which gives
+       3.4 mA against 3 mA at slow_mos_fast_rc.
+     - The constant-gm reference feeds only the first stages and the CMFB,
+       whose gm must track 1/RC. The output stages take a current that
+       varies by at most 1.3 times over every corner and crossing. The
+       budget is 1.8 mA at tt and 2.75 mA at slow_mos_fast_rc.
+     - Partly now. The op-amp takes its output-stage current on ``ibo``,
+       apart from the first-stage and CMFB reference on ``ibp``, so the bias
+       cell of a later part can drive the output stages separately. The op
+       bench at every corner and the four crossings comes later with the
+       section.
+   * - 7\. Quarter-width pair fault (the design review of the architecture,
+       finding 7)
+     - Serious, for an acceptance line
+     - At a quarter of the width and the same current the pair's gm drops
+       to 0.6 of nominal and the DC gain from 80 to 48. With the lead set
+       for Q = 1.30 at tt, Q reads 1.396, 1.359 and 1.329 at code 0, the
+       middle code and code 7, inside the 1.17 to 1.43 row.
+     - The 50 dB DC-gain target of finding 5 makes Q react more to lost
+       GBW. No margin of the nominal design is given up to catch the fault.
+     - Partly now. The 50 dB rows ``oa1_dc_gain`` and ``oa2_dc_gain`` exist.
+       ``tests/faults/opamp_quarter_width.patch`` and its run on the section
+       schematic at the three corners come in a later part. If Q stays
+       inside its limits at every code, the fault stays a listed miss with
+       its figures.
+
+Not reached by the review
+-------------------------
+
+The design review of the architecture stopped short of the items below. Each
+of them is open, and no test covers it yet.
+
+- Start-up of the bias and the CMFB while the supply ramps is open.
+- A change of the tuning code while the filter runs is open.
+- Recovery from overload is open.
+- The library's handling of bad inputs is open.
+- PSRR is open.
+- CI time, which grows with the size of the extracted netlist, is open.

@@ -1,0 +1,42 @@
+# Wintab
+
+Wintab (Wideband INtegrator Tiles And Biquads) is a Python library of typed layout primitives on IHP SG13G2 and a tunable channel filter section built from them, for a receiver baseband. The section is a fully differential active-RC Thomas biquad with an f-3dB of 40 MHz set by a 3-bit code, a Q of 1.3 and a 1.2 V supply. Every cell is a dataclass whose fields carry a unit and a checked range, and every cell writes its own SPICE subcircuit, GDS and LEF.
+
+## Setting up
+
+You need the tools below on the machine. The project installs its Python packages itself.
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and every specification row |
+| ngspice 45 | benches and the gm/ID tables |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| KLayout | the kit's DRC deck, called by `signoff` |
+| the IHP SG13G2 kit under `$PDK_ROOT` | models, PCells and rule decks |
+
+Two commands do all the work on a fresh clone:
+
+```
+make signoff   # builds every layout and netlist from source, then signs them off
+make test      # runs the tests
+```
+
+`make signoff` runs `signoff run signoff/primitives.toml` and `signoff run signoff/biquad.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, which CI prints. The CI script `.ci/run` makes a venv with klayout and pytest, builds, signs off both configurations and runs the tests.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `wintab/units.py` | quantities with a unit and a checked range |
+| `wintab/tech.py` | SG13G2 layers and the rules the own geometry needs |
+| `wintab/layout.py` | transistor and resistor rows, Metal3 channels and Metal4 trunks |
+| `wintab/mimcap.py` | MIM capacitors brought down to Metal4 |
+| `wintab/gmid.py` | gm/ID tables and device sizing |
+| `wintab/blocks/opamp.py` | the two-stage op-amp, in the sizes OA1 and OA2 |
+| `wintab/views/` | LEF writer |
+| `benches/` | ngspice benches that `signoff` runs |
+| `data/gmid/` | gm/ID tables written by `tools/gmid_sweep.py` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |
+
+`make` writes every view under `build/` (`gds/`, `spice/`, `lef/`). `make gmid` regenerates the gm/ID tables, which takes a few minutes of ngspice.
