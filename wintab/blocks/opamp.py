@@ -1,0 +1,317 @@
+# Two-stage fully differential op-amp
+
+import dataclasses
+
+from wintab import layout, units
+from wintab.mimcap import place_mim
+
+PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibp", "ibo", "vdd", "vss"]
+
+
+@dataclasses.dataclass
+class Unit:
+    w: float
+    l: float
+    ng: int
+
+
+@dataclasses.dataclass
+class Mim:
+    name: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+
+    def spice(self):
+        return f"X{self.name} {self.top} {self.bottom} cap_cmim w={self.w:.4g}u l={self.l:.4g}u"
+
+
+@dataclasses.dataclass
+class OpAmp(units.Checked):
+    name: str = "opamp_oa1"
+    reference_current: float = units.field(units.CURRENT, 50e-6)
+    first_stage_current: float = units.field(units.CURRENT, 150e-6)
+    output_current: float = units.field(units.CURRENT, 200e-6)
+    cmfb_current: float = units.field(units.CURRENT, 50e-6)
+    gbw: float = units.field(units.FREQUENCY, 600e6)
+    dc_gain: float = units.field(units.GAIN_DB, 50.0)
+    phase_margin: float = units.field(units.ANGLE, 55.0)
+    cm_phase_margin: float = units.field(units.ANGLE, 45.0)
+    noise: float = units.field(units.NOISE, 7.5e-9)
+    pair_length: float = units.field(units.LENGTH, 0.5e-6)
+    miller: float = units.field(units.CAPACITANCE, 0.6e-12)
+    nulling: float = units.field(units.RESISTANCE, 700.0)
+    sense: float = units.field(units.RESISTANCE, 30e3)
+    sense_shunt: float = units.field(units.CAPACITANCE, 70e-15)
+    pair_units: int = units.field(units.COUNT, 4)
+    pair_unit: Unit = dataclasses.field(default_factory=lambda: Unit(40.0, 0.5, 8))
+    bias_unit: Unit = dataclasses.field(default_factory=lambda: Unit(20.0, 0.5, 4))
+    source_unit: Unit = dataclasses.field(default_factory=lambda: Unit(10.0, 0.5, 2))
+    load_unit: Unit = dataclasses.field(default_factory=lambda: Unit(3.0, 1.0, 1))
+    driver_unit: Unit = dataclasses.field(default_factory=lambda: Unit(20.0, 0.2, 4))
+    driver_units: int = units.field(units.COUNT, 2)
+    cmfb_unit: Unit = dataclasses.field(default_factory=lambda: Unit(8.0, 0.5, 2))
+    source_reference: float = units.field(units.CURRENT, 25e-6)
+
+    # Unit counts from the current ratios
+    def counts(self):
+        tail = round(2 * self.first_stage_current / self.reference_current)
+        cmfb_tail = round(self.cmfb_current / self.reference_current)
+        load = round(self.first_stage_current / (self.cmfb_current / 2))
+        source = round(self.output_current / self.source_reference)
+        for label, value in (("tail", tail), ("cmfb tail", cmfb_tail), ("load", load), ("source", source)):
+            if value < 1:
+                raise units.QuantityError(f"{self.name}: {label} ratio rounds to {value}")
+        return {"tail": tail, "cmfb_tail": cmfb_tail, "load": load, "source": source}
+
+    def devices(self):
+        count = self.counts()
+        parts = []
+
+        def mos(name, kind, unit, d, g, s, b):
+            parts.append(layout.Mos(name, kind, unit.w, unit.l, unit.ng, d, g, s, b))
+
+        # Bias diodes and tails
+        mos("MB1", "pmos", self.bias_unit, "ibp", "ibp", "vdd", "vdd")
+        mos("MB2", "pmos", self.source_unit, "ibo", "ibo", "vdd", "vdd")
+        for index in range(count["tail"]):
+            mos(f"M5_{index + 1}", "pmos", self.bias_unit, "tail", "ibp", "vdd", "vdd")
+        for index in range(count["cmfb_tail"]):
+            mos(f"M10_{index + 1}", "pmos", self.bias_unit, "ctail", "ibp", "vdd", "vdd")
+
+        # Input pair with its dummies
+        for index in range(self.pair_units):
+            mos(f"M1_{index + 1}", "pmos", self.pair_unit, "xa", "inp", "tail", "tail")
+            mos(f"M2_{index + 1}", "pmos", self.pair_unit, "xb", "inn", "tail", "tail")
+        for index in range(4):
+            mos(f"MD1_{index + 1}", "pmos", self.pair_unit, "tail", "vdd", "tail", "tail")
+
+        # Loads and CMFB diodes
+        for index in range(count["load"]):
+            mos(f"M3_{index + 1}", "nmos", self.load_unit, "xa", "cmc", "vss", "vss")
+            mos(f"M4_{index + 1}", "nmos", self.load_unit, "xb", "cmc", "vss", "vss")
+        mos("M11", "nmos", self.load_unit, "cmc", "cmc", "vss", "vss")
+        mos("M12", "nmos", self.load_unit, "cmr", "cmr", "vss", "vss")
+        for index in range(2):
+            mos(f"MD3_{index + 1}", "nmos", self.load_unit, "vss", "vss", "vss", "vss")
+
+        # Output stage
+        for index in range(self.driver_units):
+            mos(f"M6a_{index + 1}", "nmos", self.driver_unit, "outp", "xa", "vss", "vss")
+            mos(f"M6b_{index + 1}", "nmos", self.driver_unit, "outn", "xb", "vss", "vss")
+        for index in range(2):
+            mos(f"MD6_{index + 1}", "nmos", self.driver_unit, "vss", "vss", "vss", "vss")
+        for index in range(count["source"]):
+            mos(f"M7a_{index + 1}", "pmos", self.source_unit, "outp", "ibo", "vdd", "vdd")
+            mos(f"M7b_{index + 1}", "pmos", self.source_unit, "outn", "ibo", "vdd", "vdd")
+        for index in range(2):
+            mos(f"MD5_{index + 1}", "pmos", self.bias_unit, "vdd", "vdd", "vdd", "vdd")
+            mos(f"MD7_{index + 1}", "pmos", self.source_unit, "vdd", "vdd", "vdd", "vdd")
+
+        # CMFB pair
+        mos("M8_1", "pmos", self.cmfb_unit, "cmc", "vs", "ctail", "ctail")
+        mos("M8_2", "pmos", self.cmfb_unit, "cmc", "vs", "ctail", "ctail")
+        mos("M9_1", "pmos", self.cmfb_unit, "cmr", "vcm", "ctail", "ctail")
+        mos("M9_2", "pmos", self.cmfb_unit, "cmr", "vcm", "ctail", "ctail")
+        for index in range(2):
+            mos(f"MD8_{index + 1}", "pmos", self.cmfb_unit, "ctail", "vdd", "ctail", "ctail")
+
+        # Passives
+        parts.extend(self.passives())
+        return parts
+
+    def passives(self):
+        nulling_squares = self.nulling / 260.0
+        nulling_width = 1.0
+        sense_width = 0.5
+        sense_squares = self.sense / 260.0
+        sense_segments = max(1, round(sense_squares * sense_width / 10.0))
+        sense_length = round(sense_squares * sense_width / sense_segments, 2)
+        miller_side = round((self.miller / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
+        shunt_side = round((self.sense_shunt / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
+        return [
+            layout.Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outp", "za"),
+            layout.Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outn", "zb"),
+            layout.Resistor("RSa", sense_segments, sense_width, sense_length, "outp", "vs"),
+            layout.Resistor("RSb", sense_segments, sense_width, sense_length, "outn", "vs"),
+            Mim("CCa", miller_side, miller_side, "za", "xa"),
+            Mim("CCb", miller_side, miller_side, "zb", "xb"),
+            Mim("CSa", shunt_side, shunt_side, "outp", "vs"),
+            Mim("CSb", shunt_side, shunt_side, "outn", "vs"),
+        ]
+
+    def spice(self):
+        lines = [f"* {self.name}: two-stage op-amp, written by wintab.blocks.opamp",
+                 f".subckt {self.name} {' '.join(PORTS)}"]
+        lines += [part.spice() for part in self.devices()]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # Floor plan, bottom to top: rows of units and the well each row sits in
+    def floorplan(self):
+        count = self.counts()
+
+        def alternate(first, second, number):
+            order = []
+            for index in range(number):
+                pair = (f"{first}_{index + 1}", f"{second}_{index + 1}")
+                order.extend(pair if index % 2 == 0 else pair[::-1])
+            return order
+
+        if self.pair_units % 4:
+            raise units.QuantityError(f"{self.name}: pair_units must be a multiple of 4")
+        half = count["load"] // 2
+        loads = alternate("M3", "M4", count["load"])
+        sources = alternate("M7a", "M7b", count["source"])
+        tails = [f"M5_{index + 1}" for index in range(count["tail"])]
+        cmfb_tails = [f"M10_{index + 1}" for index in range(count["cmfb_tail"])]
+        split = len(tails) // 2
+        drivers = alternate("M6a", "M6b", self.driver_units)
+        pair_top, pair_bottom = [], []
+        row_units = self.pair_units // 2
+        for index in range(0, row_units, 2):
+            upper = [index + 1, index + 2]
+            lower = [row_units + index + 1, row_units + index + 2]
+            pair_top += [f"M1_{upper[0]}", f"M2_{upper[0]}", f"M2_{upper[1]}", f"M1_{upper[1]}"]
+            pair_bottom += [f"M2_{lower[0]}", f"M1_{lower[0]}", f"M1_{lower[1]}", f"M2_{lower[1]}"]
+        return [
+            (None, ["MD3_1"] + loads[:2 * half] + ["M11", "M12"] + loads[2 * half:] + ["MD3_2"]),
+            (None, ["MD6_1"] + drivers + ["MD6_2"]),
+            ("vdd", ["MD5_1"] + tails[:split] + ["MB1"] + cmfb_tails + tails[split:] + ["MD5_2"]),
+            ("vdd", ["MD7_1"] + sources[:len(sources) // 2] + ["MB2"] + sources[len(sources) // 2:] + ["MD7_2"]),
+            ("tail", ["MD1_1"] + pair_top + ["MD1_2"]),
+            ("tail", ["MD1_3"] + pair_bottom + ["MD1_4"]),
+            ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"]),
+            (None, ["RZa", "RSa", "RSb", "RZb"]),
+        ]
+
+    def draw(self):
+        drawing = layout.Drawing(self.name)
+        parts = {part.name: part for part in self.devices()}
+        plan = self.floorplan()
+        placed = [name for _, row in plan for name in row]
+        missing = [name for name, part in parts.items()
+                   if not isinstance(part, Mim) and name not in placed]
+        if missing or len(set(placed)) != len(placed):
+            raise RuntimeError(f"{self.name}: floor plan misses {missing} or repeats a unit")
+
+        router = layout.Router(drawing)
+        left = 3.4
+        y = 1.6
+        wells = []
+        ring_nets = []
+        well_of_channel = []
+        previous_well = None
+        for band, (well, row) in enumerate(plan):
+            if well != previous_well:
+                if previous_well is not None:
+                    wells[-1]["top"] = y + 0.6
+                    y += 0.6 + 2.6
+                if well is not None:
+                    wells.append({"net": well, "bottom": y, "channels": []})
+                    y += 1.2
+                else:
+                    y += 0.6
+            previous_well = well
+
+            # Units left to right
+            x = left
+            pins = []
+            top = y
+            for name in row:
+                pin_list, part_top = parts[name].draw(drawing, x, y + 0.4)
+                pins += pin_list
+                top = max(top, part_top)
+                x += parts[name].width() + layout.DEVICE_GAP
+            extra = []
+            if band == len(plan) - 1:
+                extra = [net for part in parts.values() if isinstance(part, Mim)
+                         for net in (part.top, part.bottom)]
+            channel_top, _ = router.channel(top, pins, extra)
+            if well is not None:
+                wells[-1]["channels"].append(band)
+                wells[-1]["right"] = max(wells[-1].get("right", 0), x)
+            well_of_channel.append(well)
+            y = channel_top
+        if previous_well is not None:
+            wells[-1]["top"] = y + 0.6
+            y += 0.6
+
+        # Capacitors over the top channel
+        mim_band = y + 1.0
+        x = left
+        mim_pins = []
+        for part in parts.values():
+            if not isinstance(part, Mim):
+                continue
+            pins = place_mim(drawing.layout, drawing.cell, x, mim_band, part.w, part.l)
+            for net, box in ((part.top, pins.top), (part.bottom, pins.bottom)):
+                mim_pins.append((net, box))
+            x = pins.footprint.right + 2.0
+        mim_top = max([drawing.bbox().top, y])
+
+        # Tap rings
+        row_right = max(x, max(row_x for row_x in [well.get("right", 0) for well in wells] + [0]))
+        body_right = max(row_right, max(
+            parts[name].width() + left for _, row in plan for name in row[:1]))
+        content_right = self._row_extent(parts, plan, left)
+        trunk_left = max(content_right, row_right) + 1.2
+        for well in wells:
+            well["left"] = left - 1.6
+            well["right"] = content_right + 0.6
+            for band in well["channels"]:
+                router.channels[band]["pins"].append(layout.Pin(well["net"], well["left"] + 0.18, 0, "stack"))
+        ring_left = 0.6
+        for band, entry in enumerate(router.channels):
+            if "vss" in entry["tracks"]:
+                entry["pins"].append(layout.Pin("vss", ring_left + 0.18, 0, "stack"))
+
+        # Capacitor pins dropped into the top channel
+        top_channel = router.channels[-1]
+        for net, box in mim_pins:
+            if net not in top_channel["tracks"]:
+                raise RuntimeError(f"{self.name}: capacitor net {net} has no track in the top channel")
+            top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
+        trunks, spans = router.finish(trunk_left)
+
+        for well in wells:
+            drawing.box("NWell", well["left"] - 0.24, well["bottom"] - 0.24,
+                        well["right"] + 0.24, well["top"] + 0.24)
+            layout.ring(drawing, well["left"], well["bottom"], well["right"], well["top"], "ntap")
+        right = trunk_left + len(trunks) * layout.TRUNK_PITCH + 1.0
+        top = max(mim_top, drawing.bbox().top) + 1.0
+        layout.ring(drawing, ring_left, 0.6, right, top, "ptap")
+        drawing.box("prBoundary", 0, 0, right + 0.6, top + 0.6)
+
+        # Port labels on the first track of each port
+        self.pins = {}
+        for port in PORTS:
+            for index, entry in enumerate(router.channels):
+                if port in entry["tracks"]:
+                    track_y = entry["tracks"][port]
+                    xs = spans[(index, port)]
+                    box = (min(xs) - 0.1, track_y - 0.1, min(xs) + 0.1, track_y + 0.1)
+                    drawing.label("Metal3", port, *box)
+                    self.pins[port] = ("Metal3", box)
+                    break
+            else:
+                raise RuntimeError(f"{self.name}: port {port} has no track")
+        return drawing
+
+    def _row_extent(self, parts, plan, left):
+        extent = left
+        for _, row in plan:
+            x = left
+            for name in row:
+                x += parts[name].width() + layout.DEVICE_GAP
+            extent = max(extent, x - layout.DEVICE_GAP)
+        return extent
+
+
+def oa1():
+    return OpAmp(name="opamp_oa1", output_current=200e-6)
+
+
+def oa2():
+    return OpAmp(name="opamp_oa2", output_current=300e-6)
