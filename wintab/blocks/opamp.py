@@ -54,6 +54,10 @@ class OpAmp(units.Checked):
     cmfb_unit: Unit = dataclasses.field(default_factory=lambda: Unit(8.0, 0.5, 2))
     source_reference: float = units.field(units.CURRENT, 25e-6)
 
+    def __post_init__(self):
+        super().__post_init__()
+        self.counts()
+
     # Unit counts from the current ratios
     def counts(self):
         tail = round(2 * self.first_stage_current / self.reference_current)
