@@ -150,8 +150,8 @@ def test_unknown_corner_raises():
 
 
 def test_untabulated_length_raises():
-    with pytest.raises(ValueError, match="l = 0.3 um"):
-        size("nmos", "tt", 0.3, gm=1e-3, id=1e-4)
+    with pytest.raises(ValueError, match="l = 0.4 um"):
+        size("nmos", "tt", 0.4, gm=1e-3, id=1e-4)
 
 
 def test_missing_table_raises(tmp_path):

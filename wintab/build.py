@@ -8,11 +8,12 @@ from wintab.blocks import opamp
 from wintab.views.lef import write_lef
 
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
-              "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT"}
+              "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
+              "vs": "OUTPUT", "vsg": "INPUT"}
 
 
 def cells():
-    return [opamp.oa1(), opamp.oa2()]
+    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True)]
 
 
 def build(root, names=None):

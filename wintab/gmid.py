@@ -12,7 +12,7 @@ import numpy as np
 
 KINDS = ("nmos", "pmos")
 CORNERS = ("tt", "slow", "fast")
-LENGTHS = (0.13, 0.5, 1.0, 2.0)
+LENGTHS = (0.13, 0.3, 0.5, 0.65, 1.0, 1.5, 2.0, 3.0)
 COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "cgd", "sv_white", "sv_flicker")
 NOISE_COLUMNS = ("sv_white", "sv_flicker")
 GENERATOR = "tools/gmid_sweep.py"
@@ -203,7 +203,7 @@ def load_table(kind, corner, l, folder=None):
     return table
 
 
-def size(kind, corner, l, *, gm=None, id=None, gm_id=None, folder=None):
+def size(kind, corner, l, *, gm=None, id=None, gm_id=None, folder=None, finger_max=FINGER_MAX):
     given = {name: value for name, value in (("gm", gm), ("id", id), ("gm_id", gm_id))
              if value is not None}
     if len(given) != 2:
@@ -222,7 +222,9 @@ def size(kind, corner, l, *, gm=None, id=None, gm_id=None, folder=None):
 
     # Width on the finger grid
     width = id / point["id"]
-    fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    if not (0.5 <= finger_max <= 20.0):
+        raise ValueError(f"finger_max = {finger_max!r} um is outside 0.5 to 20 um")
+    fingers = max(1, math.ceil(width / finger_max - 1e-9))
     finger = max(round(width / fingers / W_GRID), 1) * W_GRID
     width = round(fingers * finger, 6)
     if finger < W_MIN:

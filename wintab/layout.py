@@ -238,17 +238,14 @@ class Router:
         top = bottom + 2 * CHANNEL_MARGIN + max(0, len(nets) - 1) * TRACK_PITCH
         return top, tracks
 
-    def finish(self, trunk_left, ring_pins=()):
+    def finish(self):
         drawing = self.drawing
         spans = {}
-        trunk_nets = {}
+        where = {}
         for index, entry in enumerate(self.channels):
             for net in entry["tracks"]:
-                trunk_nets.setdefault(net, []).append(index)
-        for pin in ring_pins:
-            trunk_nets.setdefault(pin.net, [])
-        multi = [net for net, where in trunk_nets.items() if len(where) > 1]
-        trunks = {net: trunk_left + index * TRUNK_PITCH for index, net in enumerate(multi)}
+                where.setdefault(net, []).append(index)
+        trunks = self._place_trunks(where)
 
         # Stubs and track spans
         for index, entry in enumerate(self.channels):
@@ -284,9 +281,39 @@ class Router:
 
         # Trunks
         for net, x in trunks.items():
-            ys = [self.channels[index]["tracks"][net] for index in trunk_nets[net]]
+            ys = [self.channels[index]["tracks"][net] for index in where[net]]
             drawing.box("Metal4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
         return trunks, spans
+
+    def _place_trunks(self, where):
+        """Put each trunk near the middle of its pins, clear of other Metal4 in its height."""
+        occupied = []
+        for index, entry in enumerate(self.channels):
+            for pin in entry["pins"]:
+                if pin.kind == "down":
+                    occupied.append((pin.x, entry["tracks"][pin.net] - 0.2, pin.y + 0.2))
+        multi = [net for net, channels in where.items() if len(channels) > 1]
+        height = {net: max(where[net]) - min(where[net]) for net in multi}
+        trunks = {}
+        for net in sorted(multi, key=lambda name: (-height[name], name)):
+            ys = [self.channels[index]["tracks"][net] for index in where[net]]
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            xs = sorted(pin.x for index in where[net] for pin in self.channels[index]["pins"]
+                        if pin.net == net)
+            if not xs:
+                raise RuntimeError(f"net {net} has tracks but no pins")
+            wanted = xs[len(xs) // 2]
+            for step in range(2000):
+                offset = (step + 1) // 2 * 0.28 * (1 if step % 2 else -1)
+                x = round(wanted + offset, 3)
+                if all(abs(x - other) >= TRUNK_PITCH or top < low or bottom > high
+                       for other, bottom, top in occupied):
+                    break
+            else:
+                raise RuntimeError(f"no room for the trunk of {net}")
+            trunks[net] = x
+            occupied.append((x, low, high))
+        return trunks
 
 
 def ring(drawing, x1, y1, x2, y2, kind, width=0.36):

@@ -1,8 +1,9 @@
 # Two-stage fully differential op-amp
 
 import dataclasses
+import math
 
-from wintab import layout, units
+from wintab import gmid, layout, units
 from wintab.mimcap import place_mim
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibp", "ibo", "vdd", "vss"]
@@ -13,6 +14,8 @@ class Unit:
     w: float
     l: float
     ng: int
+    current: float
+    gm_id: float
 
 
 @dataclasses.dataclass
@@ -27,36 +30,90 @@ class Mim:
         return f"X{self.name} {self.top} {self.bottom} cap_cmim w={self.w:.4g}u l={self.l:.4g}u"
 
 
+GM_ID = units.Quantity("1/V", 2.0, 30.0)
+
+
 @dataclasses.dataclass
 class OpAmp(units.Checked):
     name: str = "opamp_oa1"
-    reference_current: float = units.field(units.CURRENT, 50e-6)
-    first_stage_current: float = units.field(units.CURRENT, 150e-6)
-    output_current: float = units.field(units.CURRENT, 200e-6)
-    cmfb_current: float = units.field(units.CURRENT, 50e-6)
+
+    # Targets
     gbw: float = units.field(units.FREQUENCY, 600e6)
     dc_gain: float = units.field(units.GAIN_DB, 50.0)
     phase_margin: float = units.field(units.ANGLE, 55.0)
     cm_phase_margin: float = units.field(units.ANGLE, 45.0)
     noise: float = units.field(units.NOISE, 7.5e-9)
-    pair_length: float = units.field(units.LENGTH, 0.5e-6)
-    miller: float = units.field(units.CAPACITANCE, 0.6e-12)
-    nulling: float = units.field(units.RESISTANCE, 700.0)
-    sense: float = units.field(units.RESISTANCE, 30e3)
-    sense_shunt: float = units.field(units.CAPACITANCE, 70e-15)
-    pair_units: int = units.field(units.COUNT, 4)
-    pair_unit: Unit = dataclasses.field(default_factory=lambda: Unit(40.0, 0.5, 8))
-    bias_unit: Unit = dataclasses.field(default_factory=lambda: Unit(20.0, 0.5, 4))
-    source_unit: Unit = dataclasses.field(default_factory=lambda: Unit(10.0, 0.5, 2))
-    load_unit: Unit = dataclasses.field(default_factory=lambda: Unit(3.0, 1.0, 1))
-    driver_unit: Unit = dataclasses.field(default_factory=lambda: Unit(20.0, 0.2, 4))
-    driver_units: int = units.field(units.COUNT, 2)
-    cmfb_unit: Unit = dataclasses.field(default_factory=lambda: Unit(8.0, 0.5, 2))
+
+    # Currents
+    reference_current: float = units.field(units.CURRENT, 25e-6)
     source_reference: float = units.field(units.CURRENT, 25e-6)
+    first_stage_current: float = units.field(units.CURRENT, 150e-6)
+    output_current: float = units.field(units.CURRENT, 200e-6)
+    cmfb_current: float = units.field(units.CURRENT, 50e-6)
+
+    # Inversion levels and lengths, sized at the typical corner
+    pair_gm_id: float = units.field(GM_ID, 19.7)
+    pair_length: float = units.field(units.LENGTH, 0.5e-6)
+    pair_units: int = units.field(units.COUNT, 4)
+    bias_gm_id: float = units.field(GM_ID, 13.3)
+    bias_length: float = units.field(units.LENGTH, 0.5e-6)
+    source_gm_id: float = units.field(GM_ID, 10.1)
+    source_length: float = units.field(units.LENGTH, 0.5e-6)
+    load_gm_id: float = units.field(GM_ID, 6.7)
+    load_length: float = units.field(units.LENGTH, 0.65e-6)
+    driver_gm_id: float = units.field(GM_ID, 15.2)
+    driver_length: float = units.field(units.LENGTH, 0.3e-6)
+    driver_units: int = units.field(units.COUNT, 2)
+    cmfb_gm_id: float = units.field(GM_ID, 9.9)
+    cmfb_length: float = units.field(units.LENGTH, 0.3e-6)
+
+    # Passives
+    miller: float = units.field(units.CAPACITANCE, 730e-15)
+    nulling: float = units.field(units.RESISTANCE, 1226.0)
+    sense: float = units.field(units.RESISTANCE, 59.6e3)
+    sense_shunt: float = units.field(units.CAPACITANCE, 74.6e-15)
+    cm_break: bool = False
+
+    @property
+    def ports(self):
+        return PORTS + (["vs", "vsg"] if self.cm_break else [])
+
+    @property
+    def sense_gate(self):
+        return "vsg" if self.cm_break else "vs"
 
     def __post_init__(self):
         super().__post_init__()
         self.counts()
+        self.size()
+
+    # Unit widths from gm/ID at the typical corner
+    def size(self):
+        def unit(kind, length, current, gm_id, finger_max=5.0):
+            sized = gmid.size(kind, "tt", round(length * 1e6, 3), id=current, gm_id=gm_id,
+                              finger_max=finger_max)
+            return Unit(sized.w, sized.l, sized.fingers, current, gm_id)
+
+        count = self.counts()
+        # Pair fingers are taller than the rest to keep its rows short
+        self.pair_unit = unit("pmos", self.pair_length, self.first_stage_current / self.pair_units,
+                              self.pair_gm_id, finger_max=10.0)
+        self.bias_unit = unit("pmos", self.bias_length, self.reference_current, self.bias_gm_id)
+        self.source_unit = unit("pmos", self.source_length, self.source_reference, self.source_gm_id)
+        self.load_unit = unit("nmos", self.load_length, self.first_stage_current / count["load"],
+                              self.load_gm_id)
+        self.driver_unit = unit("nmos", self.driver_length, self.output_current / self.driver_units,
+                                self.driver_gm_id)
+        self.cmfb_unit = unit("pmos", self.cmfb_length, self.cmfb_current / 4, self.cmfb_gm_id)
+
+    def estimates(self):
+        """Hand estimates from the sizing: GBW from gm1/Cc, thermal noise of pair and loads."""
+        boltzmann = 1.380649e-23 * 300.15
+        gm_pair = self.pair_gm_id * self.first_stage_current
+        gm_load = self.load_gm_id * self.first_stage_current
+        gbw = gm_pair / (2 * math.pi * self.miller)
+        density = math.sqrt(2 * 4 * boltzmann * (2 / 3) / gm_pair * (1 + gm_load / gm_pair))
+        return {"gbw": gbw, "gm_pair": gm_pair, "thermal_noise": density}
 
     # Unit counts from the current ratios
     def counts(self):
@@ -114,8 +171,8 @@ class OpAmp(units.Checked):
             mos(f"MD7_{index + 1}", "pmos", self.source_unit, "vdd", "vdd", "vdd", "vdd")
 
         # CMFB pair
-        mos("M8_1", "pmos", self.cmfb_unit, "cmc", "vs", "ctail", "ctail")
-        mos("M8_2", "pmos", self.cmfb_unit, "cmc", "vs", "ctail", "ctail")
+        mos("M8_1", "pmos", self.cmfb_unit, "cmc", self.sense_gate, "ctail", "ctail")
+        mos("M8_2", "pmos", self.cmfb_unit, "cmc", self.sense_gate, "ctail", "ctail")
         mos("M9_1", "pmos", self.cmfb_unit, "cmr", "vcm", "ctail", "ctail")
         mos("M9_2", "pmos", self.cmfb_unit, "cmr", "vcm", "ctail", "ctail")
         for index in range(2):
@@ -126,6 +183,7 @@ class OpAmp(units.Checked):
         return parts
 
     def passives(self):
+        # Lengths from the typical sheet resistance, 260 Ohm per square
         nulling_squares = self.nulling / 260.0
         nulling_width = 1.0
         sense_width = 0.5
@@ -147,7 +205,7 @@ class OpAmp(units.Checked):
 
     def spice(self):
         lines = [f"* {self.name}: two-stage op-amp, written by wintab.blocks.opamp",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
+                 f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [part.spice() for part in self.devices()]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
@@ -180,13 +238,13 @@ class OpAmp(units.Checked):
             pair_top += [f"M1_{upper[0]}", f"M2_{upper[0]}", f"M2_{upper[1]}", f"M1_{upper[1]}"]
             pair_bottom += [f"M2_{lower[0]}", f"M1_{lower[0]}", f"M1_{lower[1]}", f"M2_{lower[1]}"]
         return [
+            ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"]),
             (None, ["MD3_1"] + loads[:2 * half] + ["M11", "M12"] + loads[2 * half:] + ["MD3_2"]),
             (None, ["MD6_1"] + drivers + ["MD6_2"]),
-            ("vdd", ["MD5_1"] + tails[:split] + ["MB1"] + cmfb_tails + tails[split:] + ["MD5_2"]),
             ("vdd", ["MD7_1"] + sources[:len(sources) // 2] + ["MB2"] + sources[len(sources) // 2:] + ["MD7_2"]),
+            ("vdd", ["MD5_1"] + tails[:split] + ["MB1"] + cmfb_tails + tails[split:] + ["MD5_2"]),
             ("tail", ["MD1_1"] + pair_top + ["MD1_2"]),
             ("tail", ["MD1_3"] + pair_bottom + ["MD1_4"]),
-            ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"]),
             (None, ["RZa", "RSa", "RSb", "RZb"]),
         ]
 
@@ -256,11 +314,7 @@ class OpAmp(units.Checked):
         mim_top = max([drawing.bbox().top, y])
 
         # Tap rings
-        row_right = max(x, max(row_x for row_x in [well.get("right", 0) for well in wells] + [0]))
-        body_right = max(row_right, max(
-            parts[name].width() + left for _, row in plan for name in row[:1]))
         content_right = self._row_extent(parts, plan, left)
-        trunk_left = max(content_right, row_right) + 1.2
         for well in wells:
             well["left"] = left - 1.6
             well["right"] = content_right + 0.6
@@ -277,20 +331,20 @@ class OpAmp(units.Checked):
             if net not in top_channel["tracks"]:
                 raise RuntimeError(f"{self.name}: capacitor net {net} has no track in the top channel")
             top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
-        trunks, spans = router.finish(trunk_left)
+        trunks, spans = router.finish()
 
         for well in wells:
             drawing.box("NWell", well["left"] - 0.24, well["bottom"] - 0.24,
                         well["right"] + 0.24, well["top"] + 0.24)
             layout.ring(drawing, well["left"], well["bottom"], well["right"], well["top"], "ntap")
-        right = trunk_left + len(trunks) * layout.TRUNK_PITCH + 1.0
+        right = max(drawing.bbox().right, content_right) + 1.6
         top = max(mim_top, drawing.bbox().top) + 1.0
         layout.ring(drawing, ring_left, 0.6, right, top, "ptap")
         drawing.box("prBoundary", 0, 0, right + 0.6, top + 0.6)
 
         # Port labels on the first track of each port
         self.pins = {}
-        for port in PORTS:
+        for port in self.ports:
             for index, entry in enumerate(router.channels):
                 if port in entry["tracks"]:
                     track_y = entry["tracks"][port]
@@ -313,9 +367,11 @@ class OpAmp(units.Checked):
         return extent
 
 
-def oa1():
-    return OpAmp(name="opamp_oa1", output_current=200e-6)
+def oa1(cm_break=False):
+    return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
+                 output_current=200e-6, driver_gm_id=15.2, miller=730e-15, nulling=1226.0)
 
 
-def oa2():
-    return OpAmp(name="opamp_oa2", output_current=300e-6)
+def oa2(cm_break=False):
+    return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
+                 output_current=250e-6, driver_gm_id=15.1, miller=603e-15, nulling=1098.0)

@@ -1,0 +1,153 @@
+# Loop-gain arithmetic on a known loop
+
+import math
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import run_bench  # noqa: E402
+
+needs_ngspice = pytest.mark.slow
+
+# Known loop: gm stage with a dominant pole, one non-dominant pole, output resistance
+GM, R1, C1 = 10e-3, 100e3, 1.5915e-12
+R2, C2 = 1e3, 0.26526e-12
+RO = 500.0
+RF, RG = 2e3, 2e3
+GC, RC, CC = 1e-3, 10e3, 0.7958e-12
+RC2, CC2 = 1e3, 0.39789e-12
+VREF = 0.28 * 1.2
+
+MODEL = f"""* ideal two-pole amplifier
+.subckt opamp_oa1 inp inn outp outn vcm ibp ibo vdd vss
+g1p 0 xp inp inn {GM}
+r1p xp 0 {R1}
+c1p xp 0 {C1}
+e2p yp 0 xp 0 1
+r2p yp zp {R2}
+c2p zp 0 {C2}
+g1n 0 xn inn inp {GM}
+r1n xn 0 {R1}
+c1n xn 0 {C1}
+e2n yn 0 xn 0 1
+r2n yn zn {R2}
+c2n zn 0 {C2}
+bop op 0 v = {VREF} + v(zp) + v(cz)
+bon on 0 v = {VREF} + v(zn) + v(cz)
+rop op outp {RO}
+ron on outn {RO}
+bvs vs 0 v = (v(outp) + v(outn))/2
+gc 0 c vcm vs {GC}
+rc c 0 {RC}
+cc c 0 {CC}
+ec cy 0 c 0 1
+rc2 cy cz {RC2}
+cc2 cz 0 {CC2}
+rtail tail vdd 1k
+.ends opamp_oa1
+"""
+
+CIRCUIT = f"""* known loop for the loop-gain arithmetic
+.param vdd=1.2
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vref vcm 0 {{0.28*vdd}}
+rbp ibp vss 10k
+rbo ibo vss 10k
+xdut inp inn outp outn vcmx ibp ibo vdd vss opamp_oa1
+vcmac vcmx vcm dc 0 ac 0
+vbrkp np outp dc 0 ac 0
+vbrkn nn outn dc 0 ac 0
+ibrkp 0 np dc 0 ac 0
+ibrkn 0 nn dc 0 ac 0
+rfp np inn {RF}
+rgp inn vcm {RG}
+rfn nn inp {RF}
+rgn inp vcm {RG}
+"""
+
+
+def two_pole(gain, first, second):
+    """Unity-gain frequency and phase margin of gain/((1+s/first)(1+s/second)), poles in Hz."""
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    return unity, margin
+
+
+def expected():
+    load = (RF + RG) / (RF + RG + RO)
+    beta = RG / (RF + RG)
+    first, second = 1 / (2 * math.pi * R1 * C1), 1 / (2 * math.pi * R2 * C2)
+    # Each side's gm stage sees the whole differential input, so the differential gain is 2 gm R1.
+    gain = 2 * GM * R1 * load
+    gbw, _ = two_pole(gain, first, second)
+    ugf, pm = two_pole(gain * beta, first, second)
+    cm_first, cm_second = 1 / (2 * math.pi * RC * CC), 1 / (2 * math.pi * RC2 * CC2)
+    _, cm_pm = two_pole(GC * RC * load, cm_first, cm_second)
+    return {"dc_gain_db": 20 * math.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6,
+            "pm_deg": pm, "cm_pm_deg": cm_pm}
+
+
+def agrees(name, measured, wanted):
+    """Angles within 1 degree, everything else within 2 percent."""
+    if not all(map(math.isfinite, (measured, wanted))):
+        raise ValueError(f"{name}: not a number")
+    if name.endswith("_deg"):
+        return abs(measured - wanted) <= 1.0
+    return abs(measured - wanted) <= 0.02 * abs(wanted)
+
+
+def control_block(bench):
+    text = Path(bench).read_text()
+    found = re.search(r"(?ms)^\.control\b.*?^\.endc\b", text)
+    if not found:
+        raise ValueError(f"{bench} has no control block")
+    return found[0]
+
+
+def test_agrees_limits():
+    print("checking the tolerance helper")
+    assert agrees("pm_deg", 60.99, 60.0)
+    assert not agrees("pm_deg", 61.01, 60.0)
+    assert not agrees("pm_deg", 58.99, 60.0)
+    assert agrees("gbw_mhz", 101.9, 100.0)
+    assert not agrees("gbw_mhz", 102.1, 100.0)
+    assert not agrees("gbw_mhz", 97.9, 100.0)
+    with pytest.raises(ValueError):
+        agrees("gbw_mhz", float("nan"), 100.0)
+
+
+def test_two_pole_closed_form():
+    print("checking the closed form against a direct evaluation")
+    unity, margin = two_pole(1000.0, 1e6, 300e6)
+    magnitude = 1000.0 / abs(complex(1, unity / 1e6) * complex(1, unity / 300e6))
+    assert magnitude == pytest.approx(1.0, rel=1e-9)
+    assert 0 < margin < 90
+
+
+def test_control_block_missing(tmp_path):
+    bench = tmp_path / "empty.sp"
+    bench.write_text("* no control\n.end\n")
+    with pytest.raises(ValueError):
+        control_block(bench)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("bench", ["benches/oa1_loop.sp", "benches/oa2_loop.sp"])
+def test_loop_bench_on_known_loop(tmp_path, bench):
+    print(f"running the control block of {bench} on the known loop")
+    deck = tmp_path / "known.sp"
+    deck.write_text(CIRCUIT + control_block(ROOT / bench) + "\n.end\n")
+    model = tmp_path / "model.sp"
+    model.write_text(MODEL)
+    values = run_bench.run(deck, "tt", model, tmp_path / "run")
+    for name, wanted in expected().items():
+        print(f"  {name}: measured {values[name]:.4g}, expected {wanted:.4g}")
+        assert agrees(name, values[name], wanted), name
