@@ -77,7 +77,8 @@ let iout = i(vbrkn) - i(vbrkp)
 let ti = -iout/(iout + 1)
 
 * The CMFB senses inside the cell, so a break at the pins misses its loop.
-* Excite the reference gate instead and read the loop at the sense node.
+* Excite the reference gate and read the sense node, an estimate kept for the record;
+* the common-mode row reads the broken copy of the cell in the cmloop bench.
 alter ibrkp acmag = 0
 alter ibrkn acmag = 0
 alter vcmac acmag = 1
@@ -99,16 +100,19 @@ let tcm_db = db(tcm)
 let tdm_ph = 180/pi*cph(tdm)
 let tcm_ph = 180/pi*cph(tcm)
 meas ac dc_gain_db find gain_db at=1e3
-meas ac gbw when gain_db=0 fall=1
+meas ac gain_f0_db find gain_db at=28.8e6
+meas ac ugf_open when gain_db=0 fall=1
 meas ac ugf when tdm_db=0 fall=1
 meas ac ugf_cm when tcm_db=0 fall=1
 meas ac ph find tdm_ph at=ugf
 meas ac ph_cm find tcm_ph at=ugf_cm
-let gbw_mhz = gbw/1e6
+* Gain-bandwidth product at f0, where the integrators need it
+let gbw_mhz = 28.8*10^(gain_f0_db/20)
+let ugf_open_mhz = ugf_open/1e6
 let ugf_mhz = ugf/1e6
 let ugf_cm_mhz = ugf_cm/1e6
 let pm_deg = 180 + ph
-let cm_pm_deg = 180 + ph_cm
-print gbw_mhz ugf_mhz ugf_cm_mhz pm_deg cm_pm_deg
+let cm_pm_closed_deg = 180 + ph_cm
+print gbw_mhz ugf_open_mhz ugf_mhz ugf_cm_mhz pm_deg cm_pm_closed_deg
 .endc
 .end

@@ -87,12 +87,13 @@ def expected():
     first, second = 1 / (2 * math.pi * R1 * C1), 1 / (2 * math.pi * R2 * C2)
     # Each side's gm stage sees the whole differential input, so the differential gain is 2 gm R1.
     gain = 2 * GM * R1 * load
-    gbw, _ = two_pole(gain, first, second)
+    f0 = 28.8e6
+    gbw = gain / abs(complex(1, f0 / first) * complex(1, f0 / second)) * f0
     ugf, pm = two_pole(gain * beta, first, second)
     cm_first, cm_second = 1 / (2 * math.pi * RC * CC), 1 / (2 * math.pi * RC2 * CC2)
     _, cm_pm = two_pole(GC * RC * load, cm_first, cm_second)
     return {"dc_gain_db": 20 * math.log10(gain), "gbw_mhz": gbw / 1e6, "ugf_mhz": ugf / 1e6,
-            "pm_deg": pm, "cm_pm_deg": cm_pm}
+            "pm_deg": pm, "cm_pm_closed_deg": cm_pm}
 
 
 def agrees(name, measured, wanted):
@@ -151,3 +152,34 @@ def test_loop_bench_on_known_loop(tmp_path, bench):
     for name, wanted in expected().items():
         print(f"  {name}: measured {values[name]:.4g}, expected {wanted:.4g}")
         assert agrees(name, values[name], wanted), name
+
+
+# The same loop with the sense node split from the comparator's input; a small load on
+# each side keeps the current injection defined, with its pole far above the loop
+MODEL_BROKEN = (MODEL.replace(".subckt opamp_oa1 inp inn outp outn vcm ibp ibo vdd vss",
+                              ".subckt opamp_oa1_cmb inp inn outp outn vcm ibp ibo vdd vss vs vsg")
+                .replace(f"gc 0 c vcm vs {GC}", f"gc 0 c vcm vsg {GC}\ncvsg vsg 0 10f")
+                .replace("bvs vs 0 v =", "rvs vsi vs 10\nbvs vsi 0 v =")
+                .replace(".ends opamp_oa1", ".ends opamp_oa1_cmb"))
+
+CIRCUIT_BROKEN = (CIRCUIT.replace("xdut inp inn outp outn vcmx ibp ibo vdd vss opamp_oa1",
+                                  "xdut inp inn outp outn vcm ibp ibo vdd vss vs vsg opamp_oa1_cmb")
+                  .replace("vcmac vcmx vcm dc 0 ac 0\n", "vbrk vsg vs dc 0 ac 0\nibrk 0 vsg dc 0 ac 0\n"))
+
+
+def test_broken_model_differs():
+    assert "gc 0 c vcm vsg" in MODEL_BROKEN and "opamp_oa1_cmb" in CIRCUIT_BROKEN
+
+
+@needs_ngspice
+@pytest.mark.parametrize("bench", ["benches/oa1_cmloop.sp", "benches/oa2_cmloop.sp"])
+def test_common_mode_bench_on_known_loop(tmp_path, bench):
+    print(f"running the control block of {bench} on the known loop")
+    deck = tmp_path / "known.sp"
+    deck.write_text(CIRCUIT_BROKEN + control_block(ROOT / bench) + "\n.end\n")
+    model = tmp_path / "model.sp"
+    model.write_text(MODEL_BROKEN)
+    values = run_bench.run(deck, "tt", model, tmp_path / "run")
+    wanted = expected()["cm_pm_closed_deg"]
+    print(f"  cm_pm_deg: measured {values['cm_pm_deg']:.4g}, expected {wanted:.4g}")
+    assert agrees("cm_pm_deg", values["cm_pm_deg"], wanted)

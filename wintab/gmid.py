@@ -12,7 +12,7 @@ import numpy as np
 
 KINDS = ("nmos", "pmos")
 CORNERS = ("tt", "slow", "fast")
-LENGTHS = (0.13, 0.3, 0.5, 0.65, 1.0, 1.5, 2.0, 3.0)
+LENGTHS = (0.13, 0.3, 0.5, 0.65, 0.8, 1.0, 1.5, 2.0, 3.0)
 COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "cgd", "sv_white", "sv_flicker")
 NOISE_COLUMNS = ("sv_white", "sv_flicker")
 GENERATOR = "tools/gmid_sweep.py"

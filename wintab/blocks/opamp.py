@@ -59,8 +59,8 @@ class OpAmp(units.Checked):
     bias_length: float = units.field(units.LENGTH, 0.5e-6)
     source_gm_id: float = units.field(GM_ID, 10.1)
     source_length: float = units.field(units.LENGTH, 0.5e-6)
-    load_gm_id: float = units.field(GM_ID, 6.7)
-    load_length: float = units.field(units.LENGTH, 0.65e-6)
+    load_gm_id: float = units.field(GM_ID, 6.9)
+    load_length: float = units.field(units.LENGTH, 0.8e-6)
     driver_gm_id: float = units.field(GM_ID, 15.2)
     driver_length: float = units.field(units.LENGTH, 0.3e-6)
     driver_units: int = units.field(units.COUNT, 2)
@@ -369,7 +369,7 @@ class OpAmp(units.Checked):
 
 def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
-                 output_current=200e-6, driver_gm_id=15.2, miller=730e-15, nulling=1226.0)
+                 output_current=200e-6, driver_gm_id=15.2, miller=700e-15, nulling=1226.0)
 
 
 def oa2(cm_break=False):
