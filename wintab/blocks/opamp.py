@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 from wintab import gmid, layout, units
-from wintab.mimcap import place_mim
+from wintab.devices import Mim, Mos, Resistor
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibp", "ibo", "vdd", "vss"]
 
@@ -16,18 +16,6 @@ class Unit:
     ng: int
     current: float
     gm_id: float
-
-
-@dataclasses.dataclass
-class Mim:
-    name: str
-    w: float
-    l: float
-    top: str
-    bottom: str
-
-    def spice(self):
-        return f"X{self.name} {self.top} {self.bottom} cap_cmim w={self.w:.4g}u l={self.l:.4g}u"
 
 
 GM_ID = units.Quantity("1/V", 2.0, 30.0)
@@ -131,7 +119,7 @@ class OpAmp(units.Checked):
         parts = []
 
         def mos(name, kind, unit, d, g, s, b):
-            parts.append(layout.Mos(name, kind, unit.w, unit.l, unit.ng, d, g, s, b))
+            parts.append(Mos(name, kind, unit.w, unit.l, unit.ng, d, g, s, b))
 
         # Bias diodes and tails
         mos("MB1", "pmos", self.bias_unit, "ibp", "ibp", "vdd", "vdd")
@@ -193,10 +181,10 @@ class OpAmp(units.Checked):
         miller_side = round((self.miller / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
         shunt_side = round((self.sense_shunt / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
         return [
-            layout.Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outp", "za"),
-            layout.Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outn", "zb"),
-            layout.Resistor("RSa", sense_segments, sense_width, sense_length, "outp", "vs"),
-            layout.Resistor("RSb", sense_segments, sense_width, sense_length, "outn", "vs"),
+            Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outp", "za"),
+            Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outn", "zb"),
+            Resistor("RSa", sense_segments, sense_width, sense_length, "outp", "vs"),
+            Resistor("RSb", sense_segments, sense_width, sense_length, "outn", "vs"),
             Mim("CCa", miller_side, miller_side, "za", "xa"),
             Mim("CCb", miller_side, miller_side, "zb", "xb"),
             Mim("CSa", shunt_side, shunt_side, "outp", "vs"),
@@ -307,7 +295,7 @@ class OpAmp(units.Checked):
         for part in parts.values():
             if not isinstance(part, Mim):
                 continue
-            pins = place_mim(drawing.layout, drawing.cell, x, mim_band, part.w, part.l)
+            pins = part.draw(drawing, x, mim_band)
             for net, box in ((part.top, pins.top), (part.bottom, pins.bottom)):
                 mim_pins.append((net, box))
             x = pins.footprint.right + 2.0
