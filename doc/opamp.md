@@ -1,0 +1,84 @@
+# Op-amp
+
+Each integrator of the section uses a two-stage, fully differential op-amp. A PMOS input pair with NMOS loads drives an NMOS common-source second stage with PMOS current-source loads. Miller capacitors with series rppd nulling resistors compensate the differential loop. A continuous-time common-mode feedback senses the outputs through rppd resistors shunted by small MIM capacitors, compares the sensed level with `vcm` in a small PMOS pair, and drives the gates of the first-stage loads. The input pair sits at the section's low common mode, so its n-well is tied to its own tail, and so is the CMFB pair's.
+
+OA1 and OA2 are two sizes of the same generator, `wintab.blocks.opamp`. They share the first stage and the CMFB, and each output stage is sized for its own load.
+
+## Ports
+
+| port | direction | meaning |
+| --- | --- | --- |
+| inp, inn | input | differential input |
+| outp, outn | output | differential output, in phase with inp and inn |
+| vcm | input | common-mode reference for the CMFB |
+| ibp | input | reference current for the tail and the CMFB tail, drawn out of a PMOS diode (25 µA) |
+| ibo | input | reference current for the output stages, drawn out of a PMOS diode (25 µA) |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The two references come in separately so that the bias cell can feed the first stage and CMFB from a constant-gm reference that tracks 1/RC, and the output stages from a current that varies little over the corners.
+
+## Sizing
+
+Every transistor is a unit device sized by gm/ID at the typical corner from the tables in `data/gmid/` before any netlist is written. Mirrors are integer numbers of equal units.
+
+| group | devices | L (µm) | gm/ID (1/V) | units | OA1 | OA2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| input pair | M1, M2 | 0.3 | 22 (OA1), 24 (OA2) | 4 a side, 37.5 µA each | 94.1 µm, 10 fingers | 142.05 µm, 15 fingers |
+| tail and CMFB tail | M5, M10, MB1 | 0.5 | 13.3 | 12 and 2 of 25 µA | 19.56 µm | 19.56 µm |
+| output sources | M7a, M7b, MB2 | 0.5 | 10.1 | 10 (OA1), 11 (OA2) of 25 µA | 9.84 µm | 9.84 µm |
+| first-stage loads and CMFB diodes | M3, M4, M11, M12 | 0.8 | 6.9 | 6 a side of 25 µA | 1.57 µm | 1.57 µm |
+| second stage | M6a, M6b | 0.3 | 15.2, 15.1 | 2 a side | 27.84 µm | 30.03 µm |
+| CMFB pair | M8, M9 | 0.3 | 8 | 2 each | 1.81 µm | 1.81 µm |
+
+| passive | OA1 | OA2 |
+| --- | --- | --- |
+| Miller capacitor CC | 530 fF | 540 fF |
+| nulling resistor RZ | 690 Ω | 1025 Ω |
+| CMFB sense resistor RS | 59.6 kΩ (11 segments) | 59.6 kΩ |
+| CMFB shunt capacitor CS | 74.6 fF | 74.6 fF |
+
+Note that the input pair is 0.3 µm long, where the architecture's op-amp table asks for 0.5 µm or more. At 0.5 µm the pair's gate capacitance on the summing node held the gain-bandwidth product at f0 below about 595 MHz on the schematic, with the fast corner's phase margin under 55°. At 0.3 µm the noise target that the longer pair stood for is still met (see below), and the input offset grows by about 30% for the smaller gate area.
+
+## Benches
+
+Each op-amp is measured in its own feedback network, the integrator it sits in, with kit rppd and MIM devices so the network follows the corners. OA1's summing node carries R1, R3 and Rq of 3.2 kΩ, C1 of 2.052 pF behind a 131 Ω lead resistor and 0.25 pF for the switch junctions and wiring, and its output also drives R2. OA2's summing node carries R2 and C2 of 1.214 pF behind a 221 Ω lead resistor and 0.1 pF, and its output drives R3 and the bench load of 3.2 kΩ to vcm and 0.2 pF.
+
+| bench | figures |
+| --- | --- |
+| `benches/oa1_loop.sp`, `benches/oa2_loop.sp` | dc_gain_db (loaded open-loop gain at 1 kHz), gbw_mhz (gain-bandwidth product at f0 = 28.8 MHz), pm_deg (differential loop by Middlebrook's double injection at the outputs) |
+| `benches/oa1_cmloop.sp`, `benches/oa2_cmloop.sp` | cm_pm_deg, the CMFB loop broken between the sense node and the CMFB pair |
+| `benches/oa1_noise.sp`, `benches/oa2_noise.sp` | vn_nv, input-referred noise at 1 MHz with noiseless loads |
+
+The CMFB senses the outputs inside the cell, so a break at the output pins does not open its loop. The common-mode benches therefore use a copy of each cell (`opamp_oa1_cmb`, `opamp_oa2_cmb`) in which the sense node `vs` and the CMFB pair's gate `vsg` are separate ports. The copy is drawn, checked and extracted like the cell itself. `tests/test_loop_gain.py` runs the control blocks of all four loop benches on an ideal loop of known gain and holds every figure against its closed form.
+
+gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because the network's load makes the open-loop gain flatten near unity, which read 599 MHz where the product at f0 was 423 MHz.
+
+## Results
+
+After RC extraction, from `signoff run signoff/biquad.toml` (the run of the commit that set these sizes, build/signoff/biquad/spec/values.csv):
+
+| figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain_db | 50 or more | 44.2 | 39.9 | 45.7 | 44.3 | 37.7 | 46.0 |
+| gbw_mhz | 600 or more at tt | 605.0 | | | 610.7 | | |
+| pm_deg | 55 or more | 60.8 | 66.8 | 55.6 | 64.6 | 72.9 | 60.3 |
+| cm_pm_deg | 45 or more | 51.3 | 51.9 | 48.0 | 52.7 | 54.6 | 48.6 |
+| vn_nv | 7.5 or less | 5.73 | 7.25 | 4.64 | 5.18 | 6.63 | 4.16 |
+
+The DC-gain rows are stretch rows and are missed at every corner. The second stage drives about 1.6 kΩ of network per side, so its loaded gain is near 5, and at the slow corner the first-stage loads sit only about 60 mV above saturation, because their drains are at the second stage's gate voltage (0.39 V). These attempts were recorded on the schematic:
+
+| attempt | DC gain tt / slow / fast (OA1) | why it was not kept |
+| --- | --- | --- |
+| loads 3/1.5 µm to 6/3 µm | 45.1 to 46.0 / 41.5 to 42.5 / 46.3 to 47.2 | the load capacitance on the CMFB node cut the common-mode margin to 1.7° to 35.8° |
+| NMOS cascodes on the loads | 45.6 to 50.1 / 40.6 to 42.4 / 50.1 to 52.3 | the cascode leaves saturation at slow, and GBW fell to 552 MHz |
+| longer pair (0.7 and 1 µm), wider or longer second stage | up to 45.3 / 41.1 / 46.9 | fast phase margin fell to 51.8° |
+| cross-coupled NMOS pair on the first-stage outputs | 57.9 / 51.9 / 56.6 | its gm cancels 70 to 80% of the output conductance, and at 15% more width it reaches 100% and the first stage latches, so mismatch alone could latch it |
+
+The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA references, from the same run.
+
+| supply current (µA) | tt | slow | fast |
+| --- | --- | --- | --- |
+| OA1 | 848 | 841 | 863 |
+| OA2 | 900 | 893 | 915 |
+
+The two together draw 1.75 mA at tt, against the architecture's 1.7 mA for the op-amps, because the output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product.
