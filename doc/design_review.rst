@@ -74,9 +74,11 @@ fixed on paper but not yet exercised.
      - Now. The rows ``oa1_noise`` and ``oa2_noise`` (at most 7.5 nV/√Hz at
        1 MHz) with ``benches/oa1_noise.sp`` and ``benches/oa2_noise.sp``,
        run by ``signoff run signoff/biquad.toml`` on the extracted op-amp
-       cells at tt, slow and fast. The section noise
-       row at every code comes in a later part with the section's schematic
-       benches.
+       cells at tt, slow and fast. They are met: 7.25 nV/√Hz (OA1) and
+       6.63 nV/√Hz (OA2) at slow. The pair runs at 150 µA a side but is
+       0.3 µm long, not 0.5 µm, to reach the GBW of finding 5 (see the
+       op-amp's document). The section noise row at every code comes in a
+       later part with the section's schematic benches.
    * - 5\. GBW and phase margin (the design review of the architecture,
        finding 5)
      - Blocker
@@ -93,8 +95,13 @@ fixed on paper but not yet exercised.
      - Now. The rows ``oa1_dc_gain``, ``oa1_gbw``, ``oa1_pm``,
        ``oa1_cm_pm`` and the same for OA2, from ``benches/oa1_loop.sp`` and
        ``benches/oa2_loop.sp``, which take the Middlebrook loop gain in each
-       op-amp's feedback network, in the same sign-off run. Gain and both
-       margins run at tt, slow and fast, and the 600 MHz GBW row at tt.
+       op-amp's feedback network, and ``benches/oa1_cmloop.sp`` and
+       ``benches/oa2_cmloop.sp``, which break the CMFB loop inside a copy of
+       each cell, in the same sign-off run. Gain and both margins run at
+       tt, slow and fast, and the 600 MHz GBW row at tt. GBW (605 and
+       611 MHz as the product at f0) and both margins are met. The DC-gain
+       rows are stretch rows and missed (37.7 dB at worst, OA2 at slow),
+       with four recorded attempts in the op-amp's document.
    * - 6\. Supply current (the design review of the architecture, finding 6)
      - Blocker
      - With findings 4 and 5 fixed, an op-amp draws about 0.8 mA and the
@@ -119,7 +126,9 @@ fixed on paper but not yet exercised.
        middle code and code 7, inside the 1.17 to 1.43 row.
      - The 50 dB DC-gain target of finding 5 makes Q react more to lost
        GBW. No margin of the nominal design is given up to catch the fault.
-     - Partly now. The 50 dB rows ``oa1_dc_gain`` and ``oa2_dc_gain`` exist.
+     - Partly now. The 50 dB rows ``oa1_dc_gain`` and ``oa2_dc_gain`` exist
+       but are missed (44 dB at tt), so the extra sensitivity this finding
+       counted on is not there yet.
        ``tests/faults/opamp_quarter_width.patch`` and its run on the section
        schematic at the three corners come in a later part. If Q stays
        inside its limits at every code, the fault stays a listed miss with
@@ -134,6 +143,7 @@ of them is open, and no test covers it yet.
 - Start-up of the bias and the CMFB while the supply ramps is open.
 - A change of the tuning code while the filter runs is open.
 - Recovery from overload is open.
-- The library's handling of bad inputs is open.
+- The library's handling of bad inputs is covered for the quantity fields
+  of every cell by ``tests/test_units.py`` and ``tests/test_opamp.py``.
 - PSRR is open.
 - CI time, which grows with the size of the extracted netlist, is open.
