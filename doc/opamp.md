@@ -82,3 +82,16 @@ The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA
 | OA2 | 900 | 893 | 915 |
 
 The two together draw 1.75 mA at tt, against the architecture's 1.7 mA for the op-amps, because the output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product.
+
+## Crossings
+
+The four crossings of the operating range are not specification corners of these rows. They were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the same sizes as the results above.
+
+| crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 45.7 | 56.9 | 50.8 | 4.92 | 45.7 | 53.8 | 52.9 | 4.39 |
+| fast_hot_low | 34.7 | 65.7 | 57.2 | 6.92 | 34.3 | 76.2 | 58.7 | 6.36 |
+| slow_mos_fast_rc | 38.9 | 64.2 | 45.7 | 7.25 | 36.5 | 75.1 | 48.6 | 6.63 |
+| fast_mos_slow_rc | 46.8 | 55.0 | 56.6 | 4.64 | 47.2 | 52.3 | 56.9 | 4.16 |
+
+The differential phase margin falls below 55° at two crossings: OA2 reads 53.8° at slow_cold and 52.3° at fast_mos_slow_rc, and OA1 reads 55.0° at fast_mos_slow_rc. The DC gain is lowest at fast_hot_low (34.3 dB), where the first-stage loads leave saturation.
