@@ -147,3 +147,42 @@ of them is open, and no test covers it yet.
   of every cell by ``tests/test_units.py`` and ``tests/test_opamp.py``.
 - PSRR is open.
 - CI time, which grows with the size of the extracted netlist, is open.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised three cases without simulating them.
+Each was run as the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What was run
+     - Result
+     - Where it stands
+   * - 1\. The section latches with its outputs high at slow_cold.
+     - The two op-amps' schematics in the Thomas loop (no banks, no bias
+       cell), with 1 µs and 10 µs supply ramps, outputs forced high, and a
+       driver pulse to VDD, at every corner and crossing with
+       ``signoff sim --schematic``. The 100 µs ramp was not run.
+     - No latch. The pair's subthreshold current raises the first-stage
+       outputs and restarts the loop. slow_cold settled slowest, in 1.2 µs.
+       These runs used the earlier 0.5 µm pair. The current sizing was run
+       at slow_cold only, where it also settled.
+     - Did not hold on the schematic. The section's own bench with ramps
+       and overload stays on the section's pending row. That bench is not
+       committed yet.
+   * - 2\. Equal 10 µm switches break the 1% tap row.
+     - ``studies/second_review/run.py`` at tt, slow, fast and slow_cold:
+       an rppd string with one switch per tap.
+     - Holds. The worst tap error is 1.78%, 2.74% and 1.33% at tt, slow
+       and fast with equal switches. It is 0.16%, 0.28% and 0.10% with
+       switch widths inverse to the unit count.
+     - The rule is on the bank's pending row. The bank is not built.
+   * - 3\. A resistive load on the vcm divider multiplies the CMFB offset.
+     - The same study, with a 20 µA rppd divider and the two 3.2 kΩ loads.
+     - Holds. vcm moves 7.50 mV per mV of offset at tt and 8.17 at
+       slow_cold. At slow_cold, 15 mV of offset takes vcm to 0.425 V.
+     - The rule (vcm drives gates only, bench loads return to their own
+       source) is on the bias cell's pending row.
