@@ -174,8 +174,9 @@ Each was run as the shortest simulation that could show it.
        and overload stays on the section's pending row. That bench is not
        committed yet.
    * - 2\. Equal 10 µm switches break the 1% tap row.
-     - ``studies/second_review/run.py`` at tt, slow, fast and slow_cold:
-       an rppd string with one switch per tap.
+     - ``signoff sim studies/second_review/second_review.toml bank_taps
+       --schematic --corner C`` at tt, slow, fast and slow_cold: an rppd
+       string with one switch per tap.
      - Holds. The worst tap error is 1.78%, 2.74% and 1.33% at tt, slow
        and fast with equal switches. It is 0.16%, 0.28% and 0.10% with
        switch widths inverse to the unit count.

@@ -1,19 +1,15 @@
 # Loop-gain arithmetic on a known loop
 
 import math
-import os
 import re
-import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import run_bench  # noqa: E402
+from simulation import ROOT, simulate
 
-needs_ngspice = pytest.mark.slow
+CONFIG = "tests/cases/known_loop/known_loop.toml"
+FOLDER = ROOT / "build" / "known_loop"
 
 # Known loop: gm stage with a dominant pole, one non-dominant pole, output resistance
 GM, R1, C1 = 10e-3, 100e3, 1.5915e-12
@@ -54,7 +50,6 @@ rtail tail vdd 1k
 """
 
 CIRCUIT = f"""* known loop for the loop-gain arithmetic
-.param vdd=1.2
 vsup vdd 0 {{vdd}}
 vgnd vss 0 0
 vref vcm 0 {{0.28*vdd}}
@@ -140,18 +135,23 @@ def test_control_block_missing(tmp_path):
         control_block(bench)
 
 
-@needs_ngspice
-@pytest.mark.parametrize("bench", ["benches/oa1_loop.sp", "benches/oa2_loop.sp"])
+def write_case(bench, circuit):
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    (FOLDER / "opamp_oa1.spice").write_text(MODEL)
+    (FOLDER / "opamp_oa1_cmb.spice").write_text(MODEL_BROKEN)
+    (FOLDER / f"{bench}.sp").write_text(circuit + control_block(ROOT / "benches" / f"{bench}.sp") + "\n.end\n")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("bench", ["oa1_loop", "oa2_loop"])
 def test_loop_bench_on_known_loop(tmp_path, bench):
     print(f"running the control block of {bench} on the known loop")
-    deck = tmp_path / "known.sp"
-    deck.write_text(CIRCUIT + control_block(ROOT / bench) + "\n.end\n")
-    model = tmp_path / "model.sp"
-    model.write_text(MODEL)
-    values = run_bench.run(deck, "tt", model, tmp_path / "run")
+    write_case(bench, CIRCUIT)
+    values = simulate(CONFIG, [bench], tmp_path)
     for name, wanted in expected().items():
-        print(f"  {name}: measured {values[name]:.4g}, expected {wanted:.4g}")
-        assert agrees(name, values[name], wanted), name
+        measured = values[f"{bench}_{name}"]
+        print(f"  {name}: measured {measured:.4g}, expected {wanted:.4g}")
+        assert agrees(name, measured, wanted), name
 
 
 # The same loop with the sense node split from the comparator's input; a small load on
@@ -171,15 +171,13 @@ def test_broken_model_differs():
     assert "gc 0 c vcm vsg" in MODEL_BROKEN and "opamp_oa1_cmb" in CIRCUIT_BROKEN
 
 
-@needs_ngspice
-@pytest.mark.parametrize("bench", ["benches/oa1_cmloop.sp", "benches/oa2_cmloop.sp"])
+@pytest.mark.slow
+@pytest.mark.parametrize("bench", ["oa1_cmloop", "oa2_cmloop"])
 def test_common_mode_bench_on_known_loop(tmp_path, bench):
     print(f"running the control block of {bench} on the known loop")
-    deck = tmp_path / "known.sp"
-    deck.write_text(CIRCUIT_BROKEN + control_block(ROOT / bench) + "\n.end\n")
-    model = tmp_path / "model.sp"
-    model.write_text(MODEL_BROKEN)
-    values = run_bench.run(deck, "tt", model, tmp_path / "run")
+    write_case(bench, CIRCUIT_BROKEN)
+    values = simulate(CONFIG, [bench], tmp_path)
     wanted = expected()["cm_pm_closed_deg"]
-    print(f"  cm_pm_deg: measured {values['cm_pm_deg']:.4g}, expected {wanted:.4g}")
-    assert agrees("cm_pm_deg", values["cm_pm_deg"], wanted)
+    measured = values[f"{bench}_cm_pm_deg"]
+    print(f"  cm_pm_deg: measured {measured:.4g}, expected {wanted:.4g}")
+    assert agrees("cm_pm_deg", measured, wanted)

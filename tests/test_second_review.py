@@ -1,53 +1,38 @@
-# Second review studies: tap error arithmetic and log reading
-
-import importlib.util
-from pathlib import Path
+# Second review study decks on ideal cells of known values
 
 import pytest
 
-PATH = Path(__file__).resolve().parent.parent / "studies" / "second_review" / "run.py"
-spec = importlib.util.spec_from_file_location("second_review", PATH)
-study = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(study)
+from simulation import ROOT, simulate
+
+CONFIG = "tests/cases/second_review/second_review_known.toml"
+
+# Divider of the ideal cell: the tap's source resistance over the common-mode load of two 3.2 kOhm
+THEVENIN = 43e3 * 16.72e3 / (43e3 + 16.72e3)
+LOAD = 3.2e3 / 2
 
 
-def test_tap_errors_against_hand_values():
-    print("checking the tap error against a hand calculation")
-    errors = study.tap_errors([2500.0, 3891.6], [12, 19])
-    assert errors[0] == pytest.approx(0.0)
-    assert errors[1] == pytest.approx(100 * ((3891.6 / 2500.0) / (19 / 12) - 1))
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    return simulate(CONFIG, ["bank_taps", "vcm_loading"], tmp_path_factory.mktemp("second_review"))
 
 
-@pytest.mark.parametrize("errors, code", [([0.0, -1.2, 0.9], 1), ([0.0, 0.9, -1.2], 2)])
-def test_worst_takes_largest_magnitude_in_either_order(errors, code):
-    assert study.worst(errors)[0] == code
+@pytest.mark.slow
+def test_worst_tap_error_in_either_order(figures):
+    print("equal switches: -2% at tap 3 and +1.5% at tap 5; scaled: the two swapped")
+    assert figures["taps_equal"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["taps_scaled"] == pytest.approx(2.0, abs=1e-6)
 
 
-def test_just_past_the_limit_fails():
-    limit = study.tap_limit()
-    errors = study.tap_errors([1000.0, 2 * 1000.0 * (1 + (limit + 0.01) / 100)], [10, 20])
-    assert abs(study.worst(errors)[1]) > limit
-    errors = study.tap_errors([1000.0, 2 * 1000.0 * (1 + (limit - 0.01) / 100)], [10, 20])
-    assert abs(study.worst(errors)[1]) < limit
+@pytest.mark.slow
+def test_vcm_shift_against_hand_values(figures):
+    print(f"plain divider shift: expected {THEVENIN / LOAD:.4f} mV per mV")
+    assert figures["shift_plain"] == pytest.approx(THEVENIN / LOAD, rel=1e-3)
+    assert figures["shift_return"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["shift_buffer"] == pytest.approx(100.0 / LOAD, rel=1e-3)
 
 
-@pytest.mark.parametrize("resistances, units", [
-    ([1.0], [1]), ([1.0, 2.0], [1]), ([1.0, -2.0], [1, 2]), ([1.0, 2.0], [1, 2.5])])
-def test_bad_pairs_raise(resistances, units):
-    with pytest.raises(study.StudyError):
-        study.tap_errors(resistances, units)
-
-
-def test_log_without_analysis_raises():
-    with pytest.raises(study.StudyError):
-        study.figures("r_switch = 120\n")
-
-
-def test_log_with_error_raises():
-    with pytest.raises(study.StudyError):
-        study.figures("Error: no such vector\nNo. of Data Rows : 1\n")
-
-
-def test_missing_figure_raises():
-    with pytest.raises(study.StudyError, match="r_unit"):
-        study.need({"r_switch": 1.0}, ["r_switch", "r_unit"])
+def test_study_configuration_names_both_decks():
+    text = (ROOT / "studies" / "second_review" / "second_review.toml").read_text()
+    for deck in ("bank_taps.sp", "vcm_loading.sp"):
+        assert (ROOT / "studies" / "second_review" / deck).is_file()
+        assert deck in text
