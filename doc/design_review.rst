@@ -162,17 +162,23 @@ Each was run as the shortest simulation that could show it.
      - Result
      - Where it stands
    * - 1\. The section latches with its outputs high at slow_cold.
-     - The two op-amps' schematics in the Thomas loop (no banks, no bias
-       cell), with 1 µs and 10 µs supply ramps, outputs forced high, and a
-       driver pulse to VDD, at every corner and crossing with
-       ``signoff sim --schematic``. The 100 µs ramp was not run.
-     - No latch. The pair's subthreshold current raises the first-stage
-       outputs and restarts the loop. slow_cold settled slowest, in 1.2 µs.
-       These runs used the earlier 0.5 µm pair. The current sizing was run
-       at slow_cold only, where it also settled.
-     - Did not hold on the schematic. The section's own bench with ramps
-       and overload stays on the section's pending row. That bench is not
-       committed yet.
+     - ``benches/loop_recovery.sp``: the two extracted op-amps in the
+       Thomas loop with kit rppd and MIM devices and ideal references (no
+       banks, no bias cell). The outputs are forced to VDD by ``.ic`` and
+       released, and the supply is ramped in 1 µs, at tt, slow, fast and
+       the four crossings, and in 100 µs at tt and slow_cold, with
+       ``signoff sim``. The row ``loop_settle_us`` holds the later of the
+       two settling times to 5 µs at tt, slow and fast.
+     - No latch. Released from VDD the outputs reach their end state within
+       16 ns at slow_cold and 29 ns at worst, and within 0.92 µs of the
+       start of a 1 µs ramp. The 100 µs ramps end in the same state. That
+       state lies 16 to 53 mV below vcm (35 and 36 mV at slow_cold), the
+       static error of the CMFB, so ``settle_us`` reads the 8 µs stop time
+       everywhere except fast (0.80 µs) and fast_mos_slow_rc (0.81 µs).
+     - Did not hold on the extracted op-amps. ``loop_settle_us`` is missed
+       at tt and slow through the CMFB's offset and is on the pending list.
+       The section's own bench with the real bias and an overload stays on
+       the section's pending row.
    * - 2\. Equal 10 µm switches break the 1% tap row.
      - ``studies/second_review/run.py`` at tt, slow, fast and slow_cold:
        an rppd string with one switch per tap.

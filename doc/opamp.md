@@ -95,3 +95,46 @@ The four crossings of the operating range are not specification corners of these
 | fast_mos_slow_rc | 46.8 | 55.0 | 56.6 | 4.64 | 47.2 | 52.3 | 56.9 | 4.16 |
 
 The differential phase margin falls below 55° at two crossings: OA2 reads 53.8° at slow_cold and 52.3° at fast_mos_slow_rc, and OA1 reads 55.0° at fast_mos_slow_rc. The DC gain is lowest at fast_hot_low (34.3 dB), where the first-stage loads leave saturation.
+
+## Start-up and recovery
+
+The two op-amps are also run together in the Thomas loop of the section, to show whether the loop can hold its outputs high. With the outputs near VDD, OA2's inputs follow the bandpass node through R2 and OA1's sit near (vcm + 2 VDD)/3, both above the input range of the PMOS pairs, and the CMFB can then only turn the first-stage loads off.
+
+`benches/loop_recovery.sp` closes the loop with the kit's rppd and MIM devices at the section's values. R1, Rq, R2 and R3 are 3.2 kΩ (rppd, 1 µm by 12.18 µm), C1 is 2.052 pF behind a 131 Ω lead resistor, C2 is 1.214 pF behind 221 Ω, and R3 is crossed back to OA1's inputs. Each lowpass output carries the bench load of 3.2 kΩ and 0.2 pF, with the resistor returned to its own source at the vcm level. The references stay ideal until the bias cell exists: 25 µA sinks on `ibp` and `ibo` of each op-amp, scaled with the supply, and vcm at 0.28 VDD. The input is driven from a source at vcm.
+
+The bench makes two transient runs in one ngspice session.
+
+| run | start | stop |
+| --- | --- | --- |
+| forced | the four outputs are held at VDD by `.ic` while the operating point is solved, then released at t = 0 | 8 µs |
+| ramp | the supply rises from 0 to VDD in `tramp` (1 µs by default), every node starting at 0 (`uic`) | tramp + 7 µs |
+
+An output pair is settled when its common mode is within 20 mV of vcm and its two sides are within 20 mV of each other. `settle_force_us` and `settle_ramp_us` are the last time at which either pair is outside that window, counted from the release and from the start of the ramp, and `settle_us` is the larger of the two. Both runs stop well past 5 µs, so a loop that never settles reads the stop time and fails the row. The row `loop_settle_us` holds `settle_us` to at most 5 µs at tt, slow and fast.
+
+The bench also prints two figures for diagnosis. `recover_force_us` and `recover_ramp_us` apply the same 20 mV window to the state at the stop time in place of vcm, and `force_bp_cm_mv` to `ramp_lp_cm_mv` give each pair's common-mode error at the stop time. A latch shows as a large end error, and a slow recovery as a long recover time.
+
+Note that the `.ic` values are parameters (`{force*vdd}`), which ngspice 45 evaluates again after `alterparam` and `reset`. The ramp run sets them to 0 and uses `uic`, and the forced run holds them at VDD without `uic`.
+
+`tests/test_loop_recovery.py` runs the bench with `signoff sim --schematic` on stand-in op-amps (`tests/cases/`) whose outputs relax toward vcm through an RC of known time constant. It holds both parts and their larger against the closed forms within 2%, with either part the larger, checks that a constant 50 mV offset reads the stop time, and checks that cases at 5.1 µs and 4.9 µs fall on either side of the limit.
+
+### Results
+
+All figures are on the extracted cells. The rows tt, slow and fast are from `signoff sim signoff/biquad.toml loop_recovery`, the crossings from the same command with `--corner NAME`, and the 100 µs ramps with `--corner NAME --at tramp=100u`. The 100 µs ramp is not a row and is not run in CI.
+
+| corner | tramp | settle_force_us | settle_ramp_us | settle_us | recover_force_us | recover_ramp_us | bandpass cm (mV) | lowpass cm (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 µs | 8 | 8 | 8 | 0.016 | 0.777 | -24.0 | -24.2 |
+| slow | 1 µs | 8 | 8 | 8 | 0.026 | 0.913 | -51.3 | -52.7 |
+| fast | 1 µs | 0.022 | 0.801 | 0.801 | 0.016 | 0.621 | -16.5 | -16.3 |
+| slow_cold | 1 µs | 8 | 8 | 8 | 0.016 | 0.915 | -34.5 | -36.2 |
+| fast_hot_low | 1 µs | 8 | 8 | 8 | 0.026 | 0.760 | -45.5 | -44.0 |
+| slow_mos_fast_rc | 1 µs | 8 | 8 | 8 | 0.029 | 0.912 | -51.2 | -52.5 |
+| fast_mos_slow_rc | 1 µs | 0.023 | 0.807 | 0.807 | 0.015 | 0.622 | -16.5 | -16.4 |
+| tt | 100 µs | 8 | 107 | 107 | 0.016 | 77.5 | -24.0 | -24.2 |
+| slow_cold | 100 µs | 8 | 107 | 107 | 0.016 | 91.5 | -34.5 | -36.2 |
+
+The loop does not latch at any corner. Released from VDD, every output is back at its end state within 29 ns, and after a 1 µs ramp within 0.92 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps. Under the 100 µs ramp the outputs reach their end state once the supply passes about 0.93 V (tt) and 0.99 V (slow_cold).
+
+The row is missed, however, because the end state is not at vcm. Both pairs settle 16 to 53 mV below vcm, which is the static error of the CMFB. The loop benches show the same error with each op-amp alone (`out_cm_mv` of -22.8 mV for OA1 and -23.8 mV for OA2 at tt on the schematic). `settle_us` therefore reads the 8 µs stop time at tt and slow, and the row is met only at fast (0.80 µs). It stays listed in `signoff/pending` until the CMFB holds the outputs within 20 mV of vcm.
+
+One run of the bench on the extracted cells takes 50 to 62 s of wall time with the 1 µs ramp, and 320 to 330 s with the 100 µs ramp, on one core each.
