@@ -4,16 +4,24 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import opamp
+from wintab.blocks import bias, opamp
+from wintab.primitives import mirror
 from wintab.views.lef import write_lef
 
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
               "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
               "vs": "OUTPUT", "vsg": "INPUT"}
 
+# Cells whose ports differ in direction from the op-amp's
+CELL_DIRECTIONS = {
+    "bias": {"ibp1": "OUTPUT", "ibp2": "OUTPUT", "ibo1": "OUTPUT", "ibo2": "OUTPUT", "vcm": "OUTPUT"},
+    "mirror": {"in": "INPUT", "out": "OUTPUT"},
+}
+
 
 def cells():
-    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True)]
+    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
+            bias.bias(), mirror.default()]
 
 
 def build(root, names=None):
@@ -27,7 +35,8 @@ def build(root, names=None):
             handle.write(cell.spice())
         drawing = cell.draw()
         drawing.write(os.path.join(root, "gds", f"{cell.name}.gds"))
-        write_lef(drawing, cell.pins, DIRECTIONS, os.path.join(root, "lef", f"{cell.name}.lef"))
+        directions = {**DIRECTIONS, **CELL_DIRECTIONS.get(cell.name, {})}
+        write_lef(drawing, cell.pins, directions, os.path.join(root, "lef", f"{cell.name}.lef"))
 
 
 def main(argv=None):
