@@ -10,7 +10,7 @@ from wintab.primitives.mirror import Branch, Mirror
 PORTS = ["ibp1", "ibp2", "ibo1", "ibo2", "vcm", "vdd", "vss"]
 
 SHEET = 260.0
-RESISTOR_WIDTH = 1.0
+RESISTOR_WIDTH = 0.5
 SEGMENT_MAX = 15.0
 MIM_DENSITY = 1.5e-15
 
@@ -43,8 +43,8 @@ class Bias(units.Checked):
 
     # Passives
     beta_resistor: float = units.field(units.RESISTANCE, 7.0e3)
-    sense_resistor: float = units.field(units.RESISTANCE, 39.0e3)
-    startup_resistor: float = units.field(units.RESISTANCE, 5.2e3)
+    sense_resistor: float = units.field(units.RESISTANCE, 39.7e3)
+    startup_resistor: float = units.field(units.RESISTANCE, 50e3)
     divider_unit: float = units.field(units.RESISTANCE, 2.34e3)
     divider_top: int = units.field(units.COUNT, 18)
     divider_bottom: int = units.field(units.COUNT, 7)
@@ -121,7 +121,7 @@ class Bias(units.Checked):
 
         # Start-up, switched off by the running reference
         mos("MSU2", "nmos", 1e-6, 1e-6, "sug", "vnb", "vss", "vss")
-        mos("MSU3", "nmos", 1e-6, 1e-6, "vpb", "sug", "sus", "vss")
+        mos("MSU3", "nmos", 1e-6, 1e-6, "sud", "sug", "vss", "vss")
 
         parts.extend(self.passives())
         return parts
@@ -139,7 +139,7 @@ class Bias(units.Checked):
         unit_length = round(self.divider_unit / SHEET * RESISTOR_WIDTH, 2)
         return [
             string("RS", self.beta_resistor, "ns", "vss"),
-            string("RSU", self.startup_resistor, "sus", "vss"),
+            string("RSU", self.startup_resistor, "vpb", "sud"),
             string("R2", self.sense_resistor, "vdd", "sense"),
             Resistor("RT", self.divider_top, RESISTOR_WIDTH, unit_length, "vdd", "vcm"),
             Resistor("RB", self.divider_bottom, RESISTOR_WIDTH, unit_length, "vcm", "vss"),
