@@ -113,10 +113,12 @@ fixed on paper but not yet exercised.
        varies by at most 1.3 times over every corner and crossing. The
        budget is 1.8 mA at tt and 2.75 mA at slow_mos_fast_rc.
      - Partly now. The op-amp takes its output-stage current on ``ibo``,
-       apart from the first-stage and CMFB reference on ``ibp``, so the bias
-       cell of a later part can drive the output stages separately. The op
-       bench at every corner and the four crossings comes later with the
-       section.
+       apart from the first-stage and CMFB reference on ``ibp``. The bias
+       cell feeds ``ibo`` from a Vsg/R reference, held by the bias_ibo row
+       (22 to 28.6 µA at tt, slow and fast). Over all seven corners the
+       extracted ``ibo`` spans 1.34 times, short of the 1.3 of the fix (see
+       the bias document, section Results). The op bench at every corner
+       and the four crossings comes later with the section.
    * - 7\. Quarter-width pair fault (the design review of the architecture,
        finding 7)
      - Serious, for an acceptance line
@@ -184,5 +186,6 @@ Each was run as the shortest simulation that could show it.
      - The same study, with a 20 µA rppd divider and the two 3.2 kΩ loads.
      - Holds. vcm moves 7.50 mV per mV of offset at tt and 8.17 at
        slow_cold. At slow_cold, 15 mV of offset takes vcm to 0.425 V.
-     - The rule (vcm drives gates only, bench loads return to their own
-       source) is on the bias cell's pending row.
+     - The bias document states the rule (vcm drives gates only, bench
+       loads return to their own source), and the bias bench loads vcm with
+       a capacitor alone. The section's benches come later.

@@ -33,6 +33,9 @@ make test      # runs the tests
 | `wintab/mimcap.py` | MIM capacitors brought down to Metal4 |
 | `wintab/gmid.py` | gm/ID tables and device sizing |
 | `wintab/blocks/opamp.py` | the two-stage op-amp, in the sizes OA1 and OA2 |
+| `wintab/blocks/bias.py` | the constant-gm and Vsg/R references and the vcm divider |
+| `wintab/primitives/mirror.py` | the ratioed current mirror |
+| `wintab/floorplan.py` | rows of parts with their channels, wells and rings |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
 | `data/gmid/` | gm/ID tables written by `tools/gmid_sweep.py` |
