@@ -4,16 +4,20 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import opamp
+from wintab.blocks import bank, opamp
+from wintab.primitives import rppd_array
 from wintab.views.lef import write_lef
 
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
               "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
-              "vs": "OUTPUT", "vsg": "INPUT"}
+              "vs": "OUTPUT", "vsg": "INPUT", "top": "INOUT", "sum": "INOUT",
+              "b0": "INPUT", "b1": "INPUT", "b2": "INPUT",
+              **{f"g{index}": "INPUT" for index in range(bank.CODES)}}
 
 
 def cells():
-    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True)]
+    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
+            bank.Bank(), rppd_array.RppdArray()]
 
 
 def build(root, names=None):
@@ -25,6 +29,8 @@ def build(root, names=None):
         print(f"building {cell.name}", flush=True)
         with open(os.path.join(root, "spice", f"{cell.name}.spice"), "w") as handle:
             handle.write(cell.spice())
+        if not hasattr(cell, "draw"):
+            continue
         drawing = cell.draw()
         drawing.write(os.path.join(root, "gds", f"{cell.name}.gds"))
         write_lef(drawing, cell.pins, DIRECTIONS, os.path.join(root, "lef", f"{cell.name}.lef"))

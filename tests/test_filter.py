@@ -1,0 +1,137 @@
+# Filter formulas and the code ladder
+
+import cmath
+import math
+
+import pytest
+
+from wintab.design import filter as design
+from wintab.primitives.rppd_array import RppdArray
+
+C1 = 22 * 93.4e-15
+C2 = 13 * 93.4e-15
+LOW_SUPPLY = ["slow", "slow_cold", "fast_hot_low", "slow_mos_fast_rc", "fast_1v08"]
+
+
+@pytest.fixture(scope="module")
+def ladder():
+    array = RppdArray()
+    return design.Ladder(array.taps, tuple(array.switch_widths()), design.corners())
+
+
+def test_f0_and_q_by_hand():
+    print("f0 and Q at 3.2 kOhm against a hand calculation")
+    # 2 pi 3200 sqrt(2.0548p 1.2142p) = 3.17592e-8 s
+    assert design.natural_frequency(3200, C1, C2) == pytest.approx(31.4870e6, rel=1e-4)
+    assert design.quality(C1, C2) == pytest.approx(1.30089, rel=1e-5)
+    assert design.f3db_ratio(1.3) == pytest.approx(1.3882, rel=1e-4)
+    assert design.f3db_ratio(1 / math.sqrt(2)) == pytest.approx(1.0)
+
+
+def test_response_sign_and_phase():
+    print("H is +1 at DC and -90 degrees at f0")
+    low = design.response(1e3, 3200, C1, C2)
+    assert low.real == pytest.approx(1.0, rel=1e-6)
+    assert abs(low.imag) < 1e-3
+    at_f0 = design.response(design.natural_frequency(3200, C1, C2), 3200, C1, C2)
+    assert math.degrees(cmath.phase(at_f0)) == pytest.approx(-90.0, abs=1e-6)
+    assert abs(at_f0) == pytest.approx(design.quality(C1, C2), rel=1e-9)
+
+
+def test_ladder_is_units_plus_switch(ladder):
+    print("R_k against the sum of its units and its switch")
+    array = RppdArray()
+    for name, corner in ladder.corners.items():
+        expected = [count * corner.unit + corner.switch * 10.0 / width
+                    for count, width in zip(array.taps, array.switch_widths())]
+        assert ladder.resistances(name) == pytest.approx(expected, rel=1e-12)
+    tt = ladder.resistances("tt")
+    assert tt[0] == pytest.approx(2500, rel=0.05)
+    assert tt[-1] == pytest.approx(4000, rel=0.05)
+
+
+def test_drawn_ladder_meets_its_margins(ladder):
+    print("drawn ladder: nearest-code error and margins at 1.08 V")
+    assert ladder.nearest_error() <= design.NEAREST_TARGET
+    (low, _), (high, _) = ladder.check(LOW_SUPPLY)
+    assert low >= design.MARGIN_MIN and high >= design.MARGIN_MIN
+
+
+def _scaled(ladder, factor):
+    return design.Ladder(ladder.counts, ladder.switch_widths, ladder.corners, factor=factor)
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_margin_just_past_two_percent(ladder, end):
+    print(f"margin at the {'code 0' if end == 0 else 'code 7'} end across 2%")
+    margins = ladder.worst_margins(LOW_SUPPLY)
+    margin = margins[end][0]
+    # code 0 margin grows with the factor, code 7 margin shrinks
+    edge = ladder.factor * ((1 + design.MARGIN_MIN) / (1 + margin)) ** (1 if end == 0 else -1)
+    inside = _scaled(ladder, edge * (1.0001 if end == 0 else 0.9999))
+    outside = _scaled(ladder, edge * (0.9999 if end == 0 else 1.0001))
+    inside.check(LOW_SUPPLY)
+    with pytest.raises(design.FilterError, match="code 0" if end == 0 else "code 7"):
+        outside.check(LOW_SUPPLY)
+
+
+def _two_corners(first, second):
+    table = {name: dict(design.DEVICE_CORNERS["tt"]) for name in (first, second)}
+    table["hot"]["unit"] *= 1.2
+    table["cold"]["unit"] *= 0.8
+    return design.corners(table)
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_worst_margin_in_both_orders(ladder, order):
+    corners = _two_corners(*order)
+    both = design.Ladder(ladder.counts, ladder.switch_widths, corners)
+    (low, low_corner), (high, high_corner) = both.worst_margins(list(order))
+    assert low_corner == "hot" and high_corner == "cold"
+    assert low == pytest.approx(both.margins("hot")[0])
+    assert high == pytest.approx(both.margins("cold")[1])
+
+
+@pytest.mark.parametrize("frequencies, worst", [
+    ([50.0, 40.0, 38.0], 10 / 90), ([50.0, 48.0, 38.0], 10 / 86)])
+def test_worst_nearest_error_in_both_orders(frequencies, worst):
+    assert design.worst_nearest_error(frequencies) == pytest.approx(worst)
+
+
+def test_best_counts_keep_the_largest_step_least():
+    counts = design.best_counts(42, 65)
+    assert counts == (42, 45, 48, 51, 54, 57, 61, 65)
+    assert design.widest_counts(42) == counts
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"switch": None}, "switch"), ({"mim": "abc"}, "mim"), ({"unit": -59.0}, "unit"),
+    ({"w10_l10": 100.0}, "longer unit")])
+def test_bad_corner_raises(change, match):
+    row = dict(design.DEVICE_CORNERS["tt"])
+    row.update(change)
+    if change.get("switch", 0) is None:
+        del row["switch"]
+    with pytest.raises(design.FilterError, match=match):
+        design.corners({"tt": row})
+
+
+@pytest.mark.parametrize("counts, widths, match", [
+    ((42, 42, 48), (15.0, 14.0, 13.0), "does not grow"),
+    ((42, 45.5, 48), (15.0, 14.0, 13.0), "whole unit count"),
+    ((42, 45, 48), (15.0, 14.0), "pair up"),
+    ((42, 45, 48), (15.0, "wide", 13.0), "switch_widths")])
+def test_bad_ladder_raises(counts, widths, match):
+    with pytest.raises(design.FilterError, match=match):
+        design.Ladder(counts, widths, design.corners())
+
+
+def test_unknown_corner_and_bad_inputs_raise(ladder):
+    with pytest.raises(design.FilterError, match="unknown corner"):
+        ladder.resistances("nokit")
+    with pytest.raises(design.FilterError, match="r"):
+        design.natural_frequency(0, C1, C2)
+    with pytest.raises(design.FilterError, match="c2"):
+        design.quality(C1, "1p")
+    with pytest.raises(design.FilterError, match="no device corners"):
+        design.corners({})

@@ -1,0 +1,122 @@
+# Resistor bank with its 3-to-8 decoder
+
+import dataclasses
+import re
+
+from wintab import units
+from wintab.devices import Mos
+from wintab.primitives.rppd_array import RppdArray
+
+PORTS = ["top", "sum", "b0", "b1", "b2", "vdd", "vss"]
+BITS = 3
+CODES = 2 ** BITS
+
+LOGIC_WIDTH = units.Quantity("m", 0.3e-6, 5e-6)
+LOGIC_LENGTH = units.Quantity("m", 0.13e-6, 1e-6)
+
+
+@dataclasses.dataclass
+class Bank(units.Checked):
+    name: str = "bank"
+    array: RppdArray = dataclasses.field(default_factory=RppdArray)
+    nmos_width: float = units.field(LOGIC_WIDTH, 0.5e-6)
+    pmos_width: float = units.field(LOGIC_WIDTH, 1.0e-6)
+    stack_width: float = units.field(LOGIC_WIDTH, 1.5e-6)
+    logic_length: float = units.field(LOGIC_LENGTH, 0.13e-6)
+
+    def __post_init__(self):
+        super().__post_init__()
+        if not isinstance(self.array, RppdArray):
+            raise units.QuantityError(f"array: {self.array!r} is not an RppdArray")
+        if len(self.array.taps) != CODES:
+            raise units.QuantityError(f"array: {len(self.array.taps)} taps, expected {CODES}")
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    @staticmethod
+    def literals(code):
+        """Gate inputs of the NOR that selects a code: b_i where bit i is 0, its inverse where 1."""
+        return [f"b{bit}n" if code >> bit & 1 else f"b{bit}" for bit in range(BITS)]
+
+    def decoder(self):
+        length = self.logic_length * 1e6
+        nmos, pmos, stack = self.nmos_width * 1e6, self.pmos_width * 1e6, self.stack_width * 1e6
+        parts = []
+
+        # Input inverters
+        for bit in range(BITS):
+            parts.append(Mos(f"MIN{bit}", "nmos", nmos, length, 1, f"b{bit}n", f"b{bit}", "vss", "vss"))
+            parts.append(Mos(f"MIP{bit}", "pmos", pmos, length, 1, f"b{bit}n", f"b{bit}", "vdd", "vdd"))
+
+        # One three-input NOR for each code, series PMOS from vdd down to the gate line
+        for code in range(CODES):
+            inputs = self.literals(code)
+            output = f"g{code}"
+            chain = ["vdd", f"d{code}a", f"d{code}b", output]
+            for index, signal in enumerate(inputs):
+                parts.append(Mos(f"MN{code}_{index}", "nmos", nmos, length, 1, output, signal, "vss", "vss"))
+                parts.append(Mos(f"MP{code}_{index}", "pmos", stack, length, 1,
+                                 chain[index + 1], signal, chain[index], "vdd"))
+        return parts
+
+    def spice(self):
+        lines = [f"* {self.name}: rppd resistor bank with its 3-to-8 decoder, written by wintab.blocks.bank",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += self.array.spice_lines()
+        lines += [part.spice() for part in self.decoder()]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+def evaluate(netlist, inputs, outputs, supply="vdd", ground="vss"):
+    """Logic levels of the outputs of a static CMOS netlist, by switch-level relaxation.
+
+    inputs maps nets to 0 or 1. An output driven to both rails, or to neither, raises.
+    """
+    devices = []
+    for line in netlist.splitlines():
+        match = MOS_LINE.match(line)
+        if match:
+            drain, gate, source, model = match.groups()
+            devices.append((model.endswith("nmos"), drain, gate, source))
+    if not devices:
+        raise ValueError("the netlist holds no transistor")
+    levels = dict(inputs)
+    levels[supply], levels[ground] = 1, 0
+    for _ in range(len(devices) + 1):
+        reach = {level: _reached(devices, levels, rail, {supply, ground} - {rail})
+                 for rail, level in ((supply, 1), (ground, 0))}
+        update = {}
+        for net in reach[0] | reach[1]:
+            if net in inputs or net in (supply, ground):
+                continue
+            if net in reach[0] and net in reach[1]:
+                raise ValueError(f"{net} is driven to both rails")
+            update[net] = 1 if net in reach[1] else 0
+        if all(levels.get(net) == level for net, level in update.items()):
+            break
+        levels.update(update)
+    missing = [net for net in outputs if net not in levels]
+    if missing:
+        raise ValueError(f"nothing drives {', '.join(missing)}")
+    return {net: levels[net] for net in outputs}
+
+
+MOS_LINE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_nmos|sg13_lv_pmos)\b")
+
+
+def _reached(devices, levels, rail, stops):
+    reached = {rail}
+    frontier = [rail]
+    while frontier:
+        net = frontier.pop()
+        for is_nmos, drain, gate, source in devices:
+            if levels.get(gate) != (1 if is_nmos else 0):
+                continue
+            for a, b in ((drain, source), (source, drain)):
+                if a == net and b not in reached and b not in stops:
+                    reached.add(b)
+                    frontier.append(b)
+    return reached

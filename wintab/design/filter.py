@@ -1,0 +1,284 @@
+# Biquad f0, Q and the code ladder from R and C
+
+import cmath
+import dataclasses
+import math
+
+TARGET_F3DB = 40e6
+TARGET_Q = 1.3
+WINDOW = 0.05
+NEAREST_BUDGET = 0.036
+NEAREST_TARGET = 0.035
+MARGIN_MIN = 0.02
+SECTION_FACTOR = 0.92
+
+MIM_UNIT = 93.4e-15
+C1_UNITS = 22
+C2_UNITS = 13
+
+SWITCH_REFERENCE_WIDTH = 10.0
+UNIT_LENGTH_MIN = 0.5
+WIDTH_OFFSET = 0.006
+
+# Device corners from `signoff sim signoff/biquad.toml device_corners --schematic --corner NAME`
+# (benches/device_corners.sp), and for fast_1v08 the fast corner with `--at vdd=1.08`.
+# Resistances are in ohm: rppd units of w 1 um at l 0.5 and 1 um, the drawn unit
+# (w 3.36 um, l 0.5 um), and the 10 um / 0.13 um switch (ng 2) with its source at 0.28 VDD.
+# The MIM unit (7.84 um square) is in fF.
+DEVICE_CORNERS = {
+    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453},
+    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71},
+    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213},
+    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65},
+    "fast_hot_low": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 155.99,
+                     "mim": 84.264},
+    "slow_mos_fast_rc": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 221.22,
+                         "mim": 84.264},
+    "fast_mos_slow_rc": {"vdd": 1.32, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 90.874,
+                         "mim": 102.65},
+    "fast_1v08": {"vdd": 1.08, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 149.3,
+                  "mim": 84.213},
+}
+DRAWN_UNIT = (3.36, 0.5)
+
+
+class FilterError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FilterError(f"{name}: {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise FilterError(f"{name}: {value!r} is not a positive finite number")
+    return float(value)
+
+
+# Section response
+def natural_frequency(r, c1, c2):
+    """f0 in Hz of the Thomas loop with every resistor equal to r."""
+    r, c1, c2 = _positive("r", r), _positive("c1", c1), _positive("c2", c2)
+    return 1 / (2 * math.pi * r * math.sqrt(c1 * c2))
+
+
+def quality(c1, c2):
+    return math.sqrt(_positive("c1", c1) / _positive("c2", c2))
+
+
+def response(frequency, r, c1, c2):
+    """H at a frequency, from (inp - inn) to (lpp - lpn) with the ports as built."""
+    w0 = 2 * math.pi * natural_frequency(r, c1, c2)
+    q = quality(c1, c2)
+    s = 2j * math.pi * _positive("frequency", frequency)
+    return w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+def f3db_ratio(q):
+    """f-3dB over f0 of a second-order lowpass."""
+    q = _positive("q", q)
+    a = 1 - 1 / (2 * q * q)
+    return math.sqrt(a + math.sqrt(a * a + 1))
+
+
+def f3db(r, c1, c2, factor=SECTION_FACTOR):
+    return _positive("factor", factor) * natural_frequency(r, c1, c2) * f3db_ratio(quality(c1, c2))
+
+
+def ideal_resistance(f, c1, c2, factor=SECTION_FACTOR):
+    """The resistance that puts f-3dB at f."""
+    return f3db(1.0, c1, c2, factor) / _positive("f", f)
+
+
+# Device corners
+@dataclasses.dataclass(frozen=True)
+class DeviceCorner:
+    name: str
+    vdd: float
+    unit: float
+    switch: float
+    mim: float
+    sheet: float
+    head: float
+
+    @classmethod
+    def from_table(cls, name, row):
+        if not isinstance(row, dict):
+            raise FilterError(f"{name}: {row!r} is not a table of figures")
+        wanted = ("vdd", "w10_l05", "w10_l10", "unit", "switch", "mim")
+        missing = [key for key in wanted if key not in row]
+        if missing:
+            raise FilterError(f"{name}: missing {', '.join(missing)}")
+        values = {key: _positive(f"{name}.{key}", row[key]) for key in wanted}
+        body = values["w10_l10"] - values["w10_l05"]
+        if body <= 0:
+            raise FilterError(f"{name}: the longer unit is not the larger resistance")
+        sheet = body * (1 + WIDTH_OFFSET) / 0.5
+        head = values["w10_l05"] - body
+        return cls(name, values["vdd"], values["unit"], values["switch"], values["mim"] * 1e-15, sheet, head)
+
+    def unit_resistance(self, width, length):
+        """rppd unit of width and length in um, from the fitted sheet and head resistance."""
+        width, length = _positive("width", width), _positive("length", length)
+        return self.sheet * length / (width + WIDTH_OFFSET) + self.head / width
+
+
+def corners(table=None):
+    table = DEVICE_CORNERS if table is None else table
+    if not table:
+        raise FilterError("no device corners")
+    return {name: DeviceCorner.from_table(name, row) for name, row in table.items()}
+
+
+# Code ladder
+@dataclasses.dataclass
+class Ladder:
+    counts: tuple
+    switch_widths: tuple
+    corners: dict
+    factor: float = SECTION_FACTOR
+    unit: tuple = DRAWN_UNIT
+
+    def __post_init__(self):
+        if len(self.counts) != len(self.switch_widths) or len(self.counts) < 2:
+            raise FilterError("counts and switch widths do not pair up")
+        for index, count in enumerate(self.counts):
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise FilterError(f"counts[{index}]: {count!r} is not a whole unit count")
+            if index and count <= self.counts[index - 1]:
+                raise FilterError(f"counts[{index}]: {count} does not grow")
+        for index, width in enumerate(self.switch_widths):
+            _positive(f"switch_widths[{index}]", width)
+        if not self.corners:
+            raise FilterError("no device corners")
+        _positive("factor", self.factor)
+
+    def unit_resistance(self, corner):
+        """The drawn unit as measured, any other size from the sheet and head fit."""
+        device = self._corner(corner)
+        if tuple(self.unit) == DRAWN_UNIT:
+            return device.unit
+        return device.unit_resistance(*self.unit)
+
+    def resistances(self, corner):
+        """R_k in ohm at a corner: the units of each tap plus its switch."""
+        device = self._corner(corner)
+        unit = self.unit_resistance(corner)
+        return [count * unit + device.switch * SWITCH_REFERENCE_WIDTH / width
+                for count, width in zip(self.counts, self.switch_widths)]
+
+    def frequencies(self, corner):
+        device = self._corner(corner)
+        c1 = C1_UNITS * device.mim
+        c2 = C2_UNITS * device.mim
+        return [f3db(r, c1, c2, self.factor) for r in self.resistances(corner)]
+
+    def _corner(self, name):
+        if name not in self.corners:
+            raise FilterError(f"unknown corner {name!r}")
+        return self.corners[name]
+
+    def nearest_error(self, corner="tt"):
+        """Worst distance of the nearest code from a target anywhere between two codes."""
+        return worst_nearest_error(self.frequencies(corner))
+
+    def margins(self, corner):
+        """Span left beyond a corner at the fast end of the codes (code 0) and the slow end (code 7)."""
+        error = max(self.nearest_error(name) for name in self.corners)
+        frequencies = self.frequencies(corner)
+        low_end = frequencies[0] / (TARGET_F3DB * (1 - error)) - 1
+        high_end = TARGET_F3DB * (1 + error) / frequencies[-1] - 1
+        return low_end, high_end
+
+    def report(self, names=None):
+        names = list(self.corners) if names is None else names
+        rows = {}
+        for name in names:
+            low_end, high_end = self.margins(name)
+            rows[name] = {"r": self.resistances(name), "f3db": self.frequencies(name),
+                          "code0_margin": low_end, "code7_margin": high_end}
+        return rows
+
+    def worst_margins(self, names):
+        """The least code 0 and code 7 margins over the corners named, with the corner of each."""
+        if not names:
+            raise FilterError("no corner to judge")
+        low = min(((self.margins(name)[0], name) for name in names))
+        high = min(((self.margins(name)[1], name) for name in names))
+        return low, high
+
+    def check(self, names, minimum=MARGIN_MIN):
+        (low, low_corner), (high, high_corner) = self.worst_margins(names)
+        if low < minimum:
+            raise FilterError(f"code 0 leaves {low * 100:.2f}% beyond {low_corner}, under {minimum * 100:g}%")
+        if high < minimum:
+            raise FilterError(f"code 7 leaves {high * 100:.2f}% beyond {high_corner}, under {minimum * 100:g}%")
+        return (low, low_corner), (high, high_corner)
+
+
+def worst_nearest_error(frequencies):
+    if len(frequencies) < 2:
+        raise FilterError("a ladder needs two codes")
+    worst = 0.0
+    for high, low in zip(frequencies, frequencies[1:]):
+        _positive("f", high)
+        _positive("f", low)
+        if not high > low:
+            raise FilterError("the codes do not fall in frequency")
+        step = high / low
+        worst = max(worst, (step - 1) / (step + 1))
+    return worst
+
+
+# Unit counts
+def best_counts(first, last, codes=8):
+    """Counts from first to last units whose largest step is least."""
+    if not (isinstance(first, int) and isinstance(last, int)) or first < 1 or last < first + codes - 1:
+        raise FilterError(f"no ladder of {codes} codes from {first!r} to {last!r} units")
+    best = {first: (1.0, (first,))}
+    for _ in range(codes - 1):
+        following = {}
+        for count, (step, path) in best.items():
+            for nxt in range(count + 1, last + 1):
+                candidate = (max(step, nxt / count), path + (nxt,))
+                if nxt not in following or candidate < following[nxt]:
+                    following[nxt] = candidate
+        best = following
+    return best[last][1]
+
+
+def widest_counts(first, budget=NEAREST_TARGET, codes=8, step=1.07):
+    """The ladder from first units with the widest span whose nearest-code error fits the budget."""
+    chosen = None
+    ideal = round(first * step ** (codes - 1))
+    for last in range(first + codes - 1, ideal + 1):
+        counts = best_counts(first, last, codes)
+        steps = [b / a for a, b in zip(counts, counts[1:])]
+        error = max((s - 1) / (s + 1) for s in steps)
+        if error <= budget:
+            chosen = counts
+    return chosen
+
+
+def drawn_ladder():
+    from wintab.primitives.rppd_array import RppdArray
+    array = RppdArray()
+    return Ladder(array.taps, tuple(array.switch_widths()), corners(), unit=DRAWN_UNIT)
+
+
+def main():
+    ladder = drawn_ladder()
+    print(f"counts {ladder.counts}, switches {ladder.switch_widths} um, factor {ladder.factor}")
+    print(f"nearest-code error {ladder.nearest_error() * 100:.2f}% at tt")
+    for name, row in ladder.report().items():
+        resistances = " ".join(f"{value:6.0f}" for value in row["r"])
+        frequencies = " ".join(f"{value / 1e6:5.2f}" for value in row["f3db"])
+        print(f"{name:17s} R {resistances}  f-3dB {frequencies} MHz  "
+              f"margins {row['code0_margin'] * 100:5.2f}% {row['code7_margin'] * 100:5.2f}%")
+    low_supply = [name for name, corner in ladder.corners.items() if corner.vdd == 1.08]
+    (low, low_corner), (high, high_corner) = ladder.check(low_supply)
+    print(f"at 1.08 V: code 0 keeps {low * 100:.2f}% beyond {low_corner}, "
+          f"code 7 keeps {high * 100:.2f}% beyond {high_corner}")
+
+
+if __name__ == "__main__":
+    main()
