@@ -35,7 +35,7 @@ def test_only_kit_devices_and_no_multiplier(cell):
 def test_string_and_switches_follow_the_ladder(cell):
     text = cell.spice()
     units_drawn = [line for line in lines(text) if " rppd " in line]
-    assert len(units_drawn) == cell.array.taps[-1] + 2
+    assert len(units_drawn) == cell.array.taps[-1] + 2 * cell.array.rows
     for index, count in enumerate(cell.array.taps):
         assert re.search(rf"^XR{count} \S+ tap{index} vss rppd", text, re.M)
         switch = re.search(rf"^XS{index} tap{index} g{index} sum vss sg13_lv_nmos w=(\S+)u", text, re.M)
@@ -74,7 +74,7 @@ def test_bad_fields_raise(field, value):
 
 def test_bank_needs_eight_taps():
     with pytest.raises(units.QuantityError, match="8"):
-        bank.Bank(array=RppdArray(taps=(42, 45, 48, 51, 54, 57, 61)))
+        bank.Bank(array=RppdArray(taps=(42, 45, 48, 51, 54, 57, 63), row_units=21))
     with pytest.raises(units.QuantityError, match="RppdArray"):
         bank.Bank(array="rppd")
 
@@ -99,3 +99,32 @@ def test_decks_match_the_drawn_bank(cell):
     corners = (root / "benches" / "device_corners.sp").read_text()
     assert f"xr_unit n_unit vss vss rppd {unit} b=0" in corners
     assert design.DRAWN_UNIT == (round(array.unit_width * 1e6, 4), round(array.unit_length * 1e6, 4))
+
+
+@pytest.fixture(scope="module")
+def drawing(cell):
+    print("drawing the bank")
+    return cell.draw()
+
+
+def _instances(drawing):
+    counts = {}
+    for instance in drawing.cell.each_inst():
+        name = instance.cell.basic_name()
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+def test_every_device_placed_once(cell, drawing):
+    text = cell.spice()
+    counts = _instances(drawing)
+    assert counts.get("rppd") == len([line for line in lines(text) if " rppd " in line])
+    assert counts.get("nmos") == len([line for line in lines(text) if "sg13_lv_nmos" in line])
+    assert counts.get("pmos") == len([line for line in lines(text) if "sg13_lv_pmos" in line])
+
+
+def test_every_port_labelled(cell, drawing):
+    assert set(cell.pins) == set(bank.PORTS)
+    texts = {shape.text_string for layer in drawing.layers.values()
+             for shape in drawing.cell.shapes(layer).each() if shape.is_text()}
+    assert set(bank.PORTS) <= texts

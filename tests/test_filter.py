@@ -42,7 +42,7 @@ def test_ladder_is_units_plus_switch(ladder):
     print("R_k against the sum of its units and its switch")
     array = RppdArray()
     for name, corner in ladder.corners.items():
-        expected = [count * corner.unit + corner.switch * 10.0 / width
+        expected = [count * (corner.unit + corner.wiring) + corner.switch * 10.0 / width
                     for count, width in zip(array.taps, array.switch_widths())]
         assert ladder.resistances(name) == pytest.approx(expected, rel=1e-12)
     tt = ladder.resistances("tt")
@@ -106,7 +106,7 @@ def test_best_counts_keep_the_largest_step_least():
 
 @pytest.mark.parametrize("change, match", [
     ({"switch": None}, "switch"), ({"mim": "abc"}, "mim"), ({"unit": -59.0}, "unit"),
-    ({"w10_l10": 100.0}, "longer unit")])
+    ({"w10_l10": 100.0}, "longer unit"), ({"wiring": "1 ohm"}, "wiring")])
 def test_bad_corner_raises(change, match):
     row = dict(design.DEVICE_CORNERS["tt"])
     row.update(change)

@@ -85,3 +85,21 @@ def test_bad_taps_raise(taps, match):
 def test_missing_field_raises():
     with pytest.raises(units.QuantityError, match="missing"):
         RppdArray.from_dict({"name": "rppd_array", "unit_width": 3.36e-6})
+
+
+def test_every_device_placed_once(array):
+    print("drawing the array")
+    drawing = array.draw()
+    counts = {}
+    for instance in drawing.cell.each_inst():
+        counts[instance.cell.basic_name()] = counts.get(instance.cell.basic_name(), 0) + 1
+    devices = lines(array.spice())
+    assert counts == {"rppd": len([line for line in devices if " rppd " in line]),
+                      "nmos": len([line for line in devices if "sg13_lv_nmos" in line])}
+    assert set(array.pins) == set(array.ports)
+
+
+@pytest.mark.parametrize("row_units", [12, 11])
+def test_rows_must_fill(row_units):
+    with pytest.raises(units.QuantityError, match="row_units"):
+        RppdArray(row_units=row_units)

@@ -112,8 +112,9 @@ class Router:
             for pin in entry["pins"]:
                 track_y = entry["tracks"][pin.net]
                 if pin.kind == "stub":
-                    drawing.box("Metal2", pin.x - STUB / 2, pin.y - 0.145,
-                                pin.x + STUB / 2, track_y + 0.145)
+                    low, high = sorted((pin.y, track_y))
+                    drawing.box("Metal2", pin.x - STUB / 2, low - 0.145,
+                                pin.x + STUB / 2, high + 0.145)
                     drawing.via(2, pin.x, track_y)
                 elif pin.kind == "stack":
                     drawing.box("Metal2", pin.x - 0.19, track_y - 0.19, pin.x + 0.19, track_y + 0.19)

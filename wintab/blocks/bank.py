@@ -3,9 +3,9 @@
 import dataclasses
 import re
 
-from wintab import units
+from wintab import layout, units
 from wintab.devices import Mos
-from wintab.primitives.rppd_array import RppdArray
+from wintab.primitives.rppd_array import RppdArray, draw_devices, finish
 
 PORTS = ["top", "sum", "b0", "b1", "b2", "vdd", "vss"]
 BITS = 3
@@ -61,6 +61,43 @@ class Bank(units.Checked):
                                  chain[index + 1], signal, chain[index], "vdd"))
         return parts
 
+    def floorplan(self):
+        """Rows bottom to top: decoder PMOS in their well, decoder NMOS, then the array."""
+        parts = self.decoder()
+        return [("vdd", [part for part in parts if part.kind == "pmos"]),
+                (None, [part for part in parts if part.kind == "nmos"])]
+
+    def draw(self):
+        drawing = layout.Drawing(self.name)
+        router = layout.Router(drawing)
+        left = 3.4
+        well_left = left - 1.6
+
+        # Decoder PMOS in an n-well with its ntap ring
+        bottom = 1.6
+        pins, top, right = draw_devices(drawing, self.floorplan()[0][1], left, bottom + 1.6)
+        channel_top, _ = router.channel(top, pins)
+        router.channels[-1]["pins"].append(layout.Pin("vdd", well_left + 0.18, 0, "stack"))
+        well_top = channel_top + 0.6
+        well_right = right + 0.6
+        drawing.box("NWell", well_left - 0.24, bottom - 0.24, well_right + 0.24, well_top + 0.24)
+        layout.ring(drawing, well_left, bottom, well_right, well_top, "ntap")
+
+        # Decoder NMOS
+        y = well_top + 3.2
+        pins, top, _ = draw_devices(drawing, self.floorplan()[1][1], left, y + 0.4)
+        channel_top, _ = router.channel(top, pins)
+
+        # Switches and string
+        self.array.draw_rows(drawing, router, left, channel_top + 1.0)
+        finish(self, drawing, router, {"top": ("Metal2", self.array.top_box),
+                                       "sum": ("Metal3", self.array.sum_box)})
+
+        # The ring alone leaves the middle of the decoder NMOS row over 20 um from a tie (LU.b)
+        ring_left, _, ring_right, _ = self.ring
+        tap_bar(drawing, ring_left, ring_right, well_top + 1.2)
+        return drawing
+
     def spice(self):
         lines = [f"* {self.name}: rppd resistor bank with its 3-to-8 decoder, written by wintab.blocks.bank",
                  f".subckt {self.name} {' '.join(self.ports)}"]
@@ -68,6 +105,17 @@ class Bank(units.Checked):
         lines += [part.spice() for part in self.decoder()]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def tap_bar(drawing, x1, x2, y, width=0.36):
+    """A ptap strip from x1 to x2 with its bottom at y, joined to the ring at both ends."""
+    drawing.box("Activ", x1, y, x2, y + width)
+    drawing.box("pSD", x1 - 0.03, y - 0.03, x2 + 0.03, y + width + 0.03)
+    drawing.box("Metal1", x1 + 0.02, y + 0.02, x2 - 0.02, y + width - 0.02)
+    start, stop = x1 + width + 0.3, x2 - width - 0.3
+    count = int((stop - start) / 0.5) + 1
+    for index in range(count):
+        drawing.square("Cont", start + index * 0.5, y + width / 2, 0.16)
 
 
 def evaluate(netlist, inputs, outputs, supply="vdd", ground="vss"):

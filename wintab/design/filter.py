@@ -24,20 +24,22 @@ WIDTH_OFFSET = 0.006
 # (benches/device_corners.sp), and for fast_1v08 the fast corner with `--at vdd=1.08`.
 # Resistances are in ohm: rppd units of w 1 um at l 0.5 and 1 um, the drawn unit
 # (w 3.36 um, l 0.5 um), and the 10 um / 0.13 um switch (ng 2) with its source at 0.28 VDD.
-# The MIM unit (7.84 um square) is in fF.
+# The MIM unit (7.84 um square) is in fF. wiring is what each unit gains in the extracted bank
+# (bridges and the heads' contacts), in ohm: the code 0 to code 7 difference of
+# `signoff sim signoff/biquad.toml bank --corner NAME` less that of the schematic bank above, over 23 units.
 DEVICE_CORNERS = {
-    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453},
-    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71},
-    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213},
-    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65},
+    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453, "wiring": 0.987},
+    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71, "wiring": 1.239},
+    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213, "wiring": 0.817},
+    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65, "wiring": 0.817},
     "fast_hot_low": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 155.99,
-                     "mim": 84.264},
+                     "mim": 84.264, "wiring": 1.239},
     "slow_mos_fast_rc": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 221.22,
-                         "mim": 84.264},
+                         "mim": 84.264, "wiring": 1.239},
     "fast_mos_slow_rc": {"vdd": 1.32, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 90.874,
-                         "mim": 102.65},
+                         "mim": 102.65, "wiring": 0.817},
     "fast_1v08": {"vdd": 1.08, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 149.3,
-                  "mim": 84.213},
+                  "mim": 84.213, "wiring": 0.817},
 }
 DRAWN_UNIT = (3.36, 0.5)
 
@@ -97,6 +99,7 @@ class DeviceCorner:
     unit: float
     switch: float
     mim: float
+    wiring: float
     sheet: float
     head: float
 
@@ -104,7 +107,7 @@ class DeviceCorner:
     def from_table(cls, name, row):
         if not isinstance(row, dict):
             raise FilterError(f"{name}: {row!r} is not a table of figures")
-        wanted = ("vdd", "w10_l05", "w10_l10", "unit", "switch", "mim")
+        wanted = ("vdd", "w10_l05", "w10_l10", "unit", "switch", "mim", "wiring")
         missing = [key for key in wanted if key not in row]
         if missing:
             raise FilterError(f"{name}: missing {', '.join(missing)}")
@@ -114,7 +117,8 @@ class DeviceCorner:
             raise FilterError(f"{name}: the longer unit is not the larger resistance")
         sheet = body * (1 + WIDTH_OFFSET) / 0.5
         head = values["w10_l05"] - body
-        return cls(name, values["vdd"], values["unit"], values["switch"], values["mim"] * 1e-15, sheet, head)
+        return cls(name, values["vdd"], values["unit"], values["switch"], values["mim"] * 1e-15,
+                   values["wiring"], sheet, head)
 
     def unit_resistance(self, width, length):
         """rppd unit of width and length in um, from the fitted sheet and head resistance."""
@@ -160,9 +164,9 @@ class Ladder:
         return device.unit_resistance(*self.unit)
 
     def resistances(self, corner):
-        """R_k in ohm at a corner: the units of each tap plus its switch."""
+        """R_k in ohm at a corner: the units of each tap with their wiring, plus its switch."""
         device = self._corner(corner)
-        unit = self.unit_resistance(corner)
+        unit = self.unit_resistance(corner) + device.wiring
         return [count * unit + device.switch * SWITCH_REFERENCE_WIDTH / width
                 for count, width in zip(self.counts, self.switch_widths)]
 
@@ -259,6 +263,38 @@ def widest_counts(first, budget=NEAREST_TARGET, codes=8, step=1.07):
     return chosen
 
 
+def centred_width(counts, switch_widths, table, names, length=UNIT_LENGTH_MIN):
+    """Unit width in um, on a 0.01 um grid, that best balances the two end margins."""
+    best = None
+    for step in range(50, 1001):
+        ladder = Ladder(tuple(counts), tuple(switch_widths), table, unit=(step / 100, length))
+        (low, _), (high, _) = ladder.worst_margins(names)
+        if best is None or min(low, high) > best[0]:
+            best = (min(low, high), step / 100, ladder)
+    return best[1], best[2]
+
+
+def study(firsts=(20, 25, 30, 35, 40, 42, 45, 50), column_gap=0.85, row_height=2.62):
+    """Nearest-code error, span, margins and string area for each unit count at code 0."""
+    from wintab.primitives.rppd_array import RppdArray
+    table = corners()
+    names = [name for name, corner in table.items() if corner.vdd == 1.08]
+    rows = []
+    for first in firsts:
+        counts = widest_counts(first)
+        if counts is None:
+            rows.append({"first": first, "counts": None})
+            continue
+        widths = RppdArray(taps=counts, row_units=1).switch_widths()
+        width, ladder = centred_width(counts, widths, table, names)
+        (low, _), (high, _) = ladder.worst_margins(names)
+        units_drawn = counts[-1] * (1 + 2 / 13)
+        rows.append({"first": first, "counts": counts, "error": ladder.nearest_error(),
+                     "span": counts[-1] / counts[0], "width": width, "code0_margin": low,
+                     "code7_margin": high, "string_um2": units_drawn * (width + column_gap) * row_height})
+    return rows
+
+
 def drawn_ladder():
     from wintab.primitives.rppd_array import RppdArray
     array = RppdArray()
@@ -278,6 +314,16 @@ def main():
     (low, low_corner), (high, high_corner) = ladder.check(low_supply)
     print(f"at 1.08 V: code 0 keeps {low * 100:.2f}% beyond {low_corner}, "
           f"code 7 keeps {high * 100:.2f}% beyond {high_corner}")
+
+    # Unit count study
+    print("N0  counts                             error  span   w um  code0  code7  string um2")
+    for row in study():
+        if row["counts"] is None:
+            print(f"{row['first']:3d}  no ladder within {NEAREST_TARGET * 100:g}%")
+            continue
+        print(f"{row['first']:3d}  {str(row['counts']):34s} {row['error'] * 100:5.2f}% {row['span']:5.3f} "
+              f"{row['width']:5.2f} {row['code0_margin'] * 100:5.2f}% {row['code7_margin'] * 100:5.2f}% "
+              f"{row['string_um2']:7.0f}")
 
 
 if __name__ == "__main__":
