@@ -33,6 +33,9 @@ make test      # runs the tests
 | `wintab/mimcap.py` | MIM capacitors brought down to Metal4 |
 | `wintab/gmid.py` | gm/ID tables and device sizing |
 | `wintab/blocks/opamp.py` | the two-stage op-amp, in the sizes OA1 and OA2 |
+| `wintab/blocks/bank.py` | the resistor bank with its 3-to-8 decoder |
+| `wintab/primitives/rppd_array.py` | the rppd unit array with switch taps |
+| `wintab/design/filter.py` | f0, Q and the code ladder from R and C |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
 | `data/gmid/` | gm/ID tables written by `tools/gmid_sweep.py` |
