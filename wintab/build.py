@@ -4,13 +4,15 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import bias, opamp
-from wintab.primitives import mirror
+from wintab.blocks import bank, bias, opamp
+from wintab.primitives import mirror, rppd_array
 from wintab.views.lef import write_lef
 
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
               "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
-              "vs": "OUTPUT", "vsg": "INPUT"}
+              "vs": "OUTPUT", "vsg": "INPUT", "top": "INOUT", "sum": "INOUT",
+              "b0": "INPUT", "b1": "INPUT", "b2": "INPUT",
+              **{f"g{index}": "INPUT" for index in range(bank.CODES)}}
 
 # Cells whose ports differ in direction from the op-amp's
 CELL_DIRECTIONS = {
@@ -21,7 +23,7 @@ CELL_DIRECTIONS = {
 
 def cells():
     return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
-            bias.bias(), mirror.default()]
+            bias.bias(), mirror.default(), bank.Bank(), rppd_array.RppdArray()]
 
 
 def build(root, names=None):

@@ -36,6 +36,9 @@ make test      # runs the tests
 | `wintab/blocks/bias.py` | the constant-gm and Vsg/R references and the vcm divider |
 | `wintab/primitives/mirror.py` | the ratioed current mirror |
 | `wintab/floorplan.py` | rows of parts with their channels, wells and rings |
+| `wintab/blocks/bank.py` | the resistor bank with its 3-to-8 decoder |
+| `wintab/primitives/rppd_array.py` | the rppd unit array with switch taps |
+| `wintab/design/filter.py` | f0, Q and the code ladder from R and C |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
 | `data/gmid/` | gm/ID tables written by `tools/gmid_sweep.py` |
