@@ -4,16 +4,20 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import opamp
+from wintab.blocks import caparray, opamp
+from wintab.primitives.cmim_array import CmimArray
 from wintab.views.lef import write_lef
 
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
               "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
-              "vs": "OUTPUT", "vsg": "INPUT"}
+              "vs": "OUTPUT", "vsg": "INPUT",
+              "top_a": "INOUT", "bottom_a": "INOUT", "top_b": "INOUT", "bottom_b": "INOUT",
+              "top_p": "INOUT", "bottom_p": "INOUT", "top_n": "INOUT", "bottom_n": "INOUT"}
 
 
 def cells():
-    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True)]
+    return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
+            CmimArray(), caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
 
 
 def build(root, names=None):

@@ -1,0 +1,330 @@
+# MIM unit capacitor array
+
+import dataclasses
+import math
+import os
+import re
+
+import klayout.db as db
+
+from wintab import layout, tech, units
+from wintab.mimcap import place_mim
+
+# Geometry in nm
+GRID = 5
+UNIT_GAP = 1700
+TRACK_WIDTH = 300
+TRACK_PITCH = 600
+TRACK_OFFSET = 500
+PAD_OVERHANG = 250
+ROW_GAP = 350
+TRUNK_WIDTH = 600
+TRUNK_PITCH = 1200
+TRUNK_CLEARANCE = 1400
+RING_WIDTH = 360
+RING_MARGIN = 600
+VIA = 190
+
+UNIT_CAPACITANCE = units.Quantity("F", 2.5e-15, 8.4e-12)
+
+
+class CmimArrayError(ValueError):
+    pass
+
+
+# Kit model coefficients
+
+def kit_coefficients(models=None):
+    """Area (F/um2) and perimeter (F/um) terms of cap_cmim at the typical corner."""
+    models = models or os.path.join(tech.pdk_root(), "libs.tech", "ngspice", "models")
+    corner_path = os.path.join(models, "cornerCAP.lib")
+    model_path = os.path.join(models, "capacitors_mod.lib")
+    for path in (corner_path, model_path):
+        if not os.path.isfile(path):
+            raise CmimArrayError(f"kit model file {path} not found")
+
+    with open(corner_path) as handle:
+        corner = handle.read()
+    section = re.search(r"^\.LIB\s+cap_typ\s*$(.*?)^\.ENDL\s+cap_typ\s*$", corner, re.M | re.S | re.I)
+    if not section:
+        raise CmimArrayError(f"{corner_path} has no cap_typ section")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*([-+0-9.eE]+)\s*$", section.group(1), re.M | re.I)
+    if not area:
+        raise CmimArrayError(f"{corner_path} sets no cap_carea in cap_typ")
+
+    with open(model_path) as handle:
+        model = handle.read()
+    core = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", model, re.M | re.I)
+    if not core:
+        raise CmimArrayError(f"{model_path} has no cmim_core model")
+    perimeter = re.search(r"\bCJSW\s*=\s*([-+0-9.eE]+)", core.group(1), re.I)
+    if not perimeter:
+        raise CmimArrayError(f"{model_path} gives cmim_core no CJSW")
+
+    try:
+        values = float(area.group(1)), float(perimeter.group(1))
+    except ValueError as error:
+        raise CmimArrayError(f"cannot read the cap_cmim coefficients: {error}") from error
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise CmimArrayError(f"cap_cmim coefficients {values} are not positive")
+    return values
+
+
+def model_capacitance(w, l, coefficients):
+    """cap_cmim capacitance in F for w and l in um."""
+    area, perimeter = coefficients
+    return area * w * l + perimeter * 2 * (w + l)
+
+
+def unit_size(capacitance, coefficients):
+    """The near-square w and l on the grid whose model capacitance is nearest the target."""
+    area, perimeter = coefficients
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
+    centre = round(side * 1000 / GRID)
+    best = None
+    for w_step in range(centre - 4, centre + 5):
+        for l_step in (w_step - 1, w_step, w_step + 1):
+            w, l = w_step * GRID / 1000, l_step * GRID / 1000
+            error = abs(model_capacitance(w, l, coefficients) - capacitance)
+            if best is None or error < best[0] - 1e-24:
+                best = (error, round(w, 3), round(l, 3))
+    return best[1], best[2]
+
+
+# Placement
+
+def placement(rows, columns, counts):
+    """Group index of each cell, row by row, with both group centroids on the array centre.
+
+    Cells are assigned in pairs that mirror through the centre. A group of odd count
+    takes the centre cell; when both groups are odd the centre is left as a dummy (None)
+    and each group takes one triple of cells whose offsets sum to zero.
+    """
+    if len(counts) != 2 or any(count < 1 for count in counts):
+        raise CmimArrayError(f"an array holds two groups of one unit or more, got {counts}")
+    spare = rows * columns - sum(counts)
+    centre = rows % 2 == 1 and columns % 2 == 1
+    odd = [group for group in (0, 1) if counts[group] % 2]
+    if spare != (1 if centre and len(odd) != 1 else 0) or (len(odd) == 2 and not centre):
+        raise CmimArrayError(
+            f"{rows} x {columns} cells do not fit groups of {counts[0]} and {counts[1]} "
+            "(the cells must equal the units, plus the centre when no group is odd, "
+            "and two odd groups need an odd number of rows and of columns)")
+    grid = [[None] * columns for _ in range(rows)]
+    needed = list(counts)
+    middle_row, middle_column = (rows - 1) // 2, (columns - 1) // 2
+
+    # Centre cell
+    if centre and len(odd) == 1:
+        grid[middle_row][middle_column] = odd[0]
+        needed[odd[0]] -= 1
+
+    # Zero-sum triples when both groups are odd
+    if len(odd) == 2:
+        if rows < 3 or columns < 5:
+            raise CmimArrayError(f"two odd groups need at least 3 x 5 cells, got {rows} x {columns}")
+        for row_offset, column_offset in ((0, 2), (1, -1), (-1, -1)):
+            grid[middle_row + row_offset][middle_column + column_offset] = 0
+            grid[middle_row - row_offset][middle_column - column_offset] = 1
+        needed = [count - 3 for count in needed]
+
+    # Mirrored pairs, spread in proportion to the group counts
+    pairs = [(row, column) for row in range(rows) for column in range(columns)
+             if (row, column) < (rows - 1 - row, columns - 1 - column)
+             and grid[row][column] is None]
+    total = [count // 2 for count in needed]
+    given = [0, 0]
+    for row, column in pairs:
+        if given == total:
+            break
+        left = [(total[group] - given[group]) / total[group] if total[group] else -1 for group in (0, 1)]
+        if left[0] == left[1]:
+            group = (row + column) % 2
+        else:
+            group = 0 if left[0] > left[1] else 1
+        grid[row][column] = group
+        grid[rows - 1 - row][columns - 1 - column] = group
+        given[group] += 1
+
+    # Check the result
+    placed = [sum(line.count(group) for line in grid) for group in (0, 1)]
+    if placed != list(counts) or centroid(grid, 0) != centroid(grid, 1):
+        raise CmimArrayError(f"placement of {counts} on {rows} x {columns} cells failed")
+    return grid
+
+
+def centroid(grid, group):
+    cells = [(row, column) for row, line in enumerate(grid)
+             for column, value in enumerate(line) if value == group]
+    if not cells:
+        raise CmimArrayError(f"group {group} has no cells")
+    return (sum(cell[0] for cell in cells) / len(cells), sum(cell[1] for cell in cells) / len(cells))
+
+
+# The array
+
+@dataclasses.dataclass
+class CmimArray(units.Checked):
+    name: str = "cmim_array"
+    unit: float = units.field(UNIT_CAPACITANCE, 93.4e-15)
+    group_a: int = units.field(units.COUNT, 22)
+    group_b: int = units.field(units.COUNT, 13)
+    rows: int = units.field(units.COUNT, 5)
+    columns: int = units.field(units.COUNT, 7)
+    dummies: bool = True
+    suffixes: tuple = ("a", "b")
+
+    def __post_init__(self):
+        super().__post_init__()
+        if not isinstance(self.dummies, bool):
+            raise units.QuantityError(f"dummies: {self.dummies!r} is not true or false")
+        if (len(self.suffixes) != 2 or len(set(self.suffixes)) != 2
+                or not all(isinstance(item, str) and re.fullmatch(r"[a-z0-9]+", item)
+                           for item in self.suffixes)):
+            raise units.QuantityError(f"suffixes: {self.suffixes!r} are not two distinct lower-case names")
+        self.grid = placement(self.rows, self.columns, (self.group_a, self.group_b))
+        self.w, self.l = unit_size(self.unit, kit_coefficients())
+
+    @property
+    def ports(self):
+        return [f"{plate}_{suffix}" for suffix in self.suffixes for plate in ("top", "bottom")] + ["vss"]
+
+    def full_grid(self):
+        """The placement inside its ring of dummies, top row first."""
+        if not self.dummies:
+            return [list(line) for line in self.grid]
+        border = [None] * (self.columns + 2)
+        return [list(border)] + [[None] + list(line) + [None] for line in self.grid] + [list(border)]
+
+    def plates(self, value):
+        if value is None:
+            return "vss", "vss"
+        suffix = self.suffixes[value]
+        return f"top_{suffix}", f"bottom_{suffix}"
+
+    def spice(self):
+        lines = [f"* {self.name}: cap_cmim unit array, written by wintab.primitives.cmim_array",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        numbers = {}
+        for line in self.full_grid():
+            for value in line:
+                label = "D" if value is None else self.suffixes[value].upper()
+                numbers[label] = numbers.get(label, 0) + 1
+                top, bottom = self.plates(value)
+                lines.append(f"XC{label}_{numbers[label]} {top} {bottom} cap_cmim "
+                             f"w={self.w:g}u l={self.l:g}u")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def draw(self):
+        drawing = layout.Drawing(self.name)
+        grid = self.full_grid()
+        row_count, column_count = len(grid), len(grid[0])
+
+        # Draw one unit as a subcell
+        unit_cell = drawing.layout.create_cell(f"{self.name}_unit")
+        probe = place_mim(drawing.layout, unit_cell, 0, 0, self.w, self.l)
+        footprint = _nm_box(probe.footprint)
+        top_pad, bottom_pad = _nm_box(probe.top), _nm_box(probe.bottom)
+
+        # Pitches
+        # Shield both edges of the channel with vss, so every group's tracks see the same
+        # neighbours and no track couples to the plate edges of the rows beside it
+        tops = [f"top_{suffix}" for suffix in self.suffixes]
+        bottoms = [f"bottom_{suffix}" for suffix in self.suffixes]
+        tracks = ["vss"] + tops + ["vss"] + bottoms + ["vss"]
+        channel = TRACK_OFFSET + (len(tracks) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + PAD_OVERHANG
+        pitch_x = footprint.width() + UNIT_GAP
+        pitch_y = footprint.height() + channel + ROW_GAP
+
+        # Frame: ring, stack column, two trunks, then the units
+        ring_left = RING_MARGIN
+        stack_x = ring_left + RING_WIDTH // 2
+        left_trunks = [ring_left + RING_WIDTH + TRUNK_CLEARANCE + TRUNK_WIDTH // 2 + index * TRUNK_PITCH
+                       for index in (1, 0)]
+        array_left = left_trunks[0] + TRUNK_WIDTH // 2 + TRUNK_CLEARANCE
+        array_right = array_left + column_count * pitch_x - UNIT_GAP
+        right_trunks = [array_right + TRUNK_CLEARANCE + TRUNK_WIDTH // 2 + index * TRUNK_PITCH
+                        for index in (0, 1)]
+        ring_right = right_trunks[1] + TRUNK_WIDTH // 2 + TRUNK_CLEARANCE + RING_WIDTH
+        array_bottom = RING_MARGIN + RING_WIDTH + ROW_GAP + channel
+        array_top = array_bottom + row_count * pitch_y - channel - ROW_GAP
+        ring_top = array_top + ROW_GAP + RING_WIDTH
+        trunk_x = {tops[0]: left_trunks[0], tops[1]: left_trunks[1],
+                   bottoms[0]: right_trunks[0], bottoms[1]: right_trunks[1]}
+
+        # Units, each with its pads run down through the channel below. Every other column
+        # is mirrored, so neighbours face top plate to top plate and bottom to bottom, and no
+        # unit couples its own group's plates through its neighbour.
+        track_ys = []
+        pad_xs = {net: [] for net in set(tracks)}
+        for row_index, line in enumerate(grid):
+            bottom = array_bottom + (row_count - 1 - row_index) * pitch_y
+            ys = [(net, bottom - TRACK_OFFSET - index * TRACK_PITCH) for index, net in enumerate(tracks)]
+            track_ys.append(ys)
+            pad_bottom = bottom - channel
+            for column_index, value in enumerate(line):
+                left = array_left + column_index * pitch_x
+                if column_index % 2:
+                    move = db.Trans(2, True, left + footprint.right, bottom - footprint.bottom)
+                else:
+                    move = db.Trans(0, False, left - footprint.left, bottom - footprint.bottom)
+                drawing.cell.insert(db.CellInstArray(unit_cell.cell_index(), move))
+                for pad, net in zip((top_pad, bottom_pad), self.plates(value)):
+                    placed = pad.transformed(move)
+                    x1, x2 = placed.left, placed.right
+                    _box(drawing, "Metal4", x1, pad_bottom, x2, bottom)
+                    centre = (x1 + x2) // 2 // GRID * GRID
+                    _via(drawing, 3, centre, dict(reversed(ys))[net])
+                    pad_xs[net].append(centre)
+
+        # Tracks, top plates to the left trunks and bottom plates to the right
+        for ys in track_ys:
+            for net, y in ys:
+                if net == "vss":
+                    start, stop = stack_x, ring_right - RING_WIDTH // 2
+                elif net.startswith("top"):
+                    start, stop = trunk_x[net], max(pad_xs[net] + [trunk_x[net]])
+                else:
+                    start, stop = min(pad_xs[net] + [trunk_x[net]]), trunk_x[net]
+                _box(drawing, "Metal3", start - 300, y - TRACK_WIDTH // 2, stop + 300, y + TRACK_WIDTH // 2)
+                if net == "vss":
+                    for x in (start, stop):
+                        _box(drawing, "Metal2", x - 190, y - 190, x + 190, y + 190)
+                        _via(drawing, 1, x, y)
+                        _via(drawing, 2, x, y)
+                else:
+                    _via(drawing, 3, trunk_x[net], y)
+
+        # Trunks and their pins at the top end
+        self.pins = {}
+        lowest = min(y for ys in track_ys for _, y in ys) - 400
+        highest = max(y for ys in track_ys for _, y in ys) + 400
+        for net, x in trunk_x.items():
+            _box(drawing, "Metal4", x - TRUNK_WIDTH // 2, lowest, x + TRUNK_WIDTH // 2, highest)
+            pin = (x - TRUNK_WIDTH // 2, highest - 600, x + TRUNK_WIDTH // 2, highest)
+            drawing.label("Metal4", net, *(value / 1000 for value in pin))
+            self.pins[net] = ("Metal4", tuple(value / 1000 for value in pin))
+
+        # Substrate ring, with vss labelled on the top track beside it
+        layout.ring(drawing, ring_left / 1000, RING_MARGIN / 1000, ring_right / 1000, ring_top / 1000, "ptap")
+        vss_y = track_ys[0][0][1]
+        pin = (stack_x + 300, vss_y - TRACK_WIDTH // 2, stack_x + 900, vss_y + TRACK_WIDTH // 2)
+        drawing.label("Metal3", "vss", *(value / 1000 for value in pin))
+        self.pins["vss"] = ("Metal3", tuple(value / 1000 for value in pin))
+        drawing.box("prBoundary", 0, 0, (ring_right + RING_MARGIN) / 1000, (ring_top + RING_MARGIN) / 1000)
+        self.placed = {"pitch_x": pitch_x / 1000, "pitch_y": pitch_y / 1000}
+        return drawing
+
+
+def _nm_box(box):
+    return db.Box(box.to_itype(0.001))
+
+
+def _box(drawing, layer, x1, y1, x2, y2):
+    drawing.box(layer, x1 / 1000, y1 / 1000, x2 / 1000, y2 / 1000)
+
+
+def _via(drawing, number, x, y):
+    half = VIA // 2
+    _box(drawing, f"Via{number}", x - half, y - half, x + half, y + half)
