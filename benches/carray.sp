@@ -1,10 +1,11 @@
 * Wintab cap_cmim unit array, group ratio against the drawn 22 to 13
 
-* plates held at ground, each through its own source
-vta top_a 0 dc 0 ac 0
-vba bottom_a 0 dc 0 ac 0
-vtb top_b 0 dc 0 ac 0
-vbb bottom_b 0 dc 0 ac 0
+* Plates held at the section's common mode, each through its own source. The array has no
+* supply of its own, so this level is the only use of vdd here.
+vta top_a 0 dc {0.28*vdd} ac 0
+vba bottom_a 0 dc {0.28*vdd} ac 0
+vtb top_b 0 dc {0.28*vdd} ac 0
+vbb bottom_b 0 dc {0.28*vdd} ac 0
 vgnd vss 0 0
 
 xdut top_a bottom_a top_b bottom_b vss cmim_array

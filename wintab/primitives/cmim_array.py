@@ -93,12 +93,15 @@ def unit_size(capacitance, coefficients):
 
 # Placement
 
-def placement(rows, columns, counts):
+def placement(rows, columns, counts, mirrored=None):
     """Group index of each cell, row by row, with both group centroids on the array centre.
 
     Cells are assigned in pairs that mirror through the centre. A group of odd count
     takes the centre cell; when both groups are odd the centre is left as a dummy (None)
-    and each group takes one triple of cells whose offsets sum to zero.
+    and each group takes one triple of cells whose offsets sum to zero. mirrored flags
+    the columns whose units are drawn mirrored, which moves their MIM within the pitch;
+    pairs are then swapped between the groups until that shift is shared out as evenly
+    as the counts allow.
     """
     if len(counts) != 2 or any(count < 1 for count in counts):
         raise CmimArrayError(f"an array holds two groups of one unit or more, got {counts}")
@@ -146,11 +149,49 @@ def placement(rows, columns, counts):
         grid[rows - 1 - row][columns - 1 - column] = group
         given[group] += 1
 
+    # Share out the shift of mirrored columns
+    if mirrored is not None:
+        if len(mirrored) != columns:
+            raise CmimArrayError(f"mirrored flags {len(mirrored)} columns of {columns}")
+        swapped = True
+        while swapped:
+            swapped = False
+            current = _shift(grid, mirrored, counts)
+            for first in [cell for cell in pairs if grid[cell[0]][cell[1]] == 0]:
+                for second in [cell for cell in pairs if grid[cell[0]][cell[1]] == 1]:
+                    if mirrored[first[1]] == mirrored[second[1]]:
+                        continue
+                    _swap(grid, first, second)
+                    if _shift(grid, mirrored, counts) < current - 1e-12:
+                        swapped = True
+                        break
+                    _swap(grid, first, second)
+                if swapped:
+                    break
+
     # Check the result
     placed = [sum(line.count(group) for line in grid) for group in (0, 1)]
     if placed != list(counts) or centroid(grid, 0) != centroid(grid, 1):
         raise CmimArrayError(f"placement of {counts} on {rows} x {columns} cells failed")
     return grid
+
+
+def _shift(grid, mirrored, counts):
+    sums = [0, 0]
+    for line in grid:
+        for column, value in enumerate(line):
+            if value is not None:
+                sums[value] += 1 if mirrored[column] else -1
+    return abs(sums[0] / counts[0] - sums[1] / counts[1])
+
+
+def _swap(grid, first, second):
+    rows, columns = len(grid), len(grid[0])
+    for row, column in (first, second):
+        twin = (rows - 1 - row, columns - 1 - column)
+        value = 1 - grid[row][column]
+        grid[row][column] = value
+        grid[twin[0]][twin[1]] = value
 
 
 def centroid(grid, group):
@@ -182,7 +223,10 @@ class CmimArray(units.Checked):
                 or not all(isinstance(item, str) and re.fullmatch(r"[a-z0-9]+", item)
                            for item in self.suffixes)):
             raise units.QuantityError(f"suffixes: {self.suffixes!r} are not two distinct lower-case names")
-        self.grid = placement(self.rows, self.columns, (self.group_a, self.group_b))
+        # Every other column of the drawn array is mirrored, counted from the ring when there is one
+        first = 1 if self.dummies else 0
+        mirrored = [(column + first) % 2 == 1 for column in range(self.columns)]
+        self.grid = placement(self.rows, self.columns, (self.group_a, self.group_b), mirrored)
         self.w, self.l = unit_size(self.unit, kit_coefficients())
 
     @property
@@ -257,6 +301,7 @@ class CmimArray(units.Checked):
         # is mirrored, so neighbours face top plate to top plate and bottom to bottom, and no
         # unit couples its own group's plates through its neighbour.
         track_ys = []
+        self.units = []
         pad_xs = {net: [] for net in set(tracks)}
         for row_index, line in enumerate(grid):
             bottom = array_bottom + (row_count - 1 - row_index) * pitch_y
@@ -270,6 +315,8 @@ class CmimArray(units.Checked):
                 else:
                     move = db.Trans(0, False, left - footprint.left, bottom - footprint.bottom)
                 drawing.cell.insert(db.CellInstArray(unit_cell.cell_index(), move))
+                mim = db.Box(0, 0, round(self.w * 1000), round(self.l * 1000)).transformed(move)
+                self.units.append((value, mim.center().x / 1000, mim.center().y / 1000))
                 for pad, net in zip((top_pad, bottom_pad), self.plates(value)):
                     placed = pad.transformed(move)
                     x1, x2 = placed.left, placed.right

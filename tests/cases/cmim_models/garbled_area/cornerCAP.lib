@@ -1,0 +1,10 @@
+* cap_cmim corners, trimmed for a test
+.LIB cap_typ
+.param cap_carea = 1.5E-15 fF
+.param cap_cpara  = 1.0
+.include capacitors_mod.lib
+.ENDL cap_typ
+
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.ENDL cap_wcs

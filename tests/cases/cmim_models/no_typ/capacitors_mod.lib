@@ -1,0 +1,2 @@
+* cap_cmim model, trimmed for a test
+.model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)

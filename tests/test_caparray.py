@@ -1,0 +1,115 @@
+# Integrating and Miller capacitor arrays
+
+import re
+from pathlib import Path
+
+import pytest
+
+from wintab import units
+from wintab.blocks import caparray
+from wintab.primitives.cmim_array import CmimArrayError, kit_coefficients, model_capacitance
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = ["top_p", "bottom_p", "top_n", "bottom_n", "vss"]
+EXPECTED = {"caparray_c1": (22, 93.4e-15, True), "caparray_c2": (13, 93.4e-15, True),
+            "caparray_miller_oa1": (4, 132.5e-15, False), "caparray_miller_oa2": (4, 135e-15, False)}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    built = [caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
+    for cell in built:
+        cell.draw()
+        print(f"{cell.name}: {cell.array.w} x {cell.array.l} um units, "
+              f"{cell.capacitance * 1e12:.4f} pF a side", flush=True)
+    return built
+
+
+def centre_of(grid, group):
+    cells = [(row, column) for row, line in enumerate(grid) for column, value in enumerate(line)
+             if value == group]
+    return (sum(cell[0] for cell in cells) / len(cells), sum(cell[1] for cell in cells) / len(cells))
+
+
+def test_names_and_ports(cells):
+    assert [cell.name for cell in cells] == list(EXPECTED)
+    for cell in cells:
+        text = cell.spice()
+        assert f".subckt {cell.name} {' '.join(PORTS)}" in text
+        assert text.rstrip().endswith(f".ends {cell.name}")
+        assert cell.ports == PORTS
+
+
+def test_only_kit_devices_and_no_multiplier(cells):
+    for cell in cells:
+        for line in cell.spice().splitlines():
+            if line.startswith("X"):
+                assert re.fullmatch(r"X\S+ \S+ \S+ cap_cmim w=[0-9.]+u l=[0-9.]+u", line), line
+                assert not re.search(r"\bm\s*=", line), line
+
+
+def test_unit_counts_and_values(cells):
+    coefficients = kit_coefficients()
+    for cell in cells:
+        count, unit, dummies = EXPECTED[cell.name]
+        plates = [tuple(line.split()[1:3]) for line in cell.spice().splitlines() if line.startswith("X")]
+        assert plates.count(("top_p", "bottom_p")) == count
+        assert plates.count(("top_n", "bottom_n")) == count
+        assert (plates.count(("vss", "vss")) > 0) == dummies
+        drawn = model_capacitance(cell.array.w, cell.array.l, coefficients)
+        assert drawn == pytest.approx(unit, rel=5e-4)
+
+
+def test_miller_totals_by_hand(cells):
+    # 4 x (1.5 fF/um2 x 9.345 um x 9.345 um + 0.04 fF/um x 4 x 9.345 um) = 529.95 fF, against 530 fF
+    assert (cells[2].array.w, cells[2].array.l) == (9.345, 9.345)
+    assert 4 * (1.5 * 9.345 ** 2 + 0.04 * 4 * 9.345) == pytest.approx(529.955, abs=1e-3)
+
+
+def test_sides_share_one_centroid(cells):
+    for cell in cells:
+        grid = cell.array.full_grid()
+        assert centre_of(grid, 0) == pytest.approx(centre_of(grid, 1))
+        drawn = []
+        for group in (0, 1):
+            points = [(x, y) for value, x, y in cell.array.units if value == group]
+            drawn.append((sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)))
+        print(f"{cell.name}: MIM centroids {drawn[0]} and {drawn[1]} um")
+        assert drawn[0] == pytest.approx(drawn[1], abs=1e-6)
+
+
+def test_dummy_ring_on_the_integrating_arrays(cells):
+    for cell in cells[:2]:
+        grid = cell.array.full_grid()
+        border = grid[0] + grid[-1] + [line[0] for line in grid] + [line[-1] for line in grid]
+        assert all(value is None for value in border), cell.name
+
+
+def test_bench_units_match_the_cells(cells):
+    deck = (ROOT / "benches" / "caparray.sp").read_text()
+    for cell in cells:
+        assert f"cap_cmim w={cell.array.w:g}u l={cell.array.l:g}u" in deck, cell.name
+        assert re.search(rf"^x\w+ \w+ \w+ \w+ \w+ vss {cell.name}$", deck, re.M), cell.name
+    for count in (22, 13, 4):
+        assert f"({count}*" in deck
+    assert "(22/13)" in deck
+
+
+@pytest.mark.parametrize("field, value", [
+    ("unit", 2.4e-15), ("unit", 8.5e-12), ("unit", "garbled"), ("units_per_side", 0),
+    ("units_per_side", 1001), ("units_per_side", None), ("rows", "5x"), ("columns", -1)])
+def test_bad_fields_raise(field, value):
+    with pytest.raises(units.QuantityError, match=field):
+        caparray.CapArray(**{field: value})
+
+
+def test_grid_that_does_not_hold_the_units():
+    with pytest.raises(CmimArrayError, match="do not fit"):
+        caparray.CapArray(units_per_side=23, rows=5, columns=9)
+
+
+def test_missing_field():
+    values = {"name": "caparray_c2", "unit": 93.4e-15, "units_per_side": 13, "rows": 3, "columns": 9}
+    with pytest.raises(units.QuantityError, match="dummies"):
+        caparray.CapArray.from_dict(values)
+    assert caparray.CapArray.from_dict({**values, "dummies": True}).capacitance == pytest.approx(13 * 93.4e-15)

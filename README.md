@@ -32,7 +32,9 @@ make test      # runs the tests
 | `wintab/layout.py` | transistor and resistor rows, Metal3 channels and Metal4 trunks |
 | `wintab/mimcap.py` | MIM capacitors brought down to Metal4 |
 | `wintab/gmid.py` | gm/ID tables and device sizing |
+| `wintab/primitives/cmim_array.py` | the cap_cmim unit array with its common-centroid placement |
 | `wintab/blocks/opamp.py` | the two-stage op-amp, in the sizes OA1 and OA2 |
+| `wintab/blocks/caparray.py` | the C1, C2 and Miller capacitor arrays |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
 | `data/gmid/` | gm/ID tables written by `tools/gmid_sweep.py` |
