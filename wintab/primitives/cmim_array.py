@@ -97,11 +97,11 @@ def placement(rows, columns, counts, mirrored=None):
     """Group index of each cell, row by row, with both group centroids on the array centre.
 
     Cells are assigned in pairs that mirror through the centre. A group of odd count
-    takes the centre cell; when both groups are odd the centre is left as a dummy (None)
-    and each group takes one triple of cells whose offsets sum to zero. mirrored flags
-    the columns whose units are drawn mirrored, which moves their MIM within the pitch;
-    pairs are then swapped between the groups until that shift is shared out as evenly
-    as the counts allow.
+    takes the centre cell. When both groups are odd, the centre is left as a dummy (None)
+    and each group takes one triple of cells whose offsets sum to zero. The optional
+    mirrored list flags the columns whose units are drawn mirrored, which moves their MIM
+    within the pitch, and pairs are then swapped between the groups until that shift is
+    shared out as evenly as the counts allow.
     """
     if len(counts) != 2 or any(count < 1 for count in counts):
         raise CmimArrayError(f"an array holds two groups of one unit or more, got {counts}")
