@@ -4,15 +4,18 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import bank, bias, opamp
+from wintab.blocks import bank, bias, caparray, opamp
 from wintab.primitives import mirror, rppd_array
+from wintab.primitives.cmim_array import CmimArray
 from wintab.views.lef import write_lef
 
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
               "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
               "vs": "OUTPUT", "vsg": "INPUT", "top": "INOUT", "sum": "INOUT",
               "b0": "INPUT", "b1": "INPUT", "b2": "INPUT",
-              **{f"g{index}": "INPUT" for index in range(bank.CODES)}}
+              **{f"g{index}": "INPUT" for index in range(bank.CODES)},
+              "top_a": "INOUT", "bottom_a": "INOUT", "top_b": "INOUT", "bottom_b": "INOUT",
+              "top_p": "INOUT", "bottom_p": "INOUT", "top_n": "INOUT", "bottom_n": "INOUT"}
 
 # Cells whose ports differ in direction from the op-amp's
 CELL_DIRECTIONS = {
@@ -23,7 +26,8 @@ CELL_DIRECTIONS = {
 
 def cells():
     return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
-            bias.bias(), mirror.default(), bank.Bank(), rppd_array.RppdArray()]
+            bias.bias(), mirror.default(), bank.Bank(), rppd_array.RppdArray(),
+            CmimArray(), caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
 
 
 def build(root, names=None):
