@@ -97,11 +97,12 @@ fixed on paper but not yet exercised.
        ``benches/oa2_loop.sp``, which take the Middlebrook loop gain in each
        op-amp's feedback network, and ``benches/oa1_cmloop.sp`` and
        ``benches/oa2_cmloop.sp``, which break the CMFB loop inside a copy of
-       each cell, in the same sign-off run. Gain and both margins run at
-       tt, slow and fast, and the 600 MHz GBW row at tt. GBW (605 and
-       611 MHz as the product at f0) and both margins are met. The DC-gain
-       rows are stretch rows and missed (37.7 dB at worst, OA2 at slow),
-       with four recorded attempts in the op-amp's document.
+       each cell, in the same sign-off run. Gain runs at tt, slow and fast,
+       both margins also at slow_cold and fast_mos_slow_rc, and the 600 MHz
+       GBW row at tt. GBW (605 and 611 MHz as the product at f0) and both
+       margins are met. The DC-gain rows are binding and missed (37.7 dB at
+       worst, OA2 at slow), and stand on the pending list as out of reach
+       after four recorded attempts in the op-amp's document.
    * - 6\. Supply current (the design review of the architecture, finding 6)
      - Blocker
      - With findings 4 and 5 fixed, an op-amp draws about 0.8 mA and the

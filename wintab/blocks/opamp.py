@@ -358,10 +358,10 @@ class OpAmp(units.Checked):
 def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=250e-6, driver_gm_id=15.2, pair_gm_id=22.0, pair_length=0.3e-6,
-                 cmfb_gm_id=8.0, miller=530e-15, nulling=690.0)
+                 cmfb_gm_id=8.0, miller=530e-15, nulling=660.0)
 
 
 def oa2(cm_break=False):
     return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=275e-6, driver_gm_id=15.1, pair_gm_id=24.0, pair_length=0.3e-6,
-                 cmfb_gm_id=8.0, miller=540e-15, nulling=1025.0)
+                 cmfb_gm_id=8.0, miller=540e-15, nulling=850.0)

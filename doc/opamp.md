@@ -33,7 +33,7 @@ Every transistor is a unit device sized by gm/ID at the typical corner from the 
 | passive | OA1 | OA2 |
 | --- | --- | --- |
 | Miller capacitor CC | 530 fF | 540 fF |
-| nulling resistor RZ | 690 Ω | 1025 Ω |
+| nulling resistor RZ | 660 Ω | 850 Ω |
 | CMFB sense resistor RS | 59.6 kΩ (11 segments) | 59.6 kΩ |
 | CMFB shunt capacitor CS | 74.6 fF | 74.6 fF |
 
@@ -55,17 +55,17 @@ gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because t
 
 ## Results
 
-After RC extraction, from `signoff run signoff/biquad.toml` (the run of the commit that set these sizes, build/signoff/biquad/spec/values.csv):
+After RC extraction, from `signoff run signoff/biquad.toml` on the sizes above (build/signoff/biquad/spec/values.csv of that run). The phase-margin rows also run at slow_cold and fast_mos_slow_rc, and their figures there are in the crossings table below.
 
 | figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | dc_gain_db | 50 or more | 44.2 | 39.9 | 45.7 | 44.3 | 37.7 | 46.0 |
-| gbw_mhz | 600 or more at tt | 605.0 | | | 610.7 | | |
-| pm_deg | 55 or more | 60.8 | 66.8 | 55.6 | 64.6 | 72.9 | 60.3 |
-| cm_pm_deg | 45 or more | 51.3 | 51.9 | 48.0 | 52.7 | 54.6 | 48.6 |
+| gbw_mhz | 600 or more at tt | 605.1 | | | 610.7 | | |
+| pm_deg | 55 or more | 60.6 | 66.4 | 55.6 | 65.1 | 72.2 | 61.2 |
+| cm_pm_deg | 45 or more | 50.9 | 51.5 | 47.6 | 50.7 | 52.7 | 46.9 |
 | vn_nv | 7.5 or less | 5.73 | 7.25 | 4.64 | 5.18 | 6.63 | 4.16 |
 
-The DC-gain rows are stretch rows and are missed at every corner. The second stage drives about 1.6 kΩ of network per side, so its loaded gain is near 5, and at the slow corner the first-stage loads sit only about 60 mV above saturation, because their drains are at the second stage's gate voltage (0.39 V). These attempts were recorded on the schematic:
+The DC-gain rows are binding and missed at every corner, and they stand on the pending list with their worst figures. The second stage drives about 1.6 kΩ of network per side, so its loaded gain is near 5, and at the slow corner the first-stage loads sit only about 60 mV above saturation, because their drains are at the second stage's gate voltage (0.39 V). These attempts were recorded on the schematic, and each has its own short record, which the two rows name as out of reach:
 
 | attempt | DC gain tt / slow / fast (OA1) | why it was not kept |
 | --- | --- | --- |
@@ -74,7 +74,9 @@ The DC-gain rows are stretch rows and are missed at every corner. The second sta
 | longer pair (0.7 and 1 µm), wider or longer second stage | up to 45.3 / 41.1 / 46.9 | fast phase margin fell to 51.8° |
 | cross-coupled NMOS pair on the first-stage outputs | 57.9 / 51.9 / 56.6 | its gm cancels 70 to 80% of the output conductance, and at 15% more width it reaches 100% and the first stage latches, so mismatch alone could latch it |
 
-The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA references, from the same run.
+A PMOS cascode on the input pair was not tried. The gm/ID tables at the slow corner give a gds/ID of 0.12 1/V for the pair against 0.28 1/V for the loads, and the loads are near the edge of saturation there, so removing the pair's share would raise the slow gain by about 3 dB at most.
+
+The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA references, from the same run. The change of the nulling resistors leaves it where it was.
 
 | supply current (µA) | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -83,15 +85,41 @@ The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA
 
 The two together draw 1.75 mA at tt, against the architecture's 1.7 mA for the op-amps, because the output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product.
 
+## Phase margin
+
+The nulling resistors were first set at tt and then held at the two crossings where the margin was short, OA2 at slow_cold and fast_mos_slow_rc. The nulling zero moves with rppd and MIM while the second-stage gm moves with the MOS corner, so a large RZ places too much lead at slow RC and fast MOS, where the loop crosses highest (about 490 MHz for OA1 and 420 MHz for OA2). A small RZ loses margin at fast, where rppd is low, and it also costs common-mode margin, because the CMFB loop closes through the same Miller path. RZ was therefore set between the two, at 660 Ω for OA1 and 850 Ω for OA2, with the Miller capacitors and output stages left as they were.
+
+The schematic reads up to 6° more margin than the extracted cell (OA2 at fast_mos_slow_rc, 58.5° against 52.3° at 1025 Ω), and its best RZ is higher, so every value was settled on the extracted cells. Each figure below is from `signoff sim signoff/biquad.toml BENCH --corner NAME` on the extracted cells after `make views`, except where the schematic is named. The loop bench gives gbw_mhz and pm_deg, and the cmloop bench cm_pm_deg.
+
+| op-amp | change | gbw_mhz tt | pm_deg tt / fast / slow_cold / fast_mos_slow_rc | cm_pm_deg fast / slow_mos_fast_rc | result |
+| --- | --- | --- | --- | --- | --- |
+| OA2 | schematic, RZ 400 to 1800 Ω | 664 to 666 | best at 800 Ω: 66.0 / 62.7 / 62.9 / 62.0 | | schematic only |
+| OA2 | RZ 1025 Ω (before) | 610.7 | 64.5 / 60.2 / 53.8 / 52.2 | 48.6 / 48.6 | misses at two crossings |
+| OA2 | RZ 640 Ω | 610.8 | 63.7 / 60.4 / 60.5 / 59.2 | 44.5 / 45.4 | common-mode margin under 45° at fast |
+| OA2 | RZ 640 Ω, output sources at gm/ID 8 | 611.3 | 64.0 / 60.6 / 60.7 / 59.5 | 43.5 / 44.7 | common-mode margin under 45° |
+| OA2 | RZ 760 Ω | 610.7 | 64.7 / 61.1 / 59.6 / 58.2 | 45.9 / 46.4 | met, 0.9° of common-mode margin |
+| OA2 | RZ 850 Ω | 610.7 | 65.1 / 61.2 / 58.1 / 56.6 | 46.8 / 47.2 | kept |
+| OA1 | RZ 690 Ω (before) | 605.0 | 60.8 / 55.6 / 56.9 / 55.0 | 48.0 / 45.7 | no margin at fast_mos_slow_rc |
+| OA1 | RZ 560 Ω | 605.3 | 59.5 / 55.0 / 58.4 / 56.9 | | fast at the limit |
+| OA1 | RZ 820 Ω | 604.8 | 60.7 / 55.0 / 53.5 / 51.4 | | misses at the crossings |
+| OA1 | RZ 620 Ω, driver gm/ID 13 | 587.6 | 60.6 / 56.5 / 60.4 / 58.9 | | GBW under 600 MHz |
+| OA1 | RZ 620 Ω, output 275 µA a side | 613.0 | 60.4 / 55.2 / 57.1 / 55.2 | | no gain in margin |
+| OA1 | RZ 650 Ω, driver gm/ID 14, 275 µA, sources at gm/ID 8 | 608.5 | 61.3 / 56.6 / 58.8 / 56.8 | 46.6 / 44.2 | common-mode margin under 45° at slow_mos_fast_rc, 50 µA more |
+| OA1 | RZ 700 Ω, driver gm/ID 12, 325 µA a side | 607.8 | 62.5 / 57.4 / 59.1 / 56.5 | 48.6 / 45.7 | met, but 150 µA more |
+| OA1 | RZ 620 Ω, driver L 0.13 µm | 584.0 | 64.5 / 59.2 / 63.2 / 61.4 | | GBW under 600 MHz, DC gain 33.5 dB at slow |
+| OA1 | RZ 660 Ω | 605.1 | 60.6 / 55.6 / 57.4 / 55.6 | 47.6 / 45.4 | kept |
+
+The OA1 margins stay within 0.6° of the differential target and 0.4° of the common-mode target. A wider output stage buys about one more degree for 150 µA, which was left out to keep the supply current where it is.
+
 ## Crossings
 
-The four crossings of the operating range are not specification corners of these rows. They were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the same sizes as the results above.
+The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
 
-| crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 45.7 | 56.9 | 50.8 | 4.92 | 45.7 | 53.8 | 52.9 | 4.39 |
-| fast_hot_low | 34.7 | 65.7 | 57.2 | 6.92 | 34.3 | 76.2 | 58.7 | 6.36 |
-| slow_mos_fast_rc | 38.9 | 64.2 | 45.7 | 7.25 | 36.5 | 75.1 | 48.6 | 6.63 |
-| fast_mos_slow_rc | 46.8 | 55.0 | 56.6 | 4.64 | 47.2 | 52.3 | 56.9 | 4.16 |
+| crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 45.7 | 57.4 | 50.4 | 4.92 | 868 | 45.7 | 58.1 | 50.8 | 4.39 | 921 |
+| fast_hot_low | 34.7 | 65.3 | 57.0 | 6.92 | 909 | 34.3 | 74.6 | 57.3 | 6.36 | 961 |
+| slow_mos_fast_rc | 38.9 | 63.8 | 45.4 | 7.25 | 891 | 36.5 | 73.5 | 47.2 | 6.63 | 943 |
+| fast_mos_slow_rc | 46.8 | 55.6 | 56.1 | 4.64 | 913 | 47.2 | 56.6 | 54.9 | 4.16 | 965 |
 
-The differential phase margin falls below 55° at two crossings: OA2 reads 53.8° at slow_cold and 52.3° at fast_mos_slow_rc, and OA1 reads 55.0° at fast_mos_slow_rc. The DC gain is lowest at fast_hot_low (34.3 dB), where the first-stage loads leave saturation.
+idd_ua here is the loop bench's figure with its two 25 µA references. Every margin meets its target at every crossing, and the least are OA1's 55.6° at fast_mos_slow_rc and 45.4° of common-mode margin at slow_mos_fast_rc. The DC gain is lowest at fast_hot_low (34.3 dB), where the first-stage loads leave saturation.
