@@ -87,7 +87,7 @@ The two together draw 1.75 mA at tt, against the architecture's 1.7 mA for the o
 
 ## Phase margin
 
-The nulling resistors were first set at tt and then held at the two crossings where the margin was short, OA2 at slow_cold and fast_mos_slow_rc. The nulling zero moves with rppd and MIM while the second-stage gm moves with the MOS corner, so a large RZ places too much lead at slow RC and fast MOS, where the loop crosses highest (about 490 MHz for OA1 and 420 MHz for OA2). A small RZ loses margin at fast, where rppd is low, and it also costs common-mode margin, because the CMFB loop closes through the same Miller path. RZ was therefore set between the two, at 660 Ω for OA1 and 850 Ω for OA2, with the Miller capacitors and output stages left as they were.
+The differential margin was short at two crossings, OA2 at slow_cold and fast_mos_slow_rc, and OA1 was at the limit at fast_mos_slow_rc. The nulling zero moves with rppd and MIM while the second-stage gm moves with the MOS corner, so a large RZ places too much lead at slow RC and fast MOS, where the loop crosses highest (about 490 MHz for OA1 and 420 MHz for OA2). A small RZ costs common-mode margin, because the CMFB loop closes through the same Miller path, and on OA1 it also costs differential margin at fast, where rppd is low. RZ was therefore set between the two, at 660 Ω for OA1 and 850 Ω for OA2, with the Miller capacitors and output stages left as they were.
 
 The schematic reads up to 6° more margin than the extracted cell (OA2 at fast_mos_slow_rc, 58.5° against 52.3° at 1025 Ω), and its best RZ is higher, so every value was settled on the extracted cells. Each figure below is from `signoff sim signoff/biquad.toml BENCH --corner NAME` on the extracted cells after `make views`, except where the schematic is named. The loop bench gives gbw_mhz and pm_deg, and the cmloop bench cm_pm_deg.
 
