@@ -189,7 +189,10 @@ Each was run as the shortest simulation that could show it.
      - Holds. The worst tap error is 1.78%, 2.74% and 1.33% at tt, slow
        and fast with equal switches. It is 0.16%, 0.28% and 0.10% with
        switch widths inverse to the unit count.
-     - The rule is on the bank's pending row. The bank is not built.
+     - The bank scales each switch with its tap's unit count, 15.48 µm at
+       code 0 down to 10 µm at code 7. Its rppd unit array meets the 1%
+       row at 0.06%, 0.21% and 0.03% at tt, slow and fast after extraction
+       (``signoff run signoff/primitives.toml``, row rppd_taps).
    * - 3\. A resistive load on the vcm divider multiplies the CMFB offset.
      - The same study, with a 20 µA rppd divider and the two 3.2 kΩ loads.
      - Holds. vcm moves 7.50 mV per mV of offset at tt and 8.17 at
