@@ -77,3 +77,28 @@ def test_bad_fields_raise(field, value):
 def test_ratio_that_rounds_to_nothing():
     with pytest.raises(units.QuantityError, match="source"):
         opamp.OpAmp(output_current=10e-6, source_reference=25e-6)
+
+
+def test_cmfb_diodes_follow_scale_and_count(cells):
+    for cell in cells:
+        count = cell.counts()
+        per_diode = cell.cmfb_current / 2 / cell.diode_units
+        assert count["load"] * per_diode == pytest.approx(cell.first_stage_current)
+        diodes = [part for part in cell.devices() if part.name.startswith(("M11_", "M12_"))]
+        assert len(diodes) == 2 * cell.diode_units
+        for part in diodes:
+            assert part.w == pytest.approx(cell.load_unit.w * cell.diode_scale, abs=0.006)
+            assert part.l == cell.load_unit.l
+
+
+def test_unscaled_diodes_equal_loads():
+    cell = opamp.OpAmp()
+    assert cell.diode_unit.w == cell.load_unit.w
+
+
+@pytest.mark.parametrize("field, value", [
+    ("diode_scale", 0.49), ("diode_scale", 2.01), ("diode_scale", "garbled"), ("diode_scale", None),
+    ("diode_units", 0)])
+def test_bad_diode_fields_raise(field, value):
+    with pytest.raises(units.QuantityError, match=field):
+        opamp.OpAmp(**{field: value})

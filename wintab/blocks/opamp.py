@@ -19,6 +19,7 @@ class Unit:
 
 
 GM_ID = units.Quantity("1/V", 2.0, 30.0)
+DIODE_SCALE = units.Quantity("", 0.5, 2.0)
 
 
 @dataclasses.dataclass
@@ -54,6 +55,8 @@ class OpAmp(units.Checked):
     driver_units: int = units.field(units.COUNT, 2)
     cmfb_gm_id: float = units.field(GM_ID, 9.9)
     cmfb_length: float = units.field(units.LENGTH, 0.3e-6)
+    diode_units: int = units.field(units.COUNT, 1)
+    diode_scale: float = units.field(DIODE_SCALE, 1.0)
 
     # Passives
     miller: float = units.field(units.CAPACITANCE, 730e-15)
@@ -86,13 +89,21 @@ class OpAmp(units.Checked):
         # Pair fingers are taller than the rest to keep its rows short
         self.pair_unit = unit("pmos", self.pair_length, self.first_stage_current / self.pair_units,
                               self.pair_gm_id, finger_max=10.0)
-        self.bias_unit = unit("pmos", self.bias_length, self.reference_current, self.bias_gm_id)
+        # Tall bias fingers keep the row of tails as narrow as the others
+        self.bias_unit = unit("pmos", self.bias_length, self.reference_current, self.bias_gm_id,
+                              finger_max=10.0)
         self.source_unit = unit("pmos", self.source_length, self.source_reference, self.source_gm_id)
         self.load_unit = unit("nmos", self.load_length, self.first_stage_current / count["load"],
                               self.load_gm_id)
         self.driver_unit = unit("nmos", self.driver_length, self.output_current / self.driver_units,
                                 self.driver_gm_id)
         self.cmfb_unit = unit("pmos", self.cmfb_length, self.cmfb_current / 4, self.cmfb_gm_id)
+
+        # The loads' drains sit 0.1 to 0.25 V below the CMFB diodes', and the CMFB tail has less
+        # headroom than the main tail, so at the drawn ratios the CMFB pair can only balance with
+        # the outputs below vcm. Narrow the diodes by the measured shortfall to remove that offset.
+        diode_width = round(self.load_unit.w * self.diode_scale / gmid.W_GRID) * gmid.W_GRID
+        self.diode_unit = dataclasses.replace(self.load_unit, w=round(diode_width, 6))
 
     def estimates(self):
         """Hand estimates from the sizing: GBW from gm1/Cc, thermal noise of pair and loads."""
@@ -107,7 +118,7 @@ class OpAmp(units.Checked):
     def counts(self):
         tail = round(2 * self.first_stage_current / self.reference_current)
         cmfb_tail = round(self.cmfb_current / self.reference_current)
-        load = round(self.first_stage_current / (self.cmfb_current / 2))
+        load = round(self.first_stage_current * self.diode_units / (self.cmfb_current / 2))
         source = round(self.output_current / self.source_reference)
         for label, value in (("tail", tail), ("cmfb tail", cmfb_tail), ("load", load), ("source", source)):
             if value < 1:
@@ -140,8 +151,9 @@ class OpAmp(units.Checked):
         for index in range(count["load"]):
             mos(f"M3_{index + 1}", "nmos", self.load_unit, "xa", "cmc", "vss", "vss")
             mos(f"M4_{index + 1}", "nmos", self.load_unit, "xb", "cmc", "vss", "vss")
-        mos("M11", "nmos", self.load_unit, "cmc", "cmc", "vss", "vss")
-        mos("M12", "nmos", self.load_unit, "cmr", "cmr", "vss", "vss")
+        for index in range(self.diode_units):
+            mos(f"M11_{index + 1}", "nmos", self.diode_unit, "cmc", "cmc", "vss", "vss")
+            mos(f"M12_{index + 1}", "nmos", self.diode_unit, "cmr", "cmr", "vss", "vss")
         for index in range(2):
             mos(f"MD3_{index + 1}", "nmos", self.load_unit, "vss", "vss", "vss", "vss")
 
@@ -213,6 +225,7 @@ class OpAmp(units.Checked):
             raise units.QuantityError(f"{self.name}: pair_units must be a multiple of 4")
         half = count["load"] // 2
         loads = alternate("M3", "M4", count["load"])
+        diodes = alternate("M11", "M12", self.diode_units)
         sources = alternate("M7a", "M7b", count["source"])
         tails = [f"M5_{index + 1}" for index in range(count["tail"])]
         cmfb_tails = [f"M10_{index + 1}" for index in range(count["cmfb_tail"])]
@@ -227,7 +240,7 @@ class OpAmp(units.Checked):
             pair_bottom += [f"M2_{lower[0]}", f"M1_{lower[0]}", f"M1_{lower[1]}", f"M2_{lower[1]}"]
         return [
             ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"]),
-            (None, ["MD3_1"] + loads[:2 * half] + ["M11", "M12"] + loads[2 * half:] + ["MD3_2"]),
+            (None, ["MD3_1"] + loads[:2 * half] + diodes + loads[2 * half:] + ["MD3_2"]),
             (None, ["MD6_1"] + drivers + ["MD6_2"]),
             ("vdd", ["MD7_1"] + sources[:len(sources) // 2] + ["MB2"] + sources[len(sources) // 2:] + ["MD7_2"]),
             ("vdd", ["MD5_1"] + tails[:split] + ["MB1"] + cmfb_tails + tails[split:] + ["MD5_2"]),
@@ -358,10 +371,12 @@ class OpAmp(units.Checked):
 def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=250e-6, driver_gm_id=15.2, pair_gm_id=22.0, pair_length=0.3e-6,
-                 cmfb_gm_id=8.0, miller=530e-15, nulling=660.0)
+                 cmfb_current=100e-6, cmfb_gm_id=12.0, diode_units=2, diode_scale=0.91,
+                 miller=530e-15, nulling=660.0)
 
 
 def oa2(cm_break=False):
     return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=275e-6, driver_gm_id=15.1, pair_gm_id=24.0, pair_length=0.3e-6,
-                 cmfb_gm_id=8.0, miller=540e-15, nulling=850.0)
+                 cmfb_current=100e-6, cmfb_gm_id=12.0, diode_units=2, diode_scale=0.91,
+                 miller=540e-15, nulling=850.0)
