@@ -173,15 +173,15 @@ Each was run as the shortest simulation that could show it.
        ``signoff sim``. The row ``loop_settle_us`` holds the later of the
        two settling times to 5 µs at tt, slow and fast.
      - No latch. Released from VDD the outputs reach their end state within
-       16 ns at slow_cold and 29 ns at worst, and within 0.92 µs of the
-       start of a 1 µs ramp. The 100 µs ramps end in the same state. That
-       state lies 16 to 53 mV below vcm (35 and 36 mV at slow_cold), the
-       static error of the CMFB, so ``settle_us`` reads the 8 µs stop time
-       everywhere except fast (0.80 µs) and fast_mos_slow_rc (0.81 µs).
-     - Did not hold on the extracted op-amps. ``loop_settle_us`` is missed
-       at tt and slow through the CMFB's offset and is on the pending list.
-       The section's own bench with the real bias and an overload stays on
-       the section's pending row.
+       22 ns, and within 0.85 µs of the start of a 1 µs ramp. The 100 µs
+       ramps end in the same state. With the CMFB of the op-amp document,
+       section Common-mode accuracy, that state lies within 7.7 mV of vcm at
+       every corner and crossing, so ``settle_us`` reads 0.54 to 0.85 µs.
+       With the former CMFB it lay 16 to 53 mV below vcm and ``settle_us``
+       read the 8 µs stop time at tt and slow.
+     - Did not hold on the extracted op-amps. ``loop_settle_us`` is met at
+       tt, slow and fast. The section's own bench with the real bias and an
+       overload stays on the section's pending row.
    * - 2\. Equal 10 µm switches break the 1% tap row.
      - ``signoff sim studies/second_review/second_review.toml bank_taps
        --schematic --corner C`` at tt, slow, fast and slow_cold: an rppd

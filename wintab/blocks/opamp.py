@@ -89,7 +89,7 @@ class OpAmp(units.Checked):
         # Pair fingers are taller than the rest to keep its rows short
         self.pair_unit = unit("pmos", self.pair_length, self.first_stage_current / self.pair_units,
                               self.pair_gm_id, finger_max=10.0)
-        # Tall bias fingers keep the row of tails as narrow as the others
+        # Tall bias fingers keep the row of tails narrower than the output sources
         self.bias_unit = unit("pmos", self.bias_length, self.reference_current, self.bias_gm_id,
                               finger_max=10.0)
         self.source_unit = unit("pmos", self.source_length, self.source_reference, self.source_gm_id)
@@ -97,7 +97,9 @@ class OpAmp(units.Checked):
                               self.load_gm_id)
         self.driver_unit = unit("nmos", self.driver_length, self.output_current / self.driver_units,
                                 self.driver_gm_id)
-        self.cmfb_unit = unit("pmos", self.cmfb_length, self.cmfb_current / 4, self.cmfb_gm_id)
+        # Short CMFB fingers keep the drivers above within 20 um of the substrate ring (LU.b)
+        self.cmfb_unit = unit("pmos", self.cmfb_length, self.cmfb_current / 4, self.cmfb_gm_id,
+                              finger_max=2.4)
 
         # The loads' drains sit 0.1 to 0.25 V below the CMFB diodes', and the CMFB tail has less
         # headroom than the main tail, so at the drawn ratios the CMFB pair can only balance with
@@ -371,12 +373,12 @@ class OpAmp(units.Checked):
 def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=250e-6, driver_gm_id=15.2, pair_gm_id=22.0, pair_length=0.3e-6,
-                 cmfb_current=100e-6, cmfb_gm_id=12.0, diode_units=2, diode_scale=0.91,
+                 cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
                  miller=530e-15, nulling=660.0)
 
 
 def oa2(cm_break=False):
     return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=275e-6, driver_gm_id=15.1, pair_gm_id=24.0, pair_length=0.3e-6,
-                 cmfb_current=100e-6, cmfb_gm_id=12.0, diode_units=2, diode_scale=0.91,
+                 cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
                  miller=540e-15, nulling=850.0)

@@ -1,6 +1,6 @@
 # Op-amp
 
-Each integrator of the section uses a two-stage, fully differential op-amp. A PMOS input pair with NMOS loads drives an NMOS common-source second stage with PMOS current-source loads. Miller capacitors with series rppd nulling resistors compensate the differential loop. A continuous-time common-mode feedback senses the outputs through rppd resistors shunted by small MIM capacitors, compares the sensed level with `vcm` in a small PMOS pair, and drives the gates of the first-stage loads. The input pair sits at the section's low common mode, so its n-well is tied to its own tail, and so is the CMFB pair's.
+Each integrator of the section uses a two-stage, fully differential op-amp. A PMOS input pair with NMOS loads drives an NMOS common-source second stage with PMOS current-source loads. Miller capacitors with series rppd nulling resistors compensate the differential loop. A continuous-time common-mode feedback senses the outputs through rppd resistors shunted by small MIM capacitors, compares the sensed level with `vcm` in a PMOS pair whose drains feed two NMOS diodes, and drives the gates of the first-stage loads from the diode on the sense side. The input pair sits at the section's low common mode, so its n-well is tied to its own tail, and so is the CMFB pair's.
 
 OA1 and OA2 are two sizes of the same generator, `wintab.blocks.opamp`. They share the first stage and the CMFB, and each output stage is sized for its own load.
 
@@ -19,16 +19,17 @@ The two references come in separately so that the bias cell can feed the first s
 
 ## Sizing
 
-Every transistor is a unit device sized by gm/ID at the typical corner from the tables in `data/gmid/` before any netlist is written. Mirrors are integer numbers of equal units.
+Every transistor is a unit device sized by gm/ID at the typical corner from the tables in `data/gmid/` before any netlist is written. Mirrors are integer numbers of equal units, and only the CMFB diodes are trimmed in width.
 
 | group | devices | L (µm) | gm/ID (1/V) | units | OA1 | OA2 |
 | --- | --- | --- | --- | --- | --- | --- |
 | input pair | M1, M2 | 0.3 | 22 (OA1), 24 (OA2) | 4 a side, 37.5 µA each | 94.1 µm, 10 fingers | 142.05 µm, 15 fingers |
-| tail and CMFB tail | M5, M10, MB1 | 0.5 | 13.3 | 12 and 2 of 25 µA | 19.56 µm | 19.56 µm |
+| tail and CMFB tail | M5, M10, MB1 | 0.5 | 13.3 | 12 and 4 of 25 µA | 19.56 µm, 2 fingers | 19.56 µm, 2 fingers |
 | output sources | M7a, M7b, MB2 | 0.5 | 10.1 | 10 (OA1), 11 (OA2) of 25 µA | 9.84 µm | 9.84 µm |
-| first-stage loads and CMFB diodes | M3, M4, M11, M12 | 0.8 | 6.9 | 6 a side of 25 µA | 1.57 µm | 1.57 µm |
+| first-stage loads | M3, M4 | 0.8 | 6.9 | 6 a side of 25 µA | 1.57 µm | 1.57 µm |
+| CMFB diodes | M11, M12 | 0.8 | | 2 a side of 25 µA | 1.43 µm | 1.43 µm |
 | second stage | M6a, M6b | 0.3 | 15.2, 15.1 | 2 a side | 27.84 µm | 30.03 µm |
-| CMFB pair | M8, M9 | 0.3 | 8 | 2 each | 1.81 µm | 1.81 µm |
+| CMFB pair | M8, M9 | 0.3 | 11 | 2 a side of 25 µA | 7.68 µm, 4 fingers | 7.68 µm, 4 fingers |
 
 | passive | OA1 | OA2 |
 | --- | --- | --- |
@@ -36,6 +37,8 @@ Every transistor is a unit device sized by gm/ID at the typical corner from the 
 | nulling resistor RZ | 660 Ω | 850 Ω |
 | CMFB sense resistor RS | 59.6 kΩ (11 segments) | 59.6 kΩ |
 | CMFB shunt capacitor CS | 74.6 fF | 74.6 fF |
+
+The CMFB diodes are load units narrowed to 0.91 of their width, so that the CMFB pair balances with the outputs at vcm (see Common-mode accuracy below). The bias units are drawn with two fingers of 9.78 µm, which keeps the row of twelve tails, four CMFB tails and MB1 narrower than the row of output sources. The CMFB pair is drawn with fingers of 1.92 µm, because with fingers of 4.8 µm the second-stage drivers above it end up more than 20 µm from the substrate ring (LU.b).
 
 Note that the input pair is 0.3 µm long, where the architecture's op-amp table asks for 0.5 µm or more. At 0.5 µm the pair's gate capacitance on the summing node held the gain-bandwidth product at f0 below about 595 MHz on the schematic, with the fast corner's phase margin under 55°. At 0.3 µm the noise target that the longer pair stood for is still met (see below), and the input offset grows by about 30% for the smaller gate area.
 
@@ -55,15 +58,16 @@ gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because t
 
 ## Results
 
-After RC extraction, from `signoff run signoff/biquad.toml` on the sizes above (build/signoff/biquad/spec/values.csv of that run). The phase-margin rows also run at slow_cold and fast_mos_slow_rc, and their figures there are in the crossings table below.
+Every figure below is on the extracted cells of the sizes above, from `signoff sim signoff/biquad.toml BENCH --corner NAME` after `make views`, where BENCH is the op-amp's loop, cmloop or noise bench. `signoff run signoff/biquad.toml -j 2` on the same build read the same figures within 0.03° (its build/signoff/biquad/spec/values.csv). The phase-margin rows also run at slow_cold and fast_mos_slow_rc, and their figures there are in the crossings table below.
 
 | figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain_db | 50 or more | 44.2 | 39.9 | 45.7 | 44.3 | 37.7 | 46.0 |
-| gbw_mhz | 600 or more at tt | 605.1 | | | 610.7 | | |
-| pm_deg | 55 or more | 60.6 | 66.4 | 55.6 | 65.1 | 72.2 | 61.2 |
-| cm_pm_deg | 45 or more | 50.9 | 51.5 | 47.6 | 50.7 | 52.7 | 46.9 |
-| vn_nv | 7.5 or less | 5.73 | 7.25 | 4.64 | 5.18 | 6.63 | 4.16 |
+| dc_gain_db | 50 or more | 44.1 | 40.4 | 45.6 | 44.5 | 40.3 | 46.0 |
+| gbw_mhz | 600 or more at tt | 607.3 | | | 611.4 | | |
+| pm_deg | 55 or more | 60.0 | 65.0 | 55.1 | 64.7 | 69.8 | 61.0 |
+| cm_pm_deg | 45 or more | 52.6 | 56.8 | 48.8 | 51.7 | 56.9 | 47.5 |
+| vn_nv | 7.5 or less | 5.70 | 7.15 | 4.61 | 5.14 | 6.52 | 4.13 |
+| out_cm_mv | -10 to 10 | 4.3 | -1.3 | 5.4 | 3.7 | -2.4 | 4.9 |
 
 The DC-gain rows are binding and missed at every corner, and they stand on the pending list with their worst figures. The second stage drives about 1.6 kΩ of network per side, so its loaded gain is near 5, and at the slow corner the first-stage loads sit only about 60 mV above saturation, because their drains are at the second stage's gate voltage (0.39 V). These attempts were recorded on the schematic, and each has its own short record, which the two rows name as out of reach:
 
@@ -76,14 +80,14 @@ The DC-gain rows are binding and missed at every corner, and they stand on the p
 
 A PMOS cascode on the input pair was not tried. The gm/ID tables at the slow corner give a gds/ID of 0.12 1/V for the pair against 0.28 1/V for the loads, and the loads are near the edge of saturation there, so removing the pair's share would raise the slow gain by about 3 dB at most.
 
-The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA references, from the same run. The change of the nulling resistors leaves it where it was.
+The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA references, from the same runs.
 
 | supply current (µA) | tt | slow | fast |
 | --- | --- | --- | --- |
-| OA1 | 848 | 841 | 863 |
-| OA2 | 900 | 893 | 915 |
+| OA1 | 902 | 892 | 920 |
+| OA2 | 954 | 944 | 973 |
 
-The two together draw 1.75 mA at tt, against the architecture's 1.7 mA for the op-amps, because the output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product.
+The two together draw 1.86 mA at tt, against the architecture's 1.7 mA for the op-amps. The output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product, and each CMFB takes 100 µA (50 µA in the plan) for the common-mode accuracy. Each op-amp draws 52 to 58 µA more than with the former 50 µA CMFB, which is the added CMFB tail and a few µA more in the tails of the narrower bias row.
 
 ## Phase margin
 
@@ -109,20 +113,69 @@ The schematic reads up to 6° more margin than the extracted cell (OA2 at fast_m
 | OA1 | RZ 620 Ω, driver L 0.13 µm | 584.0 | 64.5 / 59.2 / 63.2 / 61.4 | | GBW under 600 MHz, DC gain 33.5 dB at slow |
 | OA1 | RZ 660 Ω | 605.1 | 60.6 / 55.6 / 57.4 / 55.6 | 47.6 / 45.4 | kept |
 
-The OA1 margins stay within 0.6° of the differential target and 0.4° of the common-mode target. A wider output stage buys about one more degree for 150 µA, which was left out to keep the supply current where it is.
+Every row of this table was run with the former 50 µA CMFB. The change of the CMFB moved the margins a little, and the Results and Crossings tables hold the current figures. OA1 keeps 0.1° of differential margin at fast and 0.3° at fast_mos_slow_rc, and the least common-mode margin is OA2's 2.5° at fast. A wider output stage buys about one more degree for 150 µA, which was left out to keep the supply current where it is.
+
+## Common-mode accuracy
+
+The CMFB can hold the outputs at vcm only if its pair balances there. At balance each side of the pair carries half the CMFB tail, and the diode on the sense side must then set a gate voltage at which the loads sink exactly half the main tail. If the loads need a fraction ε more than that, the pair must be unbalanced to supply it, and the output common mode settles about 2ε/(gm/ID) from vcm, where gm/ID is the CMFB pair's. More gain behind the pair does not help, because the error is fixed by the current the pair must steer.
+
+With the former CMFB (50 µA, pair at gm/ID 8, one diode unit a side) the outputs settled 23 mV below vcm at tt. The bench `cmfb_op` of `studies/cmfb/cmfb.toml` prints the operating point of both op-amps in their networks, and it splits ε into the three mirror ratios below, each one unit against its reference. The figures are for OA1 on the schematic (`signoff sim studies/cmfb/cmfb.toml cmfb_op --schematic --corner NAME`), and OA2's ratios differ from them by 0.6% at most.
+
+| former CMFB, OA1 | tt | slow | fast |
+| --- | --- | --- | --- |
+| main tail M5 against MB1 | 1.001 | 0.994 | 1.023 |
+| CMFB tail M10 against MB1 | 0.959 | 0.928 | 0.989 |
+| load M3 against diode M11 | 0.958 | 0.948 | 0.963 |
+| Vsd of M10 (V), against 0.47 V on MB1 | 0.28 | 0.19 | 0.40 |
+| M8 and M9 currents (µA) | 26.1 and 21.8 | 26.2 and 20.2 | 26.6 and 22.9 |
+| out_cm_mv, loop bench, schematic | -22.8 | -41.4 | -16.5 |
+| out_cm_mv, loop bench, extracted | -23.3 | -49.5 | -16.1 |
+
+Two causes add up to ε of 9% at tt and 13% at slow. The CMFB pair at gm/ID 8 needs 0.61 V of Vsg, which lifts its source to 0.92 V and leaves the CMFB tail M10 with 0.28 V at tt and 0.19 V at slow, so it delivers 4 to 7% less than MB1 at tt and slow. The loads' drains sit at the second stage's gate (0.39 V at tt) while the diode's drain is at its own gate (0.55 V), so each load carries 4 to 5% less than its diode. At tt the pair steers 4.3 µA with 205 µS a side, which gives 21 mV against the 22.8 mV read. The extracted cells read about 8 mV more than the schematic at slow.
+
+The fix has three parts, taken in the same way for OA1 and OA2:
+
+1. The CMFB current is doubled to 100 µA. Four M10 units feed the pair, and each diode is two units, so the loads keep their six units a side. The diodes' gm doubles against nearly the same gate capacitance on the load gates, which raises the pole there and gives the common-mode loop about 12° more margin at fast on the schematic.
+2. Most of that margin is spent on a CMFB pair at gm/ID 11, which shrinks the error for a given ε by 27%. Its Vsg falls by 60 mV, so M10 reads 0.974, 0.957 and 1.001 of MB1 at tt, slow and fast (schematic), close to the main tail.
+3. The diodes are narrowed to 0.91 of a load unit, which removes the part of ε that is the same at every corner. What is left follows the second stage's gate voltage, from 0.28 V at fast_hot_low to 0.48 V at slow_cold, and spans 12.6 mV over the seven corners.
+
+Four M10 units widened the bias row and the cell by 11 µm, and OA1's extracted gain-bandwidth product fell to 599.9 MHz. The bias units are therefore drawn with two tall fingers in place of four, which makes the cell 88 µm wide instead of 97 µm and gives 607.3 MHz. In the narrower row the tails also read a little closer to their ratio, which adds about 8 µA of supply current and takes about 0.7° of OA1's margin at fast.
+
+Each attempt below was run with `signoff sim signoff/biquad.toml BENCH --schematic --corner NAME` on the loop and cmloop benches, or on the extracted cells after `make views` where the view says so. Figures are OA1's, and OA2's lie within 1.5 mV and 2° of them.
+
+| attempt | view | out_cm_mv tt / slow / fast | cm_pm_deg fast / slow_mos_fast_rc | result |
+| --- | --- | --- | --- | --- |
+| former CMFB | schematic | -22.8 / -41.4 / -16.5 | 48.9 / 49.5 | misses the offset |
+| 50 µA, pair at gm/ID 12 | schematic | -11.9 / -20.9 / -8.8 | 38.4 / 42.5 | common-mode margin lost |
+| 100 µA, pair at gm/ID 8 | schematic | -22.7 / -41.4 / -16.5 | 62.3 / 60.0 | margin gained, offset unchanged, 48 µA more |
+| 100 µA, pair at gm/ID 12 | schematic | -11.4 / -19.8 / -8.5 | 53.2 / 53.6 | misses at slow |
+| 100 µA, pair at gm/ID 16 | schematic | -7.2 / -13.9 / -5.3 | 46.7 / 48.8 | misses at slow, OA2 44.9° at fast |
+| 100 µA, gm/ID 12, one diode of 0.93 and three loads a side | schematic | 3.1 / -1.0 / 4.1 | 49.9 / 50.7 | offset met |
+| the same | extracted | 0.1 / -4.7 / 1.3 | 48.9 / 49.8 | gbw_mhz 597.7 at tt |
+| 100 µA, two diode units of 0.93, six loads a side | extracted | 1.1 at tt | | gbw_mhz 599.9 at tt |
+| the same, M10 moved to the output-source row | extracted | -3.4 at tt | | gbw_mhz 604.0, but M10 loses 5 µA on the supply wiring |
+| the same, bias units of two fingers | extracted | 0.8 / -4.4 / 2.0 | 48.1 / 50.0 | -11.2 mV at fast_hot_low |
+| diodes of 0.93 with a series resistor of 3 kΩ, and of 4 kΩ, bias units of two fingers | schematic | 8.7 / 6.3 / 9.1, and 11.1 / 9.8 / 11.1 | | -2.0 and 2.4 mV at fast_hot_low, not carried on |
+| diodes of 0.87, bias units of two fingers | schematic | 13.4 / 13.3 / 12.6 | | 3.4 mV at fast_hot_low, for comparison with the resistor |
+| diodes of 0.91, bias units of two fingers | extracted | 4.5 / 0.7 / 5.2 | 47.1 / 49.2 | -6.3 mV at fast_hot_low, OA2 45.8° at fast, but LU.b fails at the drivers |
+| the same, CMFB pair in six fingers of 1.6 µm | extracted | 4.5 / 1.1 / 5.1 | 46.5 / 48.7 | OA2 45.1° at fast |
+| the same, CMFB pair in four fingers of 2.4 µm | extracted | | 46.8 / 48.9 | OA2 45.5° at fast |
+| the same, CMFB pair at gm/ID 11 in four fingers of 1.92 µm | extracted | 4.3 / -1.3 / 5.4 | 48.8 / 49.8 | kept, -7.2 mV at fast_hot_low |
+
+The series resistor lowers the diodes' drains toward the loads' drains, but the mirror ratio still moves with the loads' own drain voltage, so it mainly shifts every corner as the narrowing does. Over tt, slow, fast and fast_hot_low the 4 kΩ resistor left a spread of 8.7 mV, against 10.1 mV for diodes of 0.87 at a centre 2 mV higher. It was not carried on to the extracted cells, because the narrowing alone meets the offset rows with 4.6 mV to spare and keeps every crossing within 7.3 mV of vcm.
 
 ## Crossings
 
 The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
 
-| crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 45.7 | 57.4 | 50.4 | 4.92 | 868 | 45.7 | 58.1 | 50.8 | 4.39 | 921 |
-| fast_hot_low | 34.7 | 65.3 | 57.0 | 6.92 | 909 | 34.3 | 74.6 | 57.3 | 6.36 | 961 |
-| slow_mos_fast_rc | 38.9 | 63.8 | 45.4 | 7.25 | 891 | 36.5 | 73.5 | 47.2 | 6.63 | 943 |
-| fast_mos_slow_rc | 46.8 | 55.6 | 56.1 | 4.64 | 913 | 47.2 | 56.6 | 54.9 | 4.16 | 965 |
+| crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA1 out_cm_mv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua | OA2 out_cm_mv |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 45.9 | 57.2 | 56.5 | 4.87 | 918 | 1.5 | 46.3 | 58.2 | 55.8 | 4.34 | 970 | 0.3 |
+| fast_hot_low | 34.0 | 64.8 | 58.6 | 6.84 | 963 | -7.2 | 34.3 | 73.7 | 58.3 | 6.27 | 1016 | -7.3 |
+| slow_mos_fast_rc | 39.2 | 62.3 | 49.8 | 7.15 | 942 | -1.3 | 39.1 | 71.1 | 50.0 | 6.52 | 994 | -2.4 |
+| fast_mos_slow_rc | 46.8 | 55.3 | 58.1 | 4.61 | 970 | 5.4 | 47.2 | 56.6 | 55.7 | 4.13 | 1023 | 5.0 |
 
-idd_ua here is the loop bench's figure with its two 25 µA references. Every margin meets its target at every crossing, and the least are OA1's 55.6° at fast_mos_slow_rc and 45.4° of common-mode margin at slow_mos_fast_rc. The DC gain is lowest at fast_hot_low (34.3 dB), where the first-stage loads leave saturation.
+idd_ua here is the loop bench's figure with its two 25 µA references. Every margin and every output common mode meets its target at every crossing. The least margins are OA1's 55.3° at fast_mos_slow_rc and 49.8° of common-mode margin at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-7.3 mV), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.0 dB), where the first-stage loads leave saturation.
 
 ## Start-up and recovery
 
@@ -147,22 +200,22 @@ Note that the `.ic` values are parameters (`{force*vdd}`), which ngspice 45 eval
 
 ### Results
 
-All figures are on the extracted cells. The rows tt, slow and fast are from `signoff sim signoff/biquad.toml loop_recovery`, the crossings from the same command with `--corner NAME`, and the 100 µs ramps with `--corner NAME --at tramp=100u`. The 100 µs ramp is not a row and is not run in CI.
+All figures are on the extracted cells. The rows tt, slow and fast are from `signoff sim signoff/biquad.toml loop_recovery --corner NAME`, the crossings from the same command, and the 100 µs ramps with `--corner NAME --at tramp=100u`. The 100 µs ramp is not a row and is not run in CI. The bandpass and lowpass columns give each pair's common-mode error at the stop time, which is the same after the release and after the ramp.
 
 | corner | tramp | settle_force_us | settle_ramp_us | settle_us | recover_force_us | recover_ramp_us | bandpass cm (mV) | lowpass cm (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 µs | 8 | 8 | 8 | 0.016 | 0.777 | -24.0 | -24.2 |
-| slow | 1 µs | 8 | 8 | 8 | 0.026 | 0.913 | -51.3 | -52.7 |
-| fast | 1 µs | 0.022 | 0.801 | 0.801 | 0.016 | 0.621 | -16.5 | -16.3 |
-| slow_cold | 1 µs | 8 | 8 | 8 | 0.016 | 0.915 | -34.5 | -36.2 |
-| fast_hot_low | 1 µs | 8 | 8 | 8 | 0.026 | 0.760 | -45.5 | -44.0 |
-| slow_mos_fast_rc | 1 µs | 8 | 8 | 8 | 0.029 | 0.912 | -51.2 | -52.5 |
-| fast_mos_slow_rc | 1 µs | 0.023 | 0.807 | 0.807 | 0.015 | 0.622 | -16.5 | -16.4 |
-| tt | 100 µs | 8 | 107 | 107 | 0.016 | 77.5 | -24.0 | -24.2 |
-| slow_cold | 100 µs | 8 | 107 | 107 | 0.016 | 91.5 | -34.5 | -36.2 |
+| tt | 1 µs | 0.012 | 0.670 | 0.670 | 0.012 | 0.685 | 4.4 | 3.8 |
+| slow | 1 µs | 0.020 | 0.843 | 0.843 | 0.020 | 0.833 | -1.3 | -2.4 |
+| fast | 1 µs | 0.010 | 0.536 | 0.536 | 0.013 | 0.551 | 5.5 | 5.0 |
+| slow_cold | 1 µs | 0.018 | 0.848 | 0.848 | 0.018 | 0.853 | 1.5 | 0.4 |
+| fast_hot_low | 1 µs | 0.021 | 0.700 | 0.700 | 0.022 | 0.660 | -7.7 | -7.6 |
+| slow_mos_fast_rc | 1 µs | 0.020 | 0.845 | 0.845 | 0.020 | 0.835 | -1.3 | -2.4 |
+| fast_mos_slow_rc | 1 µs | 0.016 | 0.538 | 0.538 | 0.017 | 0.553 | 5.5 | 5.0 |
+| tt | 100 µs | 0.012 | 67.2 | 67.2 | 0.012 | 68.6 | 4.4 | 3.8 |
+| slow_cold | 100 µs | 0.018 | 85.2 | 85.2 | 0.018 | 85.3 | 1.5 | 0.4 |
 
-The loop does not latch at any corner. Released from VDD, every output is back at its end state within 29 ns, and after a 1 µs ramp within 0.92 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps. Under the 100 µs ramp the outputs reach their end state once the supply passes about 0.93 V (tt) and 0.99 V (slow_cold).
+The loop does not latch at any corner, and the row `loop_settle_us` is met at tt, slow and fast. Released from VDD, every output is within 20 mV of vcm within 22 ns, and after a 1 µs ramp within 0.85 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps, and it lies within 7.7 mV of vcm. Under the 100 µs ramp the outputs settle once the supply passes about 0.81 V (tt) and 0.92 V (slow_cold).
 
-The row is missed, however, because the end state is not at vcm. Both pairs settle 16 to 53 mV below vcm, which is the static error of the CMFB. The loop benches show the same error with each op-amp alone (`out_cm_mv` of -22.8 mV for OA1 and -23.8 mV for OA2 at tt on the schematic). `settle_us` therefore reads the 8 µs stop time at tt and slow, and the row is met only at fast (0.80 µs). It stays listed in `signoff/pending` until the CMFB holds the outputs within 20 mV of vcm.
+With the former CMFB both pairs settled 16 to 53 mV below vcm, and `settle_us` read the 8 µs stop time at tt, slow and three of the crossings, although the outputs reached their end state just as fast.
 
-One run of the bench on the extracted cells takes 50 to 62 s of wall time with the 1 µs ramp, and 320 to 330 s with the 100 µs ramp, on one core each.
+One run of the bench on the extracted cells takes 52 to 69 s of wall time with the 1 µs ramp, and 328 to 331 s with the 100 µs ramp, on one core each.
