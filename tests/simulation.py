@@ -12,11 +12,13 @@ def have_signoff():
     return shutil.which("signoff") is not None and shutil.which("ngspice") is not None
 
 
-def simulate(config, benches, out, corner="tt"):
-    """Run benches of config on the schematic; return {row: value} from values.csv."""
+def simulate_all(config, benches, out, corner="tt", defines=()):
+    """Run benches of config on the schematic; return {row: [values in printed order]} from values.csv."""
     if not have_signoff():
         raise RuntimeError("signoff or ngspice is not on PATH")
     command = ["signoff", "sim", str(config), *benches, "--schematic", "--corner", corner, "--out", str(out)]
+    for define in defines:
+        command += ["-D", define]
     print("running", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     print(done.stdout[-3000:], done.stderr[-2000:], flush=True)
@@ -29,5 +31,16 @@ def simulate(config, benches, out, corner="tt"):
     for row in rows:
         if row.get("where") != corner:
             continue
-        values[row["row"]] = float(row["value"])
+        values.setdefault(row["row"], []).append(float(row["value"]))
     return values
+
+
+def simulate(config, benches, out, corner="tt", defines=()):
+    """As simulate_all, for rows that print one value."""
+    values = simulate_all(config, benches, out, corner, defines)
+    single = {}
+    for name, found in values.items():
+        if len(found) != 1:
+            raise RuntimeError(f"row {name} has {len(found)} values, expected one")
+        single[name] = found[0]
+    return single

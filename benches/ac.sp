@@ -1,0 +1,54 @@
+* Wintab section: f-3dB and Q at every code
+
+.param code=0
+
+* supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* code pins, b0 least significant
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
+
+* driver held at the section's vcm, which drives gates only
+evcm drive 0 vcm 0 1
+vinp inp drive dc 0 ac 0.5
+vinn inn drive dc 0 ac 0.5 180
+
+xdut inp inn lpp lpn bpp bpn b0 b1 b2 vcm vdd vss biquad
+
+* next section's R1 bank and wiring, returned to its own source at the vcm level
+vload load 0 {0.28*vdd}
+rlp lpp load 3.2k
+rln lpn load 3.2k
+clp lpp vss 0.2p
+cln lpn vss 0.2p
+
+.control
+set num_threads=1
+let hits = 0
+let index = 0
+while index < 8
+  alterparam code = $&index
+  reset
+  ac dec 60 100k 150meg
+
+  * Read f-3dB against 100 kHz, and Q where the phase has moved 90 degrees from there
+  let response = v(lpp) - v(lpn)
+  let relative_db = db(response) - db(response[0])
+  let moved = abs(180/pi*(cph(response) - cph(response[0])))
+  meas ac f3db when relative_db=-3.0103 fall=1
+  meas ac f90 when moved=90 rise=1
+  meas ac gain90_db find relative_db at=f90
+  let f3db_mhz = f3db/1e6
+  let q = 10^(gain90_db/20)
+  let hits = hits + (abs(f3db/40e6 - 1) le 0.05)
+  echo "code = $&index"
+  print f3db_mhz q
+  let index = index + 1
+end
+let in_window = hits gt 0
+print in_window
+.endc
+.end

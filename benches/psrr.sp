@@ -1,0 +1,44 @@
+* Wintab section: supply rejection at 1 MHz
+
+.param code=3
+
+* supplies
+vsup vdd 0 dc {vdd} ac 0
+vgnd vss 0 0
+
+* code pins, b0 least significant
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
+
+* driver held at the section's vcm, which drives gates only
+evcm drive 0 vcm 0 1
+vinp inp drive dc 0 ac 0.5
+vinn inn drive dc 0 ac 0.5 180
+
+xdut inp inn lpp lpn bpp bpn b0 b1 b2 vcm vdd vss biquad
+
+* next section's R1 bank and wiring, returned to its own source at the vcm level
+vload load 0 {0.28*vdd}
+rlp lpp load 3.2k
+rln lpn load 3.2k
+clp lpp vss 0.2p
+cln lpn vss 0.2p
+
+.control
+set num_threads=1
+
+* Differential gain
+ac lin 1 1meg 1meg
+let gain = abs(v(lpp) - v(lpn))
+
+* Supply to differential output
+alter vsup acmag = 1
+alter vinp acmag = 0
+alter vinn acmag = 0
+ac lin 1 1meg 1meg
+let supply = abs(v(lpp) - v(lpn))
+let psrr_db = 20*log10(ac1.gain/supply)
+print psrr_db
+.endc
+.end
