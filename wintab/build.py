@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import bank, bias, caparray, opamp
+from wintab.blocks import bank, bias, biquad, caparray, opamp
 from wintab.primitives import mirror, rppd_array
 from wintab.primitives.cmim_array import CmimArray
 from wintab.views.lef import write_lef
@@ -30,6 +30,11 @@ def cells():
             CmimArray(), caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
 
 
+# Cells with a schematic and no layout yet
+def schematics():
+    return [biquad.Biquad()]
+
+
 def build(root, names=None):
     for folder in ("gds", "spice", "lef"):
         os.makedirs(os.path.join(root, folder), exist_ok=True)
@@ -43,6 +48,12 @@ def build(root, names=None):
         drawing.write(os.path.join(root, "gds", f"{cell.name}.gds"))
         directions = {**DIRECTIONS, **CELL_DIRECTIONS.get(cell.name, {})}
         write_lef(drawing, cell.pins, directions, os.path.join(root, "lef", f"{cell.name}.lef"))
+    for cell in schematics():
+        if names and cell.name not in names:
+            continue
+        print(f"writing the schematic of {cell.name}", flush=True)
+        with open(os.path.join(root, "spice", f"{cell.name}.spice"), "w") as handle:
+            handle.write(cell.spice())
 
 
 def main(argv=None):

@@ -1,0 +1,91 @@
+# Thomas biquad section
+
+import dataclasses
+
+from wintab import units
+from wintab.blocks import bank, bias, caparray, opamp
+from wintab.devices import Resistor
+
+PORTS = ["inp", "inn", "lpp", "lpn", "bpp", "bpn", "b0", "b1", "b2", "vcm", "vdd", "vss"]
+
+# Each bank as (name, driven end, summing node); R3 is crossed to invert
+BANKS = [
+    ("R1p", "inp", "s1p"), ("R1n", "inn", "s1n"),
+    ("RQp", "bpp", "s1p"), ("RQn", "bpn", "s1n"),
+    ("R3p", "lpn", "s1p"), ("R3n", "lpp", "s1n"),
+    ("R2p", "bpp", "s2p"), ("R2n", "bpn", "s2n"),
+]
+
+LEAD_WIDTH = units.Quantity("m", 0.5e-6, 10e-6)
+LEAD_LENGTH = units.Quantity("m", 0.5e-6, 50e-6)
+
+
+@dataclasses.dataclass
+class Biquad(units.Checked):
+    name: str = "biquad"
+
+    # Phase lead in series with each integrating capacitor, rppd w x l
+    lead1_width: float = units.field(LEAD_WIDTH, 2e-6)
+    lead1_length: float = units.field(LEAD_LENGTH, 0.74e-6)
+    lead2_width: float = units.field(LEAD_WIDTH, 2e-6)
+    lead2_length: float = units.field(LEAD_LENGTH, 1.44e-6)
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    def cells(self):
+        """Every subcell the section instantiates, each once."""
+        return [opamp.oa1(), opamp.oa2(), bias.bias(), bank.Bank(), caparray.c1(), caparray.c2()]
+
+    def instances(self):
+        first, second, reference, resistor, c1, c2 = self.cells()
+        lines = []
+
+        # Bias and vcm
+        lines.append(_instance("Xbias", {"ibp1": "ibp1", "ibp2": "ibp2", "ibo1": "ibo1", "ibo2": "ibo2",
+                                         "vcm": "vcm", "vdd": "vdd", "vss": "vss"}, reference))
+
+        # Lossy integrator, output on the bandpass pins
+        lines.append(_instance("Xoa1", {"inp": "s1n", "inn": "s1p", "outp": "bpp", "outn": "bpn", "vcm": "vcm",
+                                        "ibp": "ibp1", "ibo": "ibo1", "vdd": "vdd", "vss": "vss"}, first))
+
+        # Integrator, output on the lowpass pins
+        lines.append(_instance("Xoa2", {"inp": "s2n", "inn": "s2p", "outp": "lpp", "outn": "lpn", "vcm": "vcm",
+                                        "ibp": "ibp2", "ibo": "ibo2", "vdd": "vdd", "vss": "vss"}, second))
+
+        # Banks
+        for name, driven, summing in BANKS:
+            lines.append(_instance(f"X{name}", {"top": driven, "sum": summing, "b0": "b0", "b1": "b1",
+                                                "b2": "b2", "vdd": "vdd", "vss": "vss"}, resistor))
+
+        # Integrating capacitors, top plate on the summing node
+        lines.append(_instance("XC1", {"top_p": "s1p", "bottom_p": "l1p", "top_n": "s1n", "bottom_n": "l1n",
+                                       "vss": "vss"}, c1))
+        lines.append(_instance("XC2", {"top_p": "s2p", "bottom_p": "l2p", "top_n": "s2n", "bottom_n": "l2n",
+                                       "vss": "vss"}, c2))
+        return lines
+
+    def leads(self):
+        one = (round(self.lead1_width * 1e6, 3), round(self.lead1_length * 1e6, 3))
+        two = (round(self.lead2_width * 1e6, 3), round(self.lead2_length * 1e6, 3))
+        return [
+            Resistor("RL1p", 1, *one, "bpp", "l1p"), Resistor("RL1n", 1, *one, "bpn", "l1n"),
+            Resistor("RL2p", 1, *two, "lpp", "l2p"), Resistor("RL2n", 1, *two, "lpn", "l2n"),
+        ]
+
+    def spice(self):
+        lines = [f"* {self.name}: Thomas biquad section, written by wintab.blocks.biquad",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += self.instances()
+        lines += [part.spice() for part in self.leads()]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+def _instance(name, nets, cell):
+    missing = [port for port in cell.ports if port not in nets]
+    unknown = [port for port in nets if port not in cell.ports]
+    if missing or unknown:
+        raise ValueError(f"{name}: ports of {cell.name} missing {missing}, unknown {unknown}")
+    return f"{name} {' '.join(nets[port] for port in cell.ports)} {cell.name}"
