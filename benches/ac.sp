@@ -1,15 +1,17 @@
 * Wintab section: f-3dB and Q at every code
 
-.param code=0
+* KLU solves the section several times faster than the default solver, and a 1 TOhm shunt on
+* every node lets each operating point converge without source stepping
+.options klu rshunt=1e12
 
 * supplies
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* code pins, b0 least significant
-vb0 b0 0 {vdd*(code - 2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vb2 b2 0 {vdd*floor(code/4)}
+* code pins, b0 least significant, set by alter in the sweep
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
 
 * driver held at the section's vcm, which drives gates only
 evcm drive 0 vcm 0 1
@@ -27,11 +29,16 @@ cln lpn vss 0.2p
 
 .control
 set num_threads=1
+let supply = @vsup[dc]
 let hits = 0
 let index = 0
 while index < 8
-  alterparam code = $&index
-  reset
+  let bit0 = supply*(index - 2*floor(index/2))
+  let bit1 = supply*(floor(index/2) - 2*floor(index/4))
+  let bit2 = supply*floor(index/4)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
   ac dec 60 100k 150meg
 
   * Read f-3dB against 100 kHz, and Q where the phase has moved 90 degrees from there

@@ -1,15 +1,13 @@
 * Wintab section: input-referred noise at 1 MHz at every code
 
-.param code=0
-
 * supplies
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* code pins, b0 least significant
-vb0 b0 0 {vdd*(code - 2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vb2 b2 0 {vdd*floor(code/4)}
+* code pins, b0 least significant, set by alter in the sweep
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
 
 * driver held at the section's vcm, one noise input split into two sides
 evcm drive 0 vcm 0 1
@@ -28,10 +26,15 @@ cln lpn vss 0.2p
 
 .control
 set num_threads=1
+let supply = @vsup[dc]
 let index = 0
 while index < 8
-  alterparam code = $&index
-  reset
+  let bit0 = supply*(index - 2*floor(index/2))
+  let bit1 = supply*(floor(index/2) - 2*floor(index/4))
+  let bit2 = supply*floor(index/4)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
   noise v(lpp,lpn) vdiff lin 1 1meg 1meg
   let vn_nv = inoise_spectrum*1e9
   echo "code = $&index"

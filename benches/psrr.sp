@@ -2,6 +2,10 @@
 
 .param code=3
 
+* KLU solves the section several times faster than the default solver, and a 1 TOhm shunt on
+* every node lets each operating point converge without source stepping
+.options klu rshunt=1e12
+
 * supplies
 vsup vdd 0 dc {vdd} ac 0
 vgnd vss 0 0

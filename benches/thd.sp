@@ -1,15 +1,19 @@
 * Wintab section: distortion at 1 MHz and 400 mVppd out
 
-.param code=0 amplitude=0
+.param amplitude=0
+
+* KLU solves the section several times faster than the default solver, and a 1 TOhm shunt on
+* every node lets each operating point converge without source stepping
+.options klu rshunt=1e12
 
 * supplies
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* code pins, b0 least significant
-vb0 b0 0 {vdd*(code - 2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vb2 b2 0 {vdd*floor(code/4)}
+* code pins, b0 least significant, set by alter in the sweep
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
 
 * driver held at the section's vcm, which drives gates only
 evcm drive 0 vcm 0 1
@@ -27,6 +31,7 @@ cln lpn vss 0.2p
 
 .control
 set num_threads=1
+let supply = @vsup[dc]
 
 * Find the code nearest 40 MHz
 let nearest_error = 1e9
@@ -34,8 +39,12 @@ let nearest_code = 0
 let tuned = 0
 let index = 0
 while index < 8
-  alterparam code = $&index
-  reset
+  let bit0 = supply*(index - 2*floor(index/2))
+  let bit1 = supply*(floor(index/2) - 2*floor(index/4))
+  let bit2 = supply*floor(index/4)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
   ac dec 60 100k 150meg
   let response = v(lpp) - v(lpn)
   let relative_db = db(response) - db(response[0])
@@ -48,11 +57,16 @@ while index < 8
 end
 let tuned = nearest_error le 0.05
 
-* Drive 400 mVppd at that code, settle for one period, analyse two
-alterparam code = $&nearest_code
+* Drive 400 mVppd at that code, settle for one period, analyse the next
 alterparam amplitude = 0.2
 reset
-tran 0.5n 3u 1u
+let bit0 = supply*(nearest_code - 2*floor(nearest_code/2))
+let bit1 = supply*(floor(nearest_code/2) - 2*floor(nearest_code/4))
+let bit2 = supply*floor(nearest_code/4)
+alter vb0 dc = $&bit0
+alter vb1 dc = $&bit1
+alter vb2 dc = $&bit2
+tran 0.5n 2u 1u
 linearize v(lpp) v(lpn)
 let out = v(lpp) - v(lpn)
 let fundamental = sqrt(mean(out*sin(2*pi*1e6*time))^2 + mean(out*cos(2*pi*1e6*time))^2)

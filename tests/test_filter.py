@@ -135,3 +135,44 @@ def test_unknown_corner_and_bad_inputs_raise(ladder):
         design.quality(C1, "1p")
     with pytest.raises(design.FilterError, match="no device corners"):
         design.corners({})
+
+
+# Model against the section's schematic
+POINT = "tests/cases/section_point/section_point.toml"
+
+
+def write_netlists():
+    from wintab.blocks import biquad
+    from simulation import ROOT
+    folder = ROOT / "build" / "section_point"
+    folder.mkdir(parents=True, exist_ok=True)
+    section = biquad.Biquad()
+    for cell in [section, *section.cells()]:
+        (folder / f"{cell.name}.spice").write_text(cell.spice())
+    return section
+
+
+def test_generator_takes_the_module_leads():
+    from wintab.blocks import biquad
+    section = biquad.Biquad()
+    lengths = design.lead_lengths(design.drawn_ladder())
+    print(f"lead lengths from the module {lengths[0]:.3f} and {lengths[1]:.3f} um")
+    assert section.lead1_length * 1e6 == pytest.approx(lengths[0], abs=0.02)
+    assert section.lead2_length * 1e6 == pytest.approx(lengths[1], abs=0.02)
+    assert design.LEAD_LENGTHS == (round(section.lead1_length * 1e6, 3), round(section.lead2_length * 1e6, 3))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner, at, model_corner, code", [
+    ("slow", (), "slow", 0), ("fast", ("vdd=1.08",), "fast_1v08", 7)])
+def test_model_against_the_schematic(tmp_path, corner, at, model_corner, code):
+    from simulation import simulate
+    write_netlists()
+    values = simulate(POINT, ["point"], tmp_path, corner=corner, at=at)
+    measured = complex(values[f"code{code}_re"], values[f"code{code}_im"])
+    model = design.drawn_ladder().section(model_corner, code, wiring=False).response(30e6)
+    ratio = measured / model
+    print(f"{corner} {' '.join(at)} code {code} at 30 MHz: schematic {measured:.4f}, model {model:.4f}, "
+          f"ratio {abs(ratio):.4f} at {math.degrees(cmath.phase(ratio)):+.2f} deg")
+    assert abs(ratio) == pytest.approx(1.0, abs=0.05)
+    assert abs(math.degrees(cmath.phase(ratio))) < 5.0

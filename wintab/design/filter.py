@@ -43,6 +43,29 @@ DEVICE_CORNERS = {
 }
 DRAWN_UNIT = (3.36, 0.5)
 
+# Op-amps in their own feedback networks on the schematic, DC gain in dB and |A(f0)| f0 in Hz, from
+# `signoff sim signoff/biquad.toml oa1_loop oa2_loop --schematic --corner NAME` (fast_1v08: --at vdd=1.08)
+OPAMP_CORNERS = {
+    "tt": ((44.54, 647.8e6), (44.79, 664.5e6)),
+    "slow": ((40.57, 441.9e6), (39.64, 442.7e6)),
+    "fast": ((46.05, 889.0e6), (46.44, 921.2e6)),
+    "slow_cold": ((46.22, 716.7e6), (46.41, 753.3e6)),
+    "fast_hot_low": ((34.62, 479.3e6), (34.67, 478.2e6)),
+    "slow_mos_fast_rc": ((39.51, 506.7e6), (38.56, 499.8e6)),
+    "fast_mos_slow_rc": ((47.18, 767.3e6), (47.58, 804.5e6)),
+    "fast_1v08": ((44.96, 845.7e6), (45.25, 874.6e6)),
+}
+
+# In the section each op-amp sees more load and more summing-node capacitance than in its own
+# network. Both were fitted to f-3dB and Q of all eight codes in the section's ac bench at tt on
+# the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), within 0.3% and 0.6%.
+LOADING = 0.9
+SUMMING = (2.2e-12, 1.54e-12)
+
+# Phase lead: rppd of 2 um width in series with C1 and C2, the same time constant on both
+LEAD_WIDTH = 2.0
+LEAD_LENGTHS = (1.95, 3.49)
+
 
 class FilterError(ValueError):
     pass
@@ -91,6 +114,78 @@ def ideal_resistance(f, c1, c2, factor=SECTION_FACTOR):
     return f3db(1.0, c1, c2, factor) / _positive("f", f)
 
 
+# Section with real integrators
+@dataclasses.dataclass(frozen=True)
+class Amplifier:
+    """Op-amp of a DC gain in dB, a gain-bandwidth product in Hz and a second pole in Hz."""
+    gain_db: float
+    gbw: float
+    pole: float = math.inf
+
+    def gain(self, s):
+        low = 10 ** (_positive("gain_db", self.gain_db) / 20)
+        second = 1 if self.pole == math.inf else 1 + s / (2 * math.pi * _positive("pole", self.pole))
+        return low / (1 + s * low / (2 * math.pi * _positive("gbw", self.gbw))) / second
+
+
+@dataclasses.dataclass(frozen=True)
+class Section:
+    """The Thomas loop with every bank at r, lead resistors in series with C1 and C2,
+    shunt capacitance on each summing node, and single-pole op-amps."""
+    r: float
+    c1: float
+    c2: float
+    lead1: float = 0.0
+    lead2: float = 0.0
+    sum1: float = 0.0
+    sum2: float = 0.0
+    first: Amplifier = None
+    second: Amplifier = None
+
+    def response(self, frequency):
+        """(lpp - lpn)/(inp - inn), from the differential half circuit."""
+        r, c1, c2 = _positive("r", self.r), _positive("c1", self.c1), _positive("c2", self.c2)
+        s = 2j * math.pi * _positive("frequency", frequency)
+        first = self.first.gain(s) if self.first else math.inf
+        second = self.second.gain(s) if self.second else math.inf
+        branch1 = 1 / (self.lead1 + 1 / (s * c1))
+        branch2 = 1 / (self.lead2 + 1 / (s * c2))
+
+        # Integrator: bp through R2 and lp through C2 meet at a summing node held by OA2
+        load2 = (1 / r + branch2 + s * self.sum2) / second
+        bandpass = -r * (branch2 + load2)
+
+        # Lossy integrator: input, bp through Rq and C1, and -lp through the crossed R3
+        load1 = (3 / r + branch1 + s * self.sum1) / first
+        return -(1 / r) / (bandpass * (1 / r + branch1 + load1) - 1 / r)
+
+    def figures(self, reference=100e3):
+        """f-3dB and Q as the ac bench reads them: Q where the phase has moved 90 degrees."""
+        start = self.response(reference)
+        gain0, phase0 = abs(start), cmath.phase(start)
+
+        def moved(frequency):
+            angle = cmath.phase(self.response(frequency) / start)
+            return -angle if angle <= 0 else 2 * math.pi - angle
+
+        f90 = _bisect(lambda f: moved(f) - math.pi / 2, reference, 1e10)
+        f3db_point = _bisect(lambda f: -(abs(self.response(f)) / gain0 - 1 / math.sqrt(2)), reference, 1e10)
+        return f3db_point, abs(self.response(f90)) / gain0
+
+
+def _bisect(function, low, high, steps=200):
+    """Root of a function that is negative at low and positive at high, on a log scale."""
+    if not function(low) < 0 < function(high):
+        raise FilterError(f"no crossing between {low:g} and {high:g} Hz")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 # Device corners
 @dataclasses.dataclass(frozen=True)
 class DeviceCorner:
@@ -133,6 +228,20 @@ def corners(table=None):
     return {name: DeviceCorner.from_table(name, row) for name, row in table.items()}
 
 
+def amplifiers(table=None, loading=LOADING):
+    """OA1 and OA2 at each corner, their gain-bandwidth derated by the section's load."""
+    table = OPAMP_CORNERS if table is None else table
+    if not table:
+        raise FilterError("no op-amp corners")
+    result = {}
+    for name, pair in table.items():
+        if len(pair) != 2:
+            raise FilterError(f"{name}: expected OA1 and OA2")
+        result[name] = tuple(Amplifier(_positive(f"{name} gain", gain), _positive(f"{name} gbw", gbw) * loading)
+                             for gain, gbw in pair)
+    return result
+
+
 # Code ladder
 @dataclasses.dataclass
 class Ladder:
@@ -141,6 +250,8 @@ class Ladder:
     corners: dict
     factor: float = SECTION_FACTOR
     unit: tuple = DRAWN_UNIT
+    amplifiers: dict = None
+    leads: tuple = LEAD_LENGTHS
 
     def __post_init__(self):
         if len(self.counts) != len(self.switch_widths) or len(self.counts) < 2:
@@ -171,10 +282,30 @@ class Ladder:
                 for count, width in zip(self.counts, self.switch_widths)]
 
     def frequencies(self, corner):
+        """f-3dB of every code, from the section model where the op-amps are known at the corner."""
+        if self.amplifiers is not None:
+            return [self.factor * self.section(corner, code).figures()[0] for code in range(len(self.counts))]
         device = self._corner(corner)
         c1 = C1_UNITS * device.mim
         c2 = C2_UNITS * device.mim
         return [f3db(r, c1, c2, self.factor) for r in self.resistances(corner)]
+
+    def qualities(self, corner):
+        return [self.section(corner, code).figures()[1] for code in range(len(self.counts))]
+
+    def section(self, corner, code, wiring=True):
+        """The section at a corner and code: banks, capacitors, leads, summing nodes and op-amps."""
+        if self.amplifiers is None or corner not in self.amplifiers:
+            raise FilterError(f"no op-amp figures at {corner!r}")
+        device = self._corner(corner)
+        resistance = self.resistances(corner)[code]
+        if not wiring:
+            resistance -= self.counts[code] * device.wiring
+        first, second = self.amplifiers[corner]
+        return Section(resistance, C1_UNITS * device.mim, C2_UNITS * device.mim,
+                       device.unit_resistance(LEAD_WIDTH, self.leads[0]),
+                       device.unit_resistance(LEAD_WIDTH, self.leads[1]),
+                       SUMMING[0], SUMMING[1], first, second)
 
     def _corner(self, name):
         if name not in self.corners:
@@ -298,7 +429,33 @@ def study(firsts=(20, 25, 30, 35, 40, 42, 45, 50), column_gap=0.85, row_height=2
 def drawn_ladder():
     from wintab.primitives.rppd_array import RppdArray
     array = RppdArray()
-    return Ladder(array.taps, tuple(array.switch_widths()), corners(), unit=DRAWN_UNIT)
+    return Ladder(array.taps, tuple(array.switch_widths()), corners(), factor=1.0, unit=DRAWN_UNIT,
+                  amplifiers=amplifiers())
+
+
+def lead_lengths(ladder, target=TARGET_Q, corner="tt", code=3):
+    """rppd lengths in um of both leads, at one time constant, that put Q on target."""
+    device = ladder._corner(corner)
+    c1, c2 = C1_UNITS * device.mim, C2_UNITS * device.mim
+
+    def length(resistance):
+        return (resistance - device.head / LEAD_WIDTH) * (LEAD_WIDTH + WIDTH_OFFSET) / device.sheet
+
+    def quality_at(tau):
+        trial = dataclasses.replace(ladder, leads=(length(tau / c1), length(tau / c2)))
+        return trial.section(corner, code, wiring=False).figures()[1] - target
+
+    low, high = 100e-12, 2e-9
+    if not quality_at(low) > 0 > quality_at(high):
+        raise FilterError("no lead puts Q on target")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if quality_at(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    tau = (low + high) / 2
+    return length(tau / c1), length(tau / c2)
 
 
 def main():
