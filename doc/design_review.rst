@@ -30,8 +30,14 @@ fixed on paper but not yet exercised.
        DC gain, the lead and the second-order temperature term of rppd, and
        must leave at least 2% past the worst corner at both ends. The plan's
        span within 3.6% is corrected to 0.764 to 1.312.
-     - A later part. The test of ``wintab.design.filter`` against an AC run
-       at slow code 0 and fast code 7, and the tuning row of the ac bench.
+     - Now on the schematic. ``tests/test_filter.py`` holds the filter
+       module's section model against the schematic's complex response at
+       30 MHz at slow code 0 and fast code 7 at 1.08 V (within 0.1% and
+       1.8°, and 0.7% and 3.3°) and asserts the 2% margins (code 0 keeps
+       2.9% beyond slow_cold, code 7 keeps 10.7% beyond fast at 1.08 V).
+       The tuning row reads 1.00 at slow and fast at 1.08 V over 40 samples
+       each on the schematic. After extraction it comes with the section's
+       layout.
    * - 2\. Eighth-width switch fault (the design review of the architecture,
        finding 2)
      - Blocker for an acceptance line
@@ -45,9 +51,13 @@ fixed on paper but not yet exercised.
        the row, and ``thd_nearest_dbc`` records the distortion at the nearest
        code. The fault is caught through the lost tuned code at tt and slow.
        Distortion alone stays near -72 dBc.
-     - A later part. The thd and ac benches run with the
-       ``switch_eighth_width`` fault on the section schematic. If the row
-       still passes, the fault stays a listed miss with its figures.
+     - Now on the schematic, through ``tests/faults/switch_eighth_width.patch``
+       and its ``[[fault]]`` entry (fails spec:thd). With the patch code 0
+       gives 29.8 MHz at slow, so no code tunes the corner and no
+       ``thd_dbc`` is printed there, which fails the row.
+       ``thd_nearest_dbc`` reads -64.3 dBc at slow. At tt code 0 still
+       reaches 38.6 MHz (3.5% low) and the row reads -79.5 dBc, so the
+       fault is caught at slow only, not at tt as the fix expected.
    * - 3\. Sign of H(s) and the Q reading (the design review of the
        architecture, finding 3)
      - Serious
@@ -58,9 +68,11 @@ fixed on paper but not yet exercised.
      - H(s) has a plus sign for the ports as built. Q is read where the
        phase has moved 90° away from its value at 100 kHz. The model takes
        its sign from the measured phase.
-     - A later part. The test of ``wintab.design.filter``, which compares
-       complex values at one frequency, the Q reading of the ac bench and
-       the model comparison on the unpatched build.
+     - Partly now. ``tests/test_filter.py`` compares complex values at
+       30 MHz between the filter module and the schematic, which a flipped
+       sign would miss by 180°. ``tests/test_section_benches.py`` reads Q
+       with the outputs swapped on an ideal lowpass. The model comparison
+       of the Verilog-A view comes later.
    * - 4\. Noise budget (the design review of the architecture, finding 4)
      - Blocker
      - At the slow corner, code 7, an 80 µm / 0.5 µm PMOS pair at 72 µA a
@@ -129,13 +141,17 @@ fixed on paper but not yet exercised.
        middle code and code 7, inside the 1.17 to 1.43 row.
      - The 50 dB DC-gain target of finding 5 makes Q react more to lost
        GBW. No margin of the nominal design is given up to catch the fault.
-     - Partly now. The 50 dB rows ``oa1_dc_gain`` and ``oa2_dc_gain`` exist
-       but are missed (44 dB at tt), so the extra sensitivity this finding
-       counted on is not there yet.
-       ``tests/faults/opamp_quarter_width.patch`` and its run on the section
-       schematic at the three corners come in a later part. If Q stays
-       inside its limits at every code, the fault stays a listed miss with
-       its figures.
+     - Now on the schematic, and missed. ``tests/faults/opamp_quarter_width.patch``
+       and its ``[[fault]]`` entry (fails spec:q) draw both input pairs at
+       a quarter of their width. On the schematic Q reads 1.280 to 1.289 at
+       tt, 1.304 to 1.338 at slow and 1.252 to 1.270 at fast over the eight
+       codes, lower than the nominal 1.298 to 1.314, 1.326 to 1.377 and
+       1.271 to 1.284 and inside the row. The smaller pair also takes
+       three quarters of its gate capacitance off the summing node, which
+       is the likely reason that Q falls, though no run separates the two
+       effects. The DC-gain rows are
+       missed (44 dB at tt), so the extra sensitivity this finding counted
+       on is not there either. The fault stays a listed miss.
 
 Not reached by the review
 -------------------------
@@ -143,13 +159,20 @@ Not reached by the review
 The design review of the architecture stopped short of the items below. Each
 of them is open, and no test covers it yet.
 
-- Start-up of the bias and the CMFB while the supply ramps is open.
+- Start-up of the bias on 1 µs and 100 µs supply ramps is run by
+  ``benches/bias_startup.sp`` (rows bias_start_1us and bias_start_100us),
+  and the op-amps' recovery in the Thomas loop by ``benches/loop_recovery.sp``.
+  The section as a whole with its own bias is not run on a ramp yet.
 - A change of the tuning code while the filter runs is open.
 - Recovery from overload is open.
 - The library's handling of bad inputs is covered for the quantity fields
   of every cell by ``tests/test_units.py`` and ``tests/test_opamp.py``.
-- PSRR is open.
-- CI time, which grows with the size of the extracted netlist, is open.
+- PSRR is measured by ``benches/psrr.sp`` on the section's schematic
+  under mismatch: 61.6 dB at worst over 20 samples at tt, against the
+  40 dB stretch row.
+- CI time is open. On the schematic the section's benches take 100
+  minutes of processor time for every row at its corners, 80 of them in
+  the tuning row's 80 samples, and the extracted netlist will take longer.
 
 Second review of the plan
 -------------------------
