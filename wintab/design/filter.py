@@ -46,25 +46,25 @@ DRAWN_UNIT = (3.36, 0.5)
 # Op-amps in their own feedback networks on the schematic, DC gain in dB and |A(f0)| f0 in Hz, from
 # `signoff sim signoff/biquad.toml oa1_loop oa2_loop --schematic --corner NAME` (fast_1v08: --at vdd=1.08)
 OPAMP_CORNERS = {
-    "tt": ((44.54, 647.8e6), (44.79, 664.5e6)),
-    "slow": ((40.57, 441.9e6), (39.64, 442.7e6)),
-    "fast": ((46.05, 889.0e6), (46.44, 921.2e6)),
-    "slow_cold": ((46.22, 716.7e6), (46.41, 753.3e6)),
-    "fast_hot_low": ((34.62, 479.3e6), (34.67, 478.2e6)),
-    "slow_mos_fast_rc": ((39.51, 506.7e6), (38.56, 499.8e6)),
-    "fast_mos_slow_rc": ((47.18, 767.3e6), (47.58, 804.5e6)),
-    "fast_1v08": ((44.96, 845.7e6), (45.25, 874.6e6)),
+    "tt": ((44.49, 644.9e6), (44.85, 659.0e6)),
+    "slow": ((40.73, 442.0e6), (40.85, 445.8e6)),
+    "fast": ((45.98, 885.4e6), (46.40, 914.0e6)),
+    "slow_cold": ((46.32, 714.8e6), (46.80, 749.8e6)),
+    "fast_hot_low": ((33.95, 470.5e6), (34.25, 470.8e6)),
+    "slow_mos_fast_rc": ((39.56, 505.0e6), (39.65, 501.1e6)),
+    "fast_mos_slow_rc": ((47.16, 765.5e6), (47.61, 800.9e6)),
+    "fast_1v08": ((44.95, 842.3e6), (45.38, 868.2e6)),
 }
 
 # In the section each op-amp sees more load and more summing-node capacitance than in its own
 # network. Both were fitted to f-3dB and Q of all eight codes in the section's ac bench at tt on
-# the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), within 0.3% and 0.6%.
-LOADING = 0.9
-SUMMING = (2.2e-12, 1.54e-12)
+# the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), within 0.5% each.
+LOADING = 0.86
+SUMMING = (2.0e-12, 1.4e-12)
 
 # Phase lead: rppd of 2 um width in series with C1 and C2, the same time constant on both
 LEAD_WIDTH = 2.0
-LEAD_LENGTHS = (1.95, 3.49)
+LEAD_LENGTHS = (1.96, 3.51)
 
 
 class FilterError(ValueError):
