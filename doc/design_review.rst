@@ -32,9 +32,9 @@ fixed on paper but not yet exercised.
        span within 3.6% is corrected to 0.764 to 1.312.
      - Now on the schematic. ``tests/test_filter.py`` holds the filter
        module's section model against the schematic's complex response at
-       30 MHz at slow code 0 and fast code 7 at 1.08 V (within 0.1% and
-       1.8°, and 0.7% and 3.3°) and asserts the 2% margins (code 0 keeps
-       2.9% beyond slow_cold, code 7 keeps 10.7% beyond fast at 1.08 V).
+       30 MHz at slow code 0 and fast code 7 at 1.08 V (within 0.2% and
+       1.7°, and 0.7% and 3.2°) and asserts the 2% margins (code 0 keeps
+       2.4% beyond slow_cold, code 7 keeps 11.0% beyond fast at 1.08 V).
        The tuning row reads 1.00 at slow and fast at 1.08 V over 40 samples
        each on the schematic. After extraction it comes with the section's
        layout.
@@ -52,12 +52,11 @@ fixed on paper but not yet exercised.
        code. The fault is caught through the lost tuned code at tt and slow.
        Distortion alone stays near -72 dBc.
      - Now on the schematic, through ``tests/faults/switch_eighth_width.patch``
-       and its ``[[fault]]`` entry (fails spec:thd). With the patch code 0
-       gives 29.8 MHz at slow, so no code tunes the corner and no
-       ``thd_dbc`` is printed there, which fails the row.
-       ``thd_nearest_dbc`` reads -64.3 dBc at slow. At tt code 0 still
-       reaches 38.6 MHz (3.5% low) and the row reads -79.5 dBc, so the
-       fault is caught at slow only, not at tt as the fix expected.
+       and its ``[[fault]]`` entry (fails spec:thd), which the sign-off
+       run catches. With the patch code 0 reaches only 37.71 MHz at tt and
+       28.05 MHz at slow, so neither corner has a tuned code and neither
+       prints ``thd_dbc``. ``thd_nearest_dbc`` reads -81.5 and -70.3 dBc
+       there, and fast still tunes at code 3 with -82.7 dBc.
    * - 3\. Sign of H(s) and the Q reading (the design review of the
        architecture, finding 3)
      - Serious
@@ -144,9 +143,10 @@ fixed on paper but not yet exercised.
      - Now on the schematic, and missed. ``tests/faults/opamp_quarter_width.patch``
        and its ``[[fault]]`` entry (fails spec:q) draw both input pairs at
        a quarter of their width. On the schematic Q reads 1.280 to 1.289 at
-       tt, 1.304 to 1.338 at slow and 1.252 to 1.270 at fast over the eight
-       codes, lower than the nominal 1.298 to 1.314, 1.326 to 1.377 and
-       1.271 to 1.284 and inside the row. The smaller pair also takes
+       tt, 1.304 to 1.340 at slow and 1.252 to 1.269 at fast over the eight
+       codes, lower than the nominal 1.297 to 1.314, 1.326 to 1.379 and
+       1.270 to 1.282 and inside the row (fault runs of
+       ``signoff run signoff/biquad.toml``). The smaller pair also takes
        three quarters of its gate capacitance off the summing node, which
        is the likely reason that Q falls, though no run separates the two
        effects. The DC-gain rows are
@@ -168,11 +168,12 @@ of them is open, and no test covers it yet.
 - The library's handling of bad inputs is covered for the quantity fields
   of every cell by ``tests/test_units.py`` and ``tests/test_opamp.py``.
 - PSRR is measured by ``benches/psrr.sp`` on the section's schematic
-  under mismatch: 61.6 dB at worst over 20 samples at tt, against the
+  under mismatch: 60.7 dB at worst over 20 samples at tt, against the
   40 dB stretch row.
-- CI time is open. On the schematic the section's benches take 100
-  minutes of processor time for every row at its corners, 80 of them in
-  the tuning row's 80 samples, and the extracted netlist will take longer.
+- CI time is open. With the section on its schematic, one
+  ``signoff run signoff/biquad.toml`` takes 115 minutes of processor time
+  (20 min 39 s on six workers), most of it in the tuning row's 80
+  samples, and the extracted netlist will take longer.
 
 Second review of the plan
 -------------------------

@@ -14,7 +14,7 @@ MODELS = ROOT / "tests" / "cases" / "cmim_models"
 
 
 def centre_of(grid, group):
-    """Mean row and column of one group's cells, counted by hand from the grid."""
+    """Mean row and column of one group's cells, counted from the grid apart from the generator."""
     rows, columns, count = 0, 0, 0
     for row, line in enumerate(grid):
         for column, value in enumerate(line):
@@ -42,7 +42,7 @@ def test_coefficients_from_the_kit():
 def test_unit_by_hand(array):
     # Hand calculation: 1.5 fF/um2 x 7.835 um x 7.84 um plus 0.04 fF/um x 2 x (7.835 + 7.84) um
     by_hand = 1.5 * 7.835 * 7.84 + 0.04 * 2 * (7.835 + 7.84)
-    print(f"unit {array.w} x {array.l} um, {by_hand:.4f} fF by hand")
+    print(f"unit {array.w} x {array.l} um, {by_hand:.4f} fF from the model formula")
     assert by_hand == pytest.approx(93.3936, abs=1e-4)
     assert (array.w, array.l) == (7.835, 7.84)
     assert abs(by_hand / 93.4 - 1) < 0.0005

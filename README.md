@@ -41,8 +41,11 @@ make test      # runs the tests
 | `wintab/primitives/rppd_array.py` | the rppd unit array with switch taps |
 | `wintab/design/filter.py` | f0, Q and the code ladder from R and C |
 | `wintab/blocks/caparray.py` | the C1, C2 and Miller capacitor arrays |
+| `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet) |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
+| `studies/` | configurations and decks of design studies, run with `signoff sim` |
+| `tests/faults/` | deliberate test bugs that the `[[fault]]` entries plant |
 | `data/gmid/` | gm/ID tables written by `tools/gmid_sweep.py` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |

@@ -12,7 +12,7 @@ The section is a fully differential active-RC Thomas biquad. OA1 is the lossy in
 | XR3p, XR3n | bank | lpn, lpp to s1p, s1n (crossed) |
 | XR2p, XR2n | bank | bpp, bpn to s2p, s2n |
 | XC1, XC2 | caparray_c1, caparray_c2 | top plates on the summing nodes, bottom plates on the lead resistors |
-| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.95 µm long) and C2 (3.49 µm) |
+| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.96 µm long) and C2 (3.51 µm) |
 
 ## Ports
 
@@ -29,9 +29,9 @@ With the ports as built the lowpass response from (inp - inn) to (lpp - lpn) is 
 
 ## Phase lead
 
-Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant (0.58 ns). `wintab.design.filter.lead_lengths` sets them for Q = 1.30 at tt and code 3 from a model of the section with single-pole op-amps, and `tests/test_filter.py` holds the generator's lengths to the module's.
+Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant (0.59 ns). `wintab.design.filter.lead_lengths` sets them for Q = 1.30 at tt and code 3 from a model of the section with single-pole op-amps, and `tests/test_filter.py` holds the generator's lengths to the module's.
 
-The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.9 for the section's heavier load, and puts 2.2 pF and 1.54 pF on the two summing nodes. Those two numbers were fitted to f-3dB and Q of all eight codes at tt (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), which the model then meets within 0.3% and 0.6%. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span. It agrees within 0.1% and 1.8 degrees at slow, and within 0.7% and 3.3 degrees at fast.
+The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.86 for the section's heavier load, and puts 2.0 pF and 1.4 pF on the two summing nodes. Those two numbers were fitted to f-3dB and Q of all eight codes at tt (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), which the model then meets within 0.5%. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span. It agrees within 0.2% and 1.7 degrees at slow, and within 0.7% and 3.2 degrees at fast (`pytest tests/test_filter.py`).
 
 The model does not know the bias cell, whose first-stage current falls to 0.55 times at slow_cold and rises 1.24 times at slow_mos_fast_rc. It therefore reads Q well at the three specification corners and poorly at the crossings.
 
@@ -53,27 +53,31 @@ The codes are stepped by `alter` on the three code sources inside one run, so a 
 
 ## Results on the schematic
 
-From `signoff sim signoff/biquad.toml ac op thd noise psrr --schematic -j 5`, which runs every row at its corners (20 min 38 s of wall time on five cores). The crossings are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` with the lead at 1.915 µm and 3.43 µm, 2% shorter than now.
+From `signoff run signoff/biquad.toml -j 6`, which holds every row to the schematic while the section has no layout (20 min 39 s of wall time and 115 min of processor time for the whole run, faults included). The crossings are from `signoff sim signoff/biquad.toml ac op --schematic --corner NAME --samples 0` on the same netlists.
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | tuning_yield | 0.95 or more | | 1.00 (40 samples at 1.08 V) | 1.00 (40 samples at 1.08 V) |
-| q, lowest to highest of the eight codes | 1.17 to 1.43 | 1.298 to 1.314 | 1.326 to 1.377 | 1.271 to 1.284 |
-| supply_current (mA) | 3 or less | 1.985 | 1.836 | 2.143 |
-| thd (dBc), code | -50 or less | -82.4, code 3 | -71.2, code 0 | -82.6, code 6 |
+| q, lowest to highest of the eight codes | 1.17 to 1.43 | 1.297 to 1.314 | 1.326 to 1.379 | 1.270 to 1.282 |
+| supply_current (mA) | 3 or less | 2.078 | 1.929 | 2.245 |
+| thd (dBc) | -50 or less | -82.4 | -76.7 | -82.6 |
 | noise (nV/rtHz), worst code | 40 or less | 29.1 | 35.4 | 24.3 |
-| psrr (dB), worst of 20 samples | 40 or more (stretch) | 61.6 | | |
+| psrr (dB), worst of 20 samples | 40 or more (stretch) | 60.7 | | |
 
-| corner | f-3dB, code 0 to code 7 (MHz) | Q |
-| --- | --- | --- |
-| tt | 48.84 to 32.32 | 1.298 to 1.314 |
-| slow | 41.15 to 27.24 | 1.326 to 1.377 |
-| fast | 57.87 to 38.28 | 1.271 to 1.284 |
-| slow_cold | 40.19 to 26.68 | 1.310 to 1.326 |
-| fast_hot_low | 54.54 to 36.41 | 1.316 to 1.385 |
-| slow_mos_fast_rc | 57.77 to 38.06 | 1.393 to 1.479 |
-| fast_mos_slow_rc | 41.35 to 27.50 | 1.210 to 1.236 |
+| corner | f-3dB, code 0 to code 7 (MHz) | Q | supply current (mA) | output common mode against vcm (mV) |
+| --- | --- | --- | --- | --- |
+| slow_cold | 39.96 to 26.50 | 1.303 to 1.317 | 1.705 | +7.3 |
+| fast_hot_low | 54.93 to 36.67 | 1.323 to 1.388 | 2.322 | -44.8 |
+| slow_mos_fast_rc | 57.78 to 37.94 | 1.389 to 1.473 | 2.408 | -3.2 |
+| fast_mos_slow_rc | 41.26 to 27.45 | 1.203 to 1.230 | 1.812 | +6.1 |
 
-Q misses the 1.43 limit at the crossing slow_mos_fast_rc, at the four highest codes, where the rppd and MIM are fast and the MOS slow and hot, so the lead is too short for the op-amps there. The row's corners are tt, slow and fast, so the miss is listed in the pending list under the q row. At the code that tunes that crossing (code 6 or 7) Q is 1.39 to 1.41.
+Q misses the 1.43 limit at the crossing slow_mos_fast_rc, at the highest codes, where the rppd and MIM are fast and the MOS slow and hot, so the lead is too short for the op-amps there. The row's corners are tt, slow and fast, so the miss is listed in the pending list under the q row. At fast_hot_low the section's output common mode sits 45 mV below vcm, although each op-amp in its own network holds it within 7.3 mV there with ideal references. The bias cell raises the first-stage current 1.46 times at that crossing, and the CMFB balance moves with it.
 
-The output common mode sits 24 mV below vcm at tt, 46 mV at slow and 18 mV at fast (op bench), the op-amps' CMFB error.
+## Faults
+
+| fault | patch | must fail | on the schematic |
+| --- | --- | --- | --- |
+| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: Q falls to 1.280 to 1.289 at tt, 1.304 to 1.340 at slow and 1.252 to 1.269 at fast |
+| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught: code 0 reaches only 37.71 MHz at tt and 28.05 MHz at slow, so neither corner prints thd_dbc; thd_nearest_dbc reads -81.5 and -70.3 dBc there, and fast tunes at code 3 with -82.7 dBc |
+
+The figures are from the fault runs of the same `signoff run`. The quarter-width pair is a listed miss in the pending list.
