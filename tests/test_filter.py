@@ -176,3 +176,44 @@ def test_model_against_the_schematic(tmp_path, corner, at, model_corner, code):
           f"ratio {abs(ratio):.4f} at {math.degrees(cmath.phase(ratio)):+.2f} deg")
     assert abs(ratio) == pytest.approx(1.0, abs=0.05)
     assert abs(math.degrees(cmath.phase(ratio))) < 5.0
+
+
+def test_section_model_keeps_two_percent_at_both_ends():
+    ladder = design.drawn_ladder()
+    (low, low_corner), (high, high_corner) = ladder.check(LOW_SUPPLY)
+    print(f"code 0 keeps {low * 100:.2f}% beyond {low_corner}, code 7 keeps {high * 100:.2f}% beyond {high_corner}")
+    assert low >= design.MARGIN_MIN and high >= design.MARGIN_MIN
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_section_model_picks_the_worst_corner_in_either_order(order):
+    ladder = design.drawn_ladder()
+    table = {name: dict(design.DEVICE_CORNERS["tt"]) for name in order}
+    table["hot"]["unit"] *= 1.1
+    table["cold"]["unit"] *= 0.9
+    amplifiers = {name: ladder.amplifiers["tt"] for name in order}
+    both = design.Ladder(ladder.counts, ladder.switch_widths, design.corners(table), factor=1.0,
+                         amplifiers=amplifiers)
+    (low, low_corner), (high, high_corner) = both.worst_margins(list(order))
+    assert low_corner == "hot" and high_corner == "cold"
+
+
+def test_section_model_without_op_amps_at_a_corner_raises():
+    ladder = design.drawn_ladder()
+    with pytest.raises(design.FilterError, match="no op-amp figures"):
+        ladder.section("nokit_corner", 0)
+
+
+@pytest.mark.parametrize("table", [{"tt": ((44.0, 600e6),)}, {"tt": ((44.0, "fast"), (44.0, 600e6))}, {}])
+def test_bad_op_amp_tables_raise(table):
+    with pytest.raises(design.FilterError):
+        design.amplifiers(table)
+
+
+def test_ideal_section_model_is_the_formula():
+    print("infinite op-amps, no lead and no summing capacitance give the textbook biquad")
+    section = design.Section(3200, C1, C2)
+    frequency, quality = section.figures()
+    assert quality == pytest.approx(design.quality(C1, C2), rel=1e-3)
+    assert frequency == pytest.approx(design.natural_frequency(3200, C1, C2) * design.f3db_ratio(quality), rel=1e-3)
+    assert section.response(1e3) == pytest.approx(design.response(1e3, 3200, C1, C2), rel=1e-6)
