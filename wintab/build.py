@@ -38,22 +38,19 @@ def schematics():
 def build(root, names=None):
     for folder in ("gds", "spice", "lef"):
         os.makedirs(os.path.join(root, folder), exist_ok=True)
-    for cell in cells():
+    drawn = {cell.name for cell in cells()}
+    for cell in cells() + schematics():
         if names and cell.name not in names:
             continue
         print(f"building {cell.name}", flush=True)
         with open(os.path.join(root, "spice", f"{cell.name}.spice"), "w") as handle:
             handle.write(cell.spice())
+        if cell.name not in drawn:
+            continue
         drawing = cell.draw()
         drawing.write(os.path.join(root, "gds", f"{cell.name}.gds"))
         directions = {**DIRECTIONS, **CELL_DIRECTIONS.get(cell.name, {})}
         write_lef(drawing, cell.pins, directions, os.path.join(root, "lef", f"{cell.name}.lef"))
-    for cell in schematics():
-        if names and cell.name not in names:
-            continue
-        print(f"writing the schematic of {cell.name}", flush=True)
-        with open(os.path.join(root, "spice", f"{cell.name}.spice"), "w") as handle:
-            handle.write(cell.spice())
 
 
 def main(argv=None):
