@@ -29,6 +29,8 @@ cln lpn vss 0.2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let supply = @vsup[dc]
 let hits = 0
 let index = 0
@@ -41,18 +43,23 @@ while index < 8
   alter vb2 dc = $&bit2
   ac dec 60 100k 150meg
 
-  * Read f-3dB against 100 kHz, and Q where the phase has moved 90 degrees from there
+  * Write the response for the pole fit of the post script
   let response = v(lpp) - v(lpn)
+  set file = lowpass$&index
+  wrdata {$file}.dat response
+
+  * Read f-3dB against 100 kHz, the gain where the phase has moved 90 degrees, and the peak
   let relative_db = db(response) - db(response[0])
   let moved = abs(180/pi*(cph(response) - cph(response[0])))
   meas ac f3db when relative_db=-3.0103 fall=1
   meas ac f90 when moved=90 rise=1
   meas ac gain90_db find relative_db at=f90
   let f3db_mhz = f3db/1e6
-  let q = 10^(gain90_db/20)
+  let q90 = 10^(gain90_db/20)
+  let peak_db = vecmax(relative_db)
   let hits = hits + (abs(f3db/40e6 - 1) le 0.05)
   echo "code = $&index"
-  print f3db_mhz q
+  print f3db_mhz q90 peak_db
   let index = index + 1
 end
 let in_window = hits gt 0

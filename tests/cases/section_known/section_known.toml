@@ -46,6 +46,7 @@ init = ["set num_threads=1"]
 [[bench]]
 name = "ac"
 deck = "benches/ac.sp"
+post = "python3 -m wintab.measure.polefit"
 
 [[spec]]
 name = "f3db"
