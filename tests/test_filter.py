@@ -152,14 +152,69 @@ def write_netlists():
     return section
 
 
-def test_generator_takes_the_module_leads():
+def test_generator_takes_the_centred_leads():
     from wintab.blocks import biquad
     section = biquad.Biquad()
-    lengths = design.lead_lengths(design.drawn_ladder())
-    print(f"lead lengths from the module {lengths[0]:.3f} and {lengths[1]:.3f} um")
-    assert section.lead1_length * 1e6 == pytest.approx(lengths[0], abs=0.02)
-    assert section.lead2_length * 1e6 == pytest.approx(lengths[1], abs=0.02)
+    lengths, (low, high) = design.centred_leads(design.drawn_ladder())
+    print(f"centred leads {lengths[0]:.3f} and {lengths[1]:.3f} um leave {low:.4f} and {high:.4f} to the Q limits")
+    assert section.lead1_length * 1e6 == pytest.approx(lengths[0], abs=0.03)
+    assert section.lead2_length * 1e6 == pytest.approx(lengths[1], abs=0.05)
     assert design.LEAD_LENGTHS == (round(section.lead1_length * 1e6, 3), round(section.lead2_length * 1e6, 3))
+    assert low == pytest.approx(high, abs=1e-4)
+
+
+def test_measured_leads_are_the_generator_leads():
+    print("the pole Q table was measured with the leads that the generator draws")
+    assert design.SCHEMATIC_LEADS == design.LEAD_LENGTHS
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_q_extremes_in_both_orders(order):
+    table = {"low": (1.20, 1.30), "high": (1.25, 1.40)}
+    measured = {name: table[name] for name in order}
+    (least, least_corner), (greatest, greatest_corner) = design.q_extremes(measured)
+    assert (least, least_corner) == (1.20, "low")
+    assert (greatest, greatest_corner) == (1.40, "high")
+
+
+@pytest.mark.parametrize("measured, match", [
+    ({}, "no measured"), ({"tt": (None, 1.3)}, "pole Q"), ({"tt": (1.3,)}, "least and the greatest"),
+    ({"tt": (1.35, 1.30)}, "above the greatest"), ({"tt": ("1.2", 1.3)}, "pole Q")])
+def test_bad_pole_q_tables_raise(measured, match):
+    with pytest.raises(design.FilterError, match=match):
+        design.q_extremes(measured)
+
+
+@pytest.mark.parametrize("measured, longer", [
+    ({"near_low": (1.18, 1.30)}, False), ({"near_high": (1.30, 1.42)}, True)])
+def test_centring_moves_the_lead_the_right_way(measured, longer):
+    ladder = design.drawn_ladder()
+    lengths, (low, high) = design.centred_leads(ladder, measured, leads=(2.0, 3.6))
+    print(f"{measured}: leads {lengths[0]:.3f} and {lengths[1]:.3f} um, margins {low:.4f} and {high:.4f}")
+    assert low == pytest.approx(0.07, abs=1e-9) and high == pytest.approx(0.07, abs=1e-9)
+    assert (lengths[0] > 2.0) == longer and (lengths[1] > 3.6) == longer
+    assert lengths[1] / lengths[0] == pytest.approx(design.lead_lengths_for(ladder, 1e-9)[1]
+                                                    / design.lead_lengths_for(ladder, 1e-9)[0], rel=0.05)
+
+
+def test_centred_leads_keep_the_tt_shift():
+    print("the model's Q at tt moves by the shift that balances the margins")
+    ladder = design.drawn_ladder()
+    measured = {"tt": (1.20, 1.30)}
+    lengths, _ = design.centred_leads(ladder, measured, leads=(2.0, 3.6))
+    before = design.pole_q_at(ladder, design.lead_time_constant(ladder, (2.0, 3.6)))
+    after = design.pole_q_at(ladder, design.lead_time_constant(ladder, lengths))
+    assert after - before == pytest.approx(0.05, abs=2e-3)
+
+
+def test_model_pole_q_against_the_tt_schematic():
+    print("model pole Q and f-3dB at tt against the schematic table that LOADING and SUMMING were fitted to")
+    ladder = design.drawn_ladder()
+    least, greatest = design.SCHEMATIC_POLE_Q["tt"]
+    values = [ladder.section("tt", code, wiring=False).pole_figures()[1] for code in range(8)]
+    print("model pole Q by code:", [round(value, 4) for value in values])
+    assert min(values) == pytest.approx(least, abs=0.01)
+    assert max(values) == pytest.approx(greatest, abs=0.01)
 
 
 @pytest.mark.slow
@@ -215,5 +270,8 @@ def test_ideal_section_model_is_the_formula():
     section = design.Section(3200, C1, C2)
     frequency, quality = section.figures()
     assert quality == pytest.approx(design.quality(C1, C2), rel=1e-3)
+    _, pole_quality, reading = section.pole_figures()
+    assert pole_quality == pytest.approx(design.quality(C1, C2), rel=1e-3)
+    assert reading == pytest.approx(quality, rel=5e-3)
     assert frequency == pytest.approx(design.natural_frequency(3200, C1, C2) * design.f3db_ratio(quality), rel=1e-3)
     assert section.response(1e3) == pytest.approx(design.response(1e3, 3200, C1, C2), rel=1e-6)

@@ -4,6 +4,10 @@ import cmath
 import dataclasses
 import math
 
+import numpy as np
+
+from wintab.measure import polefit
+
 TARGET_F3DB = 40e6
 TARGET_Q = 1.3
 WINDOW = 0.05
@@ -57,14 +61,33 @@ OPAMP_CORNERS = {
 }
 
 # In the section each op-amp sees more load and more summing-node capacitance than in its own
-# network. Both were fitted to f-3dB and Q of all eight codes in the section's ac bench at tt on
-# the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), within 0.5% each.
-LOADING = 0.86
-SUMMING = (2.0e-12, 1.4e-12)
+# network. Both were fitted to f-3dB and the pole Q of all eight codes in the section's ac bench
+# at tt on the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt
+# --samples 0`), within 0.35% each. The op-amp figures come from benches fed by ideal 25 uA
+# references, so the model does not follow the section's bias at the crossings.
+LOADING = 0.91
+SUMMING = (2.1e-12, 1.4e-12)
 
 # Phase lead: rppd of 2 um width in series with C1 and C2, the same time constant on both
 LEAD_WIDTH = 2.0
-LEAD_LENGTHS = (1.96, 3.51)
+LEAD_LENGTHS = (1.89, 3.39)
+
+# Limits of the q row
+Q_MIN = 1.17
+Q_MAX = 1.43
+
+# Pole Q of the section's schematic with leads of SCHEMATIC_LEADS, least and greatest over the
+# eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`
+SCHEMATIC_LEADS = (1.96, 3.51)
+SCHEMATIC_POLE_Q = {
+    "tt": (1.2712, 1.2801),
+    "slow": (1.2932, 1.3111),
+    "fast": (1.2470, 1.2696),
+    "slow_cold": (1.2851, 1.2912),
+    "fast_hot_low": (1.2629, 1.2877),
+    "slow_mos_fast_rc": (1.3386, 1.3796),
+    "fast_mos_slow_rc": (1.2011, 1.2344),
+}
 
 
 class FilterError(ValueError):
@@ -159,8 +182,18 @@ class Section:
         load1 = (3 / r + branch1 + s * self.sum1) / first
         return -(1 / r) / (bandpass * (1 / r + branch1 + load1) - 1 / r)
 
+    def pole_figures(self):
+        """f-3dB, the pole Q and the 90 degree reading, from the ac bench's sweep and its pole fit."""
+        frequency = np.array(sweep())
+        response = np.array([self.response(f) for f in frequency])
+        try:
+            figures = polefit.pole_q(frequency, response)
+        except polefit.FitError as error:
+            raise FilterError(f"pole fit of the model: {error}") from error
+        return figures["f3db"], figures["q"], figures["q90"]
+
     def figures(self, reference=100e3):
-        """f-3dB and Q as the ac bench reads them: Q where the phase has moved 90 degrees."""
+        """f-3dB and the 90 degree reading: the gain where the phase has moved 90 degrees."""
         start = self.response(reference)
         gain0, phase0 = abs(start), cmath.phase(start)
 
@@ -171,6 +204,12 @@ class Section:
         f90 = _bisect(lambda f: moved(f) - math.pi / 2, reference, 1e10)
         f3db_point = _bisect(lambda f: -(abs(self.response(f)) / gain0 - 1 / math.sqrt(2)), reference, 1e10)
         return f3db_point, abs(self.response(f90)) / gain0
+
+
+def sweep(start=100e3, stop=150e6, per_decade=60):
+    """The ac bench's frequencies."""
+    count = int(math.floor(per_decade * math.log10(stop / start) + 1e-9)) + 1
+    return [start * 10 ** (index / per_decade) for index in range(count)]
 
 
 def _bisect(function, low, high, steps=200):
@@ -291,7 +330,8 @@ class Ladder:
         return [f3db(r, c1, c2, self.factor) for r in self.resistances(corner)]
 
     def qualities(self, corner):
-        return [self.section(corner, code).figures()[1] for code in range(len(self.counts))]
+        """The pole Q of every code."""
+        return [self.section(corner, code).pole_figures()[1] for code in range(len(self.counts))]
 
     def section(self, corner, code, wiring=True):
         """The section at a corner and code: banks, capacitors, leads, summing nodes and op-amps."""
@@ -433,29 +473,71 @@ def drawn_ladder():
                   amplifiers=amplifiers())
 
 
-def lead_lengths(ladder, target=TARGET_Q, corner="tt", code=3):
-    """rppd lengths in um of both leads, at one time constant, that put Q on target."""
+def lead_time_constant(ladder, leads, corner="tt"):
+    """The time constant of the C1 lead in s, at a corner."""
     device = ladder._corner(corner)
-    c1, c2 = C1_UNITS * device.mim, C2_UNITS * device.mim
+    return device.unit_resistance(LEAD_WIDTH, leads[0]) * C1_UNITS * device.mim
+
+
+def lead_lengths_for(ladder, tau, corner="tt"):
+    """rppd lengths in um of both leads at one time constant."""
+    device = ladder._corner(corner)
 
     def length(resistance):
         return (resistance - device.head / LEAD_WIDTH) * (LEAD_WIDTH + WIDTH_OFFSET) / device.sheet
 
-    def quality_at(tau):
-        trial = dataclasses.replace(ladder, leads=(length(tau / c1), length(tau / c2)))
-        return trial.section(corner, code, wiring=False).figures()[1] - target
+    return length(tau / (C1_UNITS * device.mim)), length(tau / (C2_UNITS * device.mim))
 
-    low, high = 100e-12, 2e-9
-    if not quality_at(low) > 0 > quality_at(high):
-        raise FilterError("no lead puts Q on target")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if quality_at(middle) > 0:
+
+def pole_q_at(ladder, tau, corner="tt", code=3):
+    """The model's pole Q with both leads at a time constant."""
+    trial = dataclasses.replace(ladder, leads=lead_lengths_for(ladder, tau, corner))
+    return trial.section(corner, code, wiring=False).pole_figures()[1]
+
+
+def q_extremes(measured):
+    """The least and the greatest pole Q over every corner of a table, with the corner of each."""
+    if not measured:
+        raise FilterError("no measured pole Q")
+    least, greatest = None, None
+    for name, values in measured.items():
+        if len(values) != 2:
+            raise FilterError(f"{name}: expected the least and the greatest pole Q")
+        low, high = (_positive(f"{name} pole Q", value) for value in values)
+        if low > high:
+            raise FilterError(f"{name}: the least pole Q {low} is above the greatest {high}")
+        if least is None or low < least[0]:
+            least = (low, name)
+        if greatest is None or high > greatest[0]:
+            greatest = (high, name)
+    return least, greatest
+
+
+def centred_leads(ladder, measured=None, leads=None, limits=(Q_MIN, Q_MAX), corner="tt", code=3):
+    """Lead lengths in um that leave equal margins to both Q limits over the measured corners.
+
+    The schematic's pole Q at every corner moves with the lead as the model's does at tt, so
+    every measured extreme is shifted by the model's change from the measured leads."""
+    measured = SCHEMATIC_POLE_Q if measured is None else measured
+    leads = SCHEMATIC_LEADS if leads is None else leads
+    (least, _), (greatest, _) = q_extremes(measured)
+    low_limit, high_limit = limits
+    shift = ((high_limit - greatest) - (least - low_limit)) / 2
+    start = lead_time_constant(ladder, leads, corner)
+    wanted = pole_q_at(ladder, start, corner, code) + shift
+
+    # A longer lead lowers Q
+    low, high = start / 4, start * 4
+    if not pole_q_at(ladder, low, corner, code) > wanted > pole_q_at(ladder, high, corner, code):
+        raise FilterError("no lead gives the centred Q")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if pole_q_at(ladder, middle, corner, code) > wanted:
             low = middle
         else:
             high = middle
-    tau = (low + high) / 2
-    return length(tau / c1), length(tau / c2)
+    lengths = lead_lengths_for(ladder, math.sqrt(low * high), corner)
+    return lengths, (least + shift - low_limit, high_limit - greatest - shift)
 
 
 def main():
