@@ -2,6 +2,7 @@
 
 import dataclasses
 
+from wintab import tech
 from wintab.layout import Pin
 from wintab.mimcap import place_mim
 
@@ -81,7 +82,11 @@ class Resistor:
     b: str
     bulk: str = "vss"
 
+    # Least pitch. The kit's PCell draws EXTBlock and SalBlock 0.2 um past the body on each
+    # side, and a lower end pin's Metal1 reaches 0.48 um past the body.
     PITCH = 1.7
+    BLOCK_OVERHANG = 0.2
+    PIN_REACH = 0.48
 
     def nodes(self):
         return [self.a] + [f"{self.name.lower()}_{index}" for index in range(1, self.segments)] + [self.b]
@@ -93,15 +98,21 @@ class Resistor:
             f"w={self.w:.4g}u l={self.l:.4g}u b=0"
             for index in range(self.segments))
 
+    def pitch(self):
+        """At least 1.7 um, and wider where the segments' EXTBlock and SalBlock would come too close."""
+        space = max(tech.RULES["EXTB.b"], tech.RULES["Sal.b"])
+        return max(self.PITCH, tech.snap(self.w + 2 * self.BLOCK_OVERHANG + space))
+
     def width(self):
-        return self.segments * self.PITCH + 0.2
+        last = max(self.PITCH, self.w + self.PIN_REACH)
+        return (self.segments - 1) * self.pitch() + last + 0.2
 
     def draw(self, drawing, x, y):
         cell = drawing.pcell("rppd", {"w": f"{self.w:.4g}u", "l": f"{self.l:.4g}u"})
         pads = sorted(drawing.shapes_of(cell, "Metal1"), key=lambda item: item.bottom)
         low_pad, high_pad = pads[0], pads[-1]
         offset = -low_pad.bottom
-        origins = [x + 0.2 + index * self.PITCH for index in range(self.segments)]
+        origins = [x + 0.2 + index * self.pitch() for index in range(self.segments)]
         for origin in origins:
             drawing.place(cell, origin, y + offset)
 
@@ -126,7 +137,8 @@ class Resistor:
                 drawing.via(1, reach - 0.145, middle)
                 pins.append(Pin(net, reach - 0.145, middle))
             else:
-                center = origin + pad.center().x
+                # Snap the centre, or a width on an odd 5 nm step leaves the via 185 nm wide
+                center = tech.snap(origin + pad.center().x)
                 drawing.via(1, center, middle)
                 pins.append(Pin(net, center, middle))
         return pins, y + offset + high_pad.top

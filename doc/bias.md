@@ -57,7 +57,7 @@ Two rppd strings of identical units run from vdd to `vcm` (18 units) and from `v
 | CSU | 600 fF |
 | CC, on `nbo` | 340 fF |
 
-Every rppd is 0.5 µm wide, because 1 µm strings at the 1.7 µm pitch of `wintab.devices.Resistor` break the EXTBlock and SalBlock spacing rules. Each mirror row ends in a dummy unit at each side, and the units of every branch are spread evenly along the row.
+Every rppd is 0.5 µm wide, so the strings sit at the least pitch of `wintab.devices.Resistor`, 1.7 µm. Segments wider than 0.88 µm widen the pitch to keep the EXTBlock and SalBlock spacing rules. Each mirror row ends in a dummy unit at each side, and the units of every branch are spread evenly along the row.
 
 The inversion level of MPR sets how the Vsg/R current moves over the corners. On the schematic, with earlier values of R2 and MNJ, MPR widths of 1.5, 2.2, 3.5, 6 and 10 µm gave a maximum over minimum of 1.41, 1.36, 1.35, 1.41 and above 1.5 over the seven corners, and 3 µm was kept. What remains comes from rppd alone (±10% at bcs and wcs, and its temperature term), which the loop through MK raises a little, because MPR's current follows the output current.
 
