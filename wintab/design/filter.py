@@ -70,7 +70,7 @@ SUMMING = (2.1e-12, 1.4e-12)
 
 # Phase lead: rppd of 2 um width in series with C1 and C2, the same time constant on both
 LEAD_WIDTH = 2.0
-LEAD_LENGTHS = (1.89, 3.39)
+LEAD_LENGTHS = (1.9, 3.41)
 
 # Limits of the q row
 Q_MIN = 1.17
