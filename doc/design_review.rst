@@ -224,3 +224,84 @@ Each was run as the shortest simulation that could show it.
      - The bias document states the rule (vcm drives gates only, bench
        loads return to their own source), and the bias bench loads vcm with
        a capacitor alone. The section's benches come later.
+
+Review of the layout step
+-------------------------
+
+The plan for the section's layout was read against the specification and the
+project as built, without simulation. It left five findings. The table gives
+each with the run or test that now covers it, or the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 27 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1\. The design is centred on the old Q reading
+     - Serious
+     - The leads and the filter module's loading were fitted to the gain
+       where the phase has moved 90°, which on the section reads 1 to 8%
+       above the Q of the dominant pole pair. The q row now reads the pole
+       pair, and the lower limit is the near one.
+     - ``ac.q`` is the pole Q, from a fit of each code's complex response
+       (the post script ``python3 -m wintab.measure.polefit`` of the ac
+       bench). The filter module reports the pole Q of its own model, its
+       loading and summing capacitances were refitted to the schematic's
+       pole Q at tt, and ``wintab.design.filter.centred_leads`` sets the
+       leads for equal margins to both limits over the corners and
+       crossings. The leads are now 1.90 and 3.41 µm.
+     - Now on the schematic. ``tests/test_polefit.py`` holds the fit on
+       known second- and third-order responses and against a magnitude fit
+       on the section at slow, code 0. ``tests/test_filter.py`` holds the
+       generator's leads to the centring. Over tt, slow, fast and the four
+       crossings the pole Q spans 1.210 to 1.390, which leaves 0.040 to
+       each limit (the section's document, section Results on the
+       schematic). On the extracted section it comes with the section's
+       layout.
+   * - 2\. A Metal4 plane under the arrays lengthens the lead
+     - Serious
+     - The kit gives 67.2 aF/µm² from Metal5 to Metal4, about 5 fF on each
+       bottom plate (5.4% of a unit). The bottom plates sit on the lead
+       resistors, so the lead's time constant grows by as much and Q falls
+       by about 1.5%. The arrays with their dummies also need about
+       12,500 µm², not 10,000.
+     - The extracted plate capacitance enters the lead's sizing, or the lead
+       moves between the summing node and the top plate. C1 and C2 get
+       12,500 µm² in the budget.
+     - Not yet. The dense capacitor arrays are drawn in the next layout
+       step, which reports each array's plate capacitance to ground and
+       sizes the lead with it or moves it.
+   * - 3\. The op-amp stability rows use leads the section does not have
+     - Serious
+     - ``benches/oa1_loop.sp`` and ``benches/loop_recovery.sp`` put 0.74 and
+       1.44 µm leads in series with C1 and C2, while the section used 1.96
+       and 3.51 µm. A longer lead adds phase lag to the feedback factor near
+       the crossover.
+     - The loop benches take the lead lengths from the section's generator.
+     - LOOP_LEADS_COVERAGE
+   * - 4\. A second-order Verilog-A model misses the phase limit
+     - Serious, for the hand-over step
+     - The factors outside the pole pair lag about 14° at slow near f0, past
+       the model comparison's 10°.
+     - The model carries the zero and the further poles from the same fit
+       as the q row, with the tolerances unchanged.
+     - Not yet. The Verilog-A view and the model comparison are open items
+       of the pending list. The fit that will feed the model exists: on the
+       section it needs two zeros and four poles to leave less than 0.1%
+       rms.
+   * - 5\. CI does not fit 60 minutes on two cores once the section is
+       extracted
+     - Serious
+     - The schematic sign-off takes 115 processor minutes against 120
+       available in an hour on two cores, before the section is extracted.
+     - A table of every check's and bench's time on two cores in the
+       section's document, operating points started near the solution,
+       fewer bank devices, and the 100 µs ramps and the crossings in
+       ``make crossings`` outside CI. No sample count, corner or row is
+       cut.
+     - Not yet. The time table and the shorter benches come with the
+       extracted section's rows, after the dense cells.

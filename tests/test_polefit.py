@@ -187,3 +187,21 @@ def test_magnitude_fit_reads_the_known_pair(shape):
     print(f"{shape}: magnitude fit f0 {f0 / 1e6:.4f} MHz, q {q:.5f}")
     assert q == pytest.approx(QUALITY, rel=5e-3)
     assert f0 == pytest.approx(F0, rel=5e-3)
+
+
+# Response of the section's schematic at slow, code 0, written by the ac bench
+SECTION_SLOW = ROOT / "tests" / "cases" / "section_slow_code0.dat"
+
+
+def test_second_method_on_the_section():
+    frequency, response = polefit.read_response(SECTION_SLOW)
+    figures = polefit.pole_q(frequency, response)
+    f0, q = polefit.magnitude_pole_q(frequency, response)
+    _, denominator, scale, error = polefit.fit(frequency, response, polefit.START, 2 * figures["f3db"], 1, 3)
+    _, short = polefit.dominant_pair(denominator, scale)
+    print(f"section at slow, code 0: complex fit q {figures['q']:.5f} ({figures['poles']} poles, "
+          f"{figures['fit_error'] * 100:.4f}% rms), magnitude fit q {q:.5f}, "
+          f"one zero and three poles q {short:.5f} ({error * 100:.2f}% rms), 90 degree reading {figures['q90']:.5f}")
+    assert q == pytest.approx(figures["q"], rel=2e-3)
+    assert f0 == pytest.approx(figures["f0"], rel=2e-3)
+    assert figures["q90"] > figures["q"] + 0.03

@@ -78,15 +78,15 @@ Q_MAX = 1.43
 
 # Pole Q of the section's schematic with leads of SCHEMATIC_LEADS, least and greatest over the
 # eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`
-SCHEMATIC_LEADS = (1.96, 3.51)
+SCHEMATIC_LEADS = (1.9, 3.41)
 SCHEMATIC_POLE_Q = {
-    "tt": (1.2712, 1.2801),
-    "slow": (1.2932, 1.3111),
-    "fast": (1.2470, 1.2696),
-    "slow_cold": (1.2851, 1.2912),
-    "fast_hot_low": (1.2629, 1.2877),
-    "slow_mos_fast_rc": (1.3386, 1.3796),
-    "fast_mos_slow_rc": (1.2011, 1.2344),
+    "tt": (1.2795, 1.2864),
+    "slow": (1.2998, 1.3213),
+    "fast": (1.2557, 1.2756),
+    "slow_cold": (1.2932, 1.2976),
+    "fast_hot_low": (1.2686, 1.2964),
+    "slow_mos_fast_rc": (1.3453, 1.3903),
+    "fast_mos_slow_rc": (1.2097, 1.2404),
 }
 
 

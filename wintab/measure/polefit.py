@@ -26,12 +26,17 @@ def read_response(path):
     if not path.is_file():
         raise FitError(f"{path}: no such file")
     frequency, values = [], []
+    header = True
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith(("*", "#")):
             continue
-        if number == 1 and not _numeric(fields[0]):
+
+        # Skip the vector names of wr_vecnames ahead of the first row
+        if header and not _numeric(fields[0]):
+            header = False
             continue
+        header = False
         if len(fields) != 3 or not all(_numeric(field) for field in fields):
             raise FitError(f"{path}:{number}: expected frequency, real and imaginary part, got {line!r}")
         f, real, imag = (float(field) for field in fields)
