@@ -82,10 +82,14 @@ def test_ac_reads_every_code(tmp_path):
     values = run_ac(tmp_path, "nominal", 34e6)
     expected = [34e6 / STEP ** code * corner_ratio(QUALITY) / 1e6 for code in range(8)]
     print("f-3dB by code:", values["f3db"], "expected", expected)
-    assert len(values["f3db"]) == 8 and len(values["q"]) == 8
+    print("f0 by code:", values["f0"], "pole Q:", values["q"], "90 degree reading:", values["q90"])
+    assert len(values["f3db"]) == 8 and len(values["f0"]) == 8
     for measured, wanted in zip(values["f3db"], expected):
         assert measured == pytest.approx(wanted, rel=3e-3)
-    for measured in values["q"]:
+    assert values["f0"] == pytest.approx([34.0 / STEP ** code for code in range(8)], rel=3e-3)
+
+    # signoff keeps one line for equal values, so eight equal Q may come back as one
+    for measured in values["q"] + values["q90"]:
         assert measured == pytest.approx(QUALITY, rel=5e-3)
     assert values["in_window"] == [1.0]
 

@@ -65,6 +65,22 @@ corners = ["tt"]
 reason = "the ideal cell does not follow the corners"
 
 [[spec]]
+name = "f0"
+figure = "ac.f0_mhz"
+max = 1e6
+stretch = true
+corners = ["tt"]
+reason = "the ideal cell does not follow the corners"
+
+[[spec]]
+name = "q90"
+figure = "ac.q90"
+max = 1e6
+stretch = true
+corners = ["tt"]
+reason = "the ideal cell does not follow the corners"
+
+[[spec]]
 name = "in_window"
 figure = "ac.in_window"
 max = 1e6

@@ -12,7 +12,7 @@ The section is a fully differential active-RC Thomas biquad. OA1 is the lossy in
 | XR3p, XR3n | bank | lpn, lpp to s1p, s1n (crossed) |
 | XR2p, XR2n | bank | bpp, bpn to s2p, s2n |
 | XC1, XC2 | caparray_c1, caparray_c2 | top plates on the summing nodes, bottom plates on the lead resistors |
-| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.96 µm long) and C2 (3.51 µm) |
+| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.90 µm long) and C2 (3.41 µm) |
 
 ## Ports
 
@@ -29,11 +29,11 @@ With the ports as built the lowpass response from (inp - inn) to (lpp - lpn) is 
 
 ## Phase lead
 
-Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant (0.59 ns). `wintab.design.filter.lead_lengths` sets them for Q = 1.30 at tt and code 3 from a model of the section with single-pole op-amps, and `tests/test_filter.py` holds the generator's lengths to the module's.
+Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant (0.57 ns at tt). The pole Q still spreads over the corners, because the op-amps' excess phase does, so the leads are set for equal margins to both limits of the q row over tt, slow, fast and the four crossings. `wintab.design.filter.centred_leads` takes the least and the greatest pole Q measured on the schematic at every corner (the module's table `SCHEMATIC_POLE_Q`, with the leads it was measured at), shifts them all by what the model gives at tt for a change of the lead, and returns the leads that balance the two margins. From the first table, measured with 1.96 and 3.51 µm leads, it asked for 1.89 and 3.39 µm. The table measured with those asked for 1.90 and 3.41 µm, and the table measured with 1.90 and 3.41 µm returns the same leads within 0.01 µm, with 0.040 to each limit. `tests/test_filter.py` holds the generator's lengths to the centring and checks that the table was measured with the generator's leads.
 
-The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.86 for the section's heavier load, and puts 2.0 pF and 1.4 pF on the two summing nodes. Those two numbers were fitted to f-3dB and Q of all eight codes at tt (`signoff sim signoff/biquad.toml ac --schematic --corner tt`), which the model then meets within 0.5%. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span. It agrees within 0.2% and 1.7 degrees at slow, and within 0.7% and 3.2 degrees at fast (`pytest tests/test_filter.py`).
+The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.91 for the section's heavier load, and puts 2.1 pF and 1.4 pF on the two summing nodes. Those numbers were fitted to f-3dB and the pole Q of all eight codes at tt (`signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0`), which the model then meets within 0.35%. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span (`pytest tests/test_filter.py`).
 
-The model does not know the bias cell, whose first-stage current falls to 0.55 times at slow_cold and rises 1.24 times at slow_mos_fast_rc. It therefore reads Q well at the three specification corners and poorly at the crossings.
+The model does not know the bias cell, whose first-stage current falls to 0.55 times at slow_cold and rises 1.24 times at slow_mos_fast_rc, because the op-amp benches feed ideal 25 µA references. It therefore reads the pole Q within 0.01 at tt, slow and fast, and 0.03 to 0.17 off at the crossings. That is the reason that the centring shifts measured values rather than the model's own.
 
 ## Benches
 
@@ -41,13 +41,19 @@ Each bench drives the input from a source that follows the section's vcm pin, an
 
 | bench | what it prints | wall time at tt, schematic |
 | --- | --- | --- |
-| `benches/ac.sp` | f-3dB and Q at each of the eight codes, in_window | 40 s |
+| `benches/ac.sp` | f-3dB, the pole Q and f0 at each of the eight codes, in_window; the 90 degree reading and the peak gain for the record | 40 s |
 | `benches/op.sp` | idd_ma, vcm, the output common mode at code 3 | 7 s |
 | `benches/thd.sp` | the nearest code, thd_nearest_dbc, and thd_dbc where that code is within 5% of 40 MHz | 83 s |
 | `benches/noise.sp` | vn_nv at 1 MHz at each code | 66 s |
 | `benches/psrr.sp` | psrr_db at 1 MHz at code 3 | 13 s |
 
-The codes are stepped by `alter` on the three code sources inside one run, so a mismatch sample keeps its draw at every code. Q is read where the phase has moved 90 degrees from its value at 100 kHz, over the gain at 100 kHz. The thd bench drives 400 mVppd at 1 MHz, lets one period settle and takes the harmonics up to the ninth from the next period. Its floor from the time step is near -80 dBc, far below the -50 dBc row.
+The codes are stepped by `alter` on the three code sources inside one run, so a mismatch sample keeps its draw at every code.
+
+Q is the Q of the dominant pole pair. The ac bench writes each code's complex lowpass response with `wrdata`, and its post script (`python3 -m wintab.measure.polefit`) fits the response from 100 kHz to twice f-3dB to a rational function by Sanathanan-Koerner iteration on the relative error. It takes the lowest order, from one zero and three poles up to three zeros and five poles, that leaves less than 0.1% rms, and prints q and f0_mhz of the complex pole pair nearest the origin for each code. On the section every code needs two zeros and four poles. One zero and three poles leave 0.7 to 1.6% rms there and read Q about 0.012 low, which is why the order steps up. A response with no complex pair, a fit that leaves more than 0.1% at every order, and a missing or garbled data file print no q and fail the run. The bench also prints, for the record, q90 (the gain where the phase has moved 90 degrees from 100 kHz, over the gain at 100 kHz) and peak_db.
+
+As a second method, a fit of the magnitude alone (`wintab.measure.polefit.magnitude_pole_q`) reads 1.3214 on the section at slow, code 0, where the complex fit reads 1.3213, a difference of 0.01%. The fit of one zero and three poles reads 1.3096 there, and the 90 degree reading 1.3907 (`pytest tests/test_polefit.py`, on the response committed as `tests/cases/section_slow_code0.dat`).
+
+The thd bench drives 400 mVppd at 1 MHz, lets one period settle and takes the harmonics up to the ninth from the next period. Its floor from the time step is near -80 dBc, far below the -50 dBc row.
 
 `tests/test_section_benches.py` runs all five decks with `signoff sim --schematic` on an ideal lowpass of known f0, Q, cubic distortion, input noise, supply feedthrough and current, and holds every figure against its closed form. It also checks the window at 4.8% and 5.2% from 40 MHz at both ends of the codes, the Q reading with the outputs swapped, and that a response with no -3 dB point in the sweep gives no figure.
 
