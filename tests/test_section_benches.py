@@ -1,6 +1,7 @@
 # Section benches on an ideal lowpass of known f0 and Q
 
 import math
+import tomllib
 
 import pytest
 
@@ -13,7 +14,7 @@ QUALITY = 1.3
 
 MODEL = """* ideal second-order lowpass with a 7% code ladder
 .subckt biquad inp inn lpp lpn bpp bpn b0 b1 b2 vcm vdd vss
-.param fzero={fzero} quality={quality} sense={sense} cubic={cubic} supply={supply}
+.param fzero={fzero} quality={quality} sense={sense} cubic={cubic} supply={supply} shift={shift}
 bcode code 0 v = (v(b0) > 0.5*v(vdd)) + 2*(v(b1) > 0.5*v(vdd)) + 4*(v(b2) > 0.5*v(vdd))
 rcode code 0 1meg noisy=0
 bomega omega 0 v = 2*pi*fzero*pow({step}, -v(code))/1e9
@@ -30,9 +31,9 @@ rlp lp 0 1e12 noisy=0
 bbp 0 bp i = 1e-3*v(omega)*(v(inp) - v(inn) + (1 + v(code))*v(hiss) - v(lp)) - 1e-3*v(omega)/quality*v(bp)
 blp 0 lp i = 1e-3*v(omega)*v(bp)
 
-* outputs about vcm, with a cubic term and supply feedthrough on the positive side
-blpp lpp vcm v = 0.5*sense*(v(lp) + cubic*v(lp)*v(lp)*v(lp)) + supply*v(vdd)
-blpn lpn vcm v = -0.5*sense*(v(lp) + cubic*v(lp)*v(lp)*v(lp))
+* outputs about vcm plus a common-mode shift, with a cubic term and supply feedthrough on the positive side
+blpp lpp vcm v = 0.5*sense*(v(lp) + cubic*v(lp)*v(lp)*v(lp)) + supply*v(vdd) + shift
+blpn lpn vcm v = -0.5*sense*(v(lp) + cubic*v(lp)*v(lp)*v(lp)) + shift
 ebpp bpp vcm bp 0 {{0.5*sense}}
 ebpn bpn vcm bp 0 {{-0.5*sense}}
 
@@ -50,10 +51,10 @@ def corner_ratio(quality):
     return math.sqrt(a + math.sqrt(a * a + 1))
 
 
-def write_model(name, fzero=34e6, sense=1, cubic=0.0, supply=0.0, noise=10e3, load=1.5e-3):
+def write_model(name, fzero=34e6, sense=1, cubic=0.0, supply=0.0, noise=10e3, load=1.5e-3, shift=0.0):
     FOLDER.mkdir(parents=True, exist_ok=True)
     text = MODEL.format(fzero=fzero, quality=QUALITY, sense=sense, step=STEP, cubic=cubic,
-                        supply=supply, noise=noise, load=load)
+                        supply=supply, noise=noise, load=load, shift=shift)
     (FOLDER / f"{name}.spice").write_text(text)
 
 
@@ -159,3 +160,25 @@ def test_supply_current_and_rejection(tmp_path):
     print(f"idd_ma {values['idd']}, expected {current:.4f}; psrr_db {values['psrr']}, expected 40")
     assert values["idd"][0] == pytest.approx(current, rel=1e-3)
     assert values["psrr"][0] == pytest.approx(40.0, abs=0.05)
+
+
+def out_cm_limits():
+    """The loop_out_cm row's bounds in mV, from the section's configuration."""
+    with open(ROOT / "signoff" / "biquad.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["name"] == "loop_out_cm"]
+    if len(rows) != 1:
+        raise RuntimeError(f"{len(rows)} rows named loop_out_cm")
+    return rows[0]["min"], rows[0]["max"]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name, side, step", [
+    ("cm_under_min", 0, -1.0), ("cm_over_min", 0, 1.0), ("cm_under_max", 1, -1.0), ("cm_over_max", 1, 1.0)])
+def test_output_common_mode_at_each_limit(tmp_path, name, side, step):
+    bounds = out_cm_limits()
+    shift_mv = bounds[side] + step
+    values = run(tmp_path, ["op"], name, shift=shift_mv / 1e3)
+    inside = bounds[0] <= values["out_cm"][0] <= bounds[1]
+    print(f"{name}: out_cm_mv {values['out_cm']}, shifted {shift_mv:+.1f} mV, inside {bounds}: {inside}")
+    assert values["out_cm"][0] == pytest.approx(shift_mv, abs=0.01)
+    assert inside == (step * (1 if side == 0 else -1) > 0)

@@ -134,3 +134,11 @@ max = 1e6
 stretch = true
 corners = ["tt"]
 reason = "the ideal cell does not follow the corners"
+
+[[spec]]
+name = "out_cm"
+figure = "op.out_cm_mv"
+max = 1e6
+stretch = true
+corners = ["tt"]
+reason = "the ideal cell does not follow the corners"

@@ -53,7 +53,7 @@ The codes are stepped by `alter` on the three code sources inside one run, so a 
 
 ## Results on the schematic
 
-From `signoff run signoff/biquad.toml -j 6`, which holds every row to the schematic while the section has no layout (20 min 39 s of wall time and 115 min of processor time for the whole run, faults included). The crossings are from `signoff sim signoff/biquad.toml ac op --schematic --corner NAME --samples 0` on the same netlists.
+From `signoff run signoff/biquad.toml -j 6`, which holds every row to the schematic while the section has no layout (20 min 39 s of wall time and 115 min of processor time for the whole run, faults included). The crossings are from `signoff sim signoff/biquad.toml ac op --schematic --corner NAME --samples 0` on the same netlists. The row loop_out_cm was added after that run, and its figures are from `signoff sim signoff/biquad.toml op --schematic --corner NAME` on the same netlists, which read the same supply current.
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -63,6 +63,7 @@ From `signoff run signoff/biquad.toml -j 6`, which holds every row to the schema
 | thd (dBc) | -50 or less | -82.4 | -76.7 | -82.6 |
 | noise (nV/rtHz), worst code | 40 or less | 29.1 | 35.4 | 24.3 |
 | psrr (dB), worst of 20 samples | 40 or more (stretch) | 60.7 | | |
+| loop_out_cm (mV), code 3 | -90 to 60 | 5.5 | 0.0 | 6.3 |
 
 | corner | f-3dB, code 0 to code 7 (MHz) | Q | supply current (mA) | output common mode against vcm (mV) |
 | --- | --- | --- | --- | --- |
@@ -71,7 +72,40 @@ From `signoff run signoff/biquad.toml -j 6`, which holds every row to the schema
 | slow_mos_fast_rc | 57.78 to 37.94 | 1.389 to 1.473 | 2.408 | -3.2 |
 | fast_mos_slow_rc | 41.26 to 27.45 | 1.203 to 1.230 | 1.812 | +6.1 |
 
-Q misses the 1.43 limit at the crossing slow_mos_fast_rc, at the highest codes, where the rppd and MIM are fast and the MOS slow and hot, so the lead is too short for the op-amps there. The row's corners are tt, slow and fast, so the miss is listed in the pending list under the q row. At fast_hot_low the section's output common mode sits 45 mV below vcm, although each op-amp in its own network holds it within 7.3 mV there with ideal references. The bias cell raises the first-stage current 1.46 times at that crossing, and the CMFB balance moves with it.
+Q misses the 1.43 limit at the crossing slow_mos_fast_rc, at the highest codes, where the rppd and MIM are fast and the MOS slow and hot, so the lead is too short for the op-amps there. The row's corners are tt, slow and fast, so the miss is listed in the pending list under the q row. The output common mode is lowest at fast_hot_low (see Output common mode below).
+
+## Output common mode
+
+The row loop_out_cm holds the lowpass pair's common mode within -90 mV and +60 mV of vcm at code 3. Below vcm the limit comes from the output swing. At 1.08 V vcm is 0.30 V, so the outputs swing down to 0.20 V plus the common-mode error, and the NMOS drivers need about 0.1 V. Above vcm it comes from the bank switches. Their sources sit on the summing nodes, which follow the outputs through the banks (s2 follows the bandpass pair, and s1 moves by about two thirds of the shift), so a higher common mode raises every switch's resistance. Because the switch is a fixed fraction of its string, every code moves by the same fraction. That costs nothing inside the tuning span, but it uses the 2% that the span keeps beyond the slow corner at code 0. At the highest point the PMOS sources have 0.68 V across them, 0.46 V more than their saturation voltage, and OA2's inputs reach the 0.40 V end of their range at +100 mV, so neither binds.
+
+| shift of the output common mode (mV) | -100 | -50 | 0 | +50 | +100 |
+| --- | --- | --- | --- | --- | --- |
+| code-0 bank at slow | -1.50% | -0.89% | 2745 Ω | +1.34% | +3.51% |
+| code-7 bank at slow | -1.66% | -0.98% | 4262 Ω | +1.50% | +3.99% |
+| code-0 bank at slow_cold | -2.05% | -1.25% | 2837 Ω | +2.17% | +6.41% |
+| code-7 bank at fast | -0.49% | -0.28% | 3765 Ω | +0.37% | +0.89% |
+
+The banks are from `signoff sim studies/outcm/outcm.toml switch_cm --schematic --corner NAME`, which forces 10 µA into a bank with its summing end held at 0.28 VDD plus the shift. At slow the code-0 bank has risen 2% at about +65 mV, so the upper limit is +60 mV. Taking every bank at the full shift overstates the cost a little, because s1 moves less than the outputs. slow_cold is no corner of the row, and there the same 2% is spent at about +46 mV.
+
+The lower limit was checked against distortion. `studies/outcm/thd_cm.sp` is the section with the op-amps' CMFB reference on its own node, offset from vcm in steps of 25 mV, and it reads THD at 1 MHz and 400 mVppd as the thd bench does, at code 3 (`signoff sim studies/outcm/outcm.toml thd_cm --schematic --corner NAME`).
+
+| output common mode (mV), slow | -115.1 | -93.1 | -70.4 | -47.2 | -23.7 | -0.2 | 23.2 | 46.1 | 68.4 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| THD (dBc) | -45.9 | -56.4 | -65.1 | -71.5 | -75.4 | -77.2 | -77.8 | -77.8 | -77.4 |
+
+| output common mode (mV), fast_hot_low | -129.0 | -101.5 | -73.5 | -46.2 | -20.1 | 4.5 | 27.9 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| THD (dBc) | -41.5 | -52.6 | -60.4 | -65.2 | -67.6 | -68.4 | -68.3 |
+
+THD reaches the budget's worst case of -55 dBc at -96 mV at slow and at -93 mV at fast_hot_low, where the lowest output is near 0.11 V, so the lower limit is -90 mV. Note that the model's saturation voltage of the drivers at the lowest point is already 0.19 V at both corners, above the 0.1 V that the architecture allows. The loss is gradual because the load sets most of the stage's output conductance. With the outputs held at the lowest point, a driver's conductance rises from 234 to 386 µS at slow and from 263 to 622 µS at fast_hot_low, against about 650 µS of load (`signoff sim studies/outcm/outcm.toml section_swing --schematic --corner NAME`).
+
+From `signoff sim signoff/biquad.toml op --schematic --corner NAME` the output common mode reads:
+
+| corner | tt | slow | fast | slow_cold | fast_hot_low | slow_mos_fast_rc | fast_mos_slow_rc |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| out_cm_mv | 5.5 | 0.0 | 6.3 | 7.3 | -44.8 | -3.2 | 6.1 |
+
+The row is met at every corner and crossing. It is lowest at fast_hot_low, although each op-amp in its own network holds it within 7.3 mV there with ideal references. There the bias cell gives the first stages 36.3 µA a reference (1.46 times tt) and the output stages 22.0 µA. The first-stage loads then need 0.40 V of saturation voltage with their gates at 0.62 V, but their drains sit at the drivers' gates (0.28 V), so a load carries 0.84 times its drawn ratio to the CMFB diode, against 0.96 at tt. The CMFB pair makes up the difference by steering 80 µA and 63 µA instead of 47 µA and 50 µA, and the outputs settle 45 mV low (`signoff sim studies/outcm/outcm.toml section_op --schematic --corner NAME`). The op-amps were left as they are. With the offset removed THD at fast_hot_low would improve only from -65.2 to -68.4 dBc at code 3, and what remains against slow comes from the op-amps' DC gain of 34 dB there. The thd bench at that crossing (`signoff sim signoff/biquad.toml thd --schematic --corner fast_hot_low`) tunes to code 6, 2.8% from 40 MHz, and reads thd_dbc and thd_nearest_dbc of -66.0 dBc.
 
 ## Faults
 
