@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views gmid signoff test clean
+.PHONY: all views gmid branches signoff test clean
 
 all: views
 
@@ -12,6 +12,9 @@ views:
 
 gmid:
 	$(PYTHON) tools/gmid_sweep.py
+
+branches:
+	$(PYTHON) -m wintab.blocks.biquad
 
 signoff: views
 	signoff run signoff/primitives.toml

@@ -18,25 +18,22 @@ bbo1 ibo1 vss i=25u*v(vdd)/{vdd}
 bbp2 ibp2 vss i=25u*v(vdd)/{vdd}
 bbo2 ibo2 vss i=25u*v(vdd)/{vdd}
 
+* C1 and C2 with their leads as the section draws them
+.include branches.inc
+
 * lossy integrator
 x1 s1n s1p bpp bpn vcm ibp1 ibo1 vdd vss opamp_oa1
 xr1p inp s1p vss rppd w=1u l=12.18u b=0
 xr1n inn s1n vss rppd w=1u l=12.18u b=0
 xrqp bpp s1p vss rppd w=1u l=12.18u b=0
 xrqn bpn s1n vss rppd w=1u l=12.18u b=0
-xrc1p bpp c1p vss rppd w=2u l=0.74u b=0
-xrc1n bpn c1n vss rppd w=2u l=0.74u b=0
-xc1p c1p s1p cap_cmim w=36.93u l=36.93u
-xc1n c1n s1n cap_cmim w=36.93u l=36.93u
+xc1 bpp bpn s1p s1n vss branch_c1
 
 * integrator
 x2 s2n s2p lpp lpn vcm ibp2 ibo2 vdd vss opamp_oa2
 xr2p bpp s2p vss rppd w=1u l=12.18u b=0
 xr2n bpn s2n vss rppd w=1u l=12.18u b=0
-xrc2p lpp c2p vss rppd w=2u l=1.44u b=0
-xrc2n lpn c2n vss rppd w=2u l=1.44u b=0
-xc2p c2p s2p cap_cmim w=28.4u l=28.4u
-xc2n c2n s2n cap_cmim w=28.4u l=28.4u
+xc2 lpp lpn s2p s2n vss branch_c2
 
 * R3 crossed back to OA1
 xr3p lpn s1p vss rppd w=1u l=12.18u b=0

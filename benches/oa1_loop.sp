@@ -22,8 +22,6 @@ ibrkn 0 nn dc 0 ac 0
 xr1p inn vcm vss rppd w=1u l=12.18u b=0
 xr3p inn vcm vss rppd w=1u l=12.18u b=0
 xrqp np inn vss rppd w=1u l=12.18u b=0
-xrlp np lp vss rppd w=2u l=0.74u b=0
-xc1p lp inn cap_cmim w=36.93u l=36.93u
 cswp inn vss 0.25p
 xr2p np vcm vss rppd w=1u l=12.18u b=0
 
@@ -31,10 +29,12 @@ xr2p np vcm vss rppd w=1u l=12.18u b=0
 xr1n inp vcm vss rppd w=1u l=12.18u b=0
 xr3n inp vcm vss rppd w=1u l=12.18u b=0
 xrqn nn inp vss rppd w=1u l=12.18u b=0
-xrln nn ln vss rppd w=2u l=0.74u b=0
-xc1n ln inp cap_cmim w=36.93u l=36.93u
 cswn inp vss 0.25p
 xr2n nn vcm vss rppd w=1u l=12.18u b=0
+
+* C1 with its leads as the section draws them
+.include branches.inc
+xc1 np nn inn inp vss branch_c1
 
 * start near the operating point
 .nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(np)={0.28*vdd} v(nn)={0.28*vdd} v(ibp)={vdd-0.47} v(ibo)={vdd-0.53}

@@ -19,8 +19,6 @@ ibrk 0 vsg dc 0 ac 0
 
 * network from np to the summing node inn
 xr2p inn vcm vss rppd w=1u l=12.18u b=0
-xrlp np lp vss rppd w=2u l=1.44u b=0
-xc2p lp inn cap_cmim w=28.4u l=28.4u
 cswp inn vss 0.1p
 ldcp np inn 1g
 xr3p np vcm vss rppd w=1u l=12.18u b=0
@@ -29,13 +27,15 @@ cloadp np vss 0.2p
 
 * network from nn to the summing node inp
 xr2n inp vcm vss rppd w=1u l=12.18u b=0
-xrln nn ln vss rppd w=2u l=1.44u b=0
-xc2n ln inp cap_cmim w=28.4u l=28.4u
 cswn inp vss 0.1p
 ldcn nn inp 1g
 xr3n nn vcm vss rppd w=1u l=12.18u b=0
 xron nn vcm vss rppd w=1u l=12.18u b=0
 cloadn nn vss 0.2p
+
+* C2 with its leads as the section draws them
+.include branches.inc
+xc2 np nn inn inp vss branch_c2
 
 * start near the operating point
 .nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(np)={0.28*vdd} v(nn)={0.28*vdd} v(ibp)={vdd-0.47} v(ibo)={vdd-0.53}

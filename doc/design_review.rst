@@ -110,10 +110,15 @@ fixed on paper but not yet exercised.
        ``benches/oa2_cmloop.sp``, which break the CMFB loop inside a copy of
        each cell, in the same sign-off run. Gain runs at tt, slow and fast,
        both margins also at slow_cold and fast_mos_slow_rc, and the 600 MHz
-       GBW row at tt. GBW (605 and 611 MHz as the product at f0) and both
-       margins are met. The DC-gain rows are binding and missed (37.7 dB at
+       GBW row at tt. The DC-gain rows are binding and missed (37.7 dB at
        worst, OA2 at slow), and stand on the pending list as out of reach
-       after four recorded attempts in the op-amp's document.
+       after four recorded attempts in the op-amp's document. GBW and both
+       margins were met while the benches held single MIM devices behind
+       short leads. With the section's own leads and capacitor arrays,
+       OA1's GBW reads 597.1 MHz at tt and the differential margins 46.1°
+       (OA1) and 54.1° (OA2) at worst on the extracted cells, and these rows
+       are on the pending list (the op-amp's document, Leads and arrays of
+       the section).
    * - 6\. Supply current (the design review of the architecture, finding 6)
      - Blocker
      - With findings 4 and 5 fixed, an op-amp draws about 0.8 mA and the

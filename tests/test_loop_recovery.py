@@ -8,9 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from wintab.blocks import caparray
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tests/cases/loop_recovery_known.toml"
 VALUES = ROOT / "build/signoff/loop_recovery_known.sim.loop_recovery/spec/values.csv"
+ARRAYS = ROOT / "build" / "loop_recovery_known"
 CASES = ["tt", "tt_long", "tt_offset", "tt_past", "tt_inside"]
 
 WINDOW = 0.02
@@ -75,6 +78,10 @@ def close(measured, wanted):
 
 @pytest.fixture(scope="module")
 def values():
+    print(f"writing the capacitor arrays under {ARRAYS.relative_to(ROOT)}")
+    ARRAYS.mkdir(parents=True, exist_ok=True)
+    for array in (caparray.c1(), caparray.c2()):
+        (ARRAYS / f"{array.name}.spice").write_text(array.spice())
     print(f"running signoff sim on {CONFIG} at {', '.join(CASES)}")
     VALUES.unlink(missing_ok=True)
     run = subprocess.run(["signoff", "sim", "-j", "2", CONFIG, "loop_recovery", "--schematic",

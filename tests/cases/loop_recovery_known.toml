@@ -14,6 +14,15 @@ name = "opamp_oa1"
 [[cell]]
 name = "opamp_oa2"
 
+# The section's capacitor arrays, which tests/test_loop_recovery.py writes before each run
+[[cell]]
+name = "caparray_c1"
+schematic = ["build/loop_recovery_known/caparray_c1.spice"]
+
+[[cell]]
+name = "caparray_c2"
+schematic = ["build/loop_recovery_known/caparray_c2.spice"]
+
 [spice]
 init = ["set num_threads=1"]
 

@@ -41,7 +41,7 @@ make test      # runs the tests
 | `wintab/primitives/rppd_array.py` | the rppd unit array with switch taps |
 | `wintab/design/filter.py` | f0, Q and the code ladder from R and C |
 | `wintab/blocks/caparray.py` | the C1, C2 and Miller capacitor arrays |
-| `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet) |
+| `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet), and `benches/branches.inc` |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
 | `studies/` | configurations and decks of design studies, run with `signoff sim` |
@@ -50,4 +50,4 @@ make test      # runs the tests
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 
-`make` writes every view under `build/` (`gds/`, `spice/`, `lef/`). `make gmid` regenerates the gm/ID tables, which takes a few minutes of ngspice.
+`make` writes every view under `build/` (`gds/`, `spice/`, `lef/`). `make gmid` regenerates the gm/ID tables, which takes a few minutes of ngspice. `make branches` rewrites `benches/branches.inc`, the section's C1 and C2 with their leads for the op-amp loop benches, which you commit whenever the section's leads or arrays change.

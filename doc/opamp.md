@@ -44,7 +44,11 @@ Note that the input pair is 0.3 µm long, where the architecture's op-amp table 
 
 ## Benches
 
-Each op-amp is measured in its own feedback network, the integrator it sits in, with kit rppd and MIM devices so the network follows the corners. OA1's summing node carries R1, R3 and Rq of 3.2 kΩ, C1 of 2.052 pF behind a 131 Ω lead resistor and 0.25 pF for the switch junctions and wiring, and its output also drives R2. OA2's summing node carries R2 and C2 of 1.214 pF behind a 221 Ω lead resistor and 0.1 pF, and its output drives R3 and the bench load of 3.2 kΩ to vcm and 0.2 pF.
+Each op-amp is measured in its own feedback network, the integrator it sits in, with kit rppd and MIM devices so the network follows the corners. OA1's summing node carries R1, R3 and Rq of 3.2 kΩ, C1 behind its lead resistor and 0.25 pF for the switch junctions and wiring, and its output also drives R2. OA2's summing node carries R2, C2 behind its lead resistor and 0.1 pF, and its output drives R3 and the bench load of 3.2 kΩ to vcm and 0.2 pF.
+
+C1 and C2 and their leads are the section's own. Each is the array cell (`caparray_c1`, 22 units a side, and `caparray_c2`, 13 units) with its top plates on the summing nodes and its bottom plates behind rppd leads 2 µm wide, 1.96 µm long for C1 (288 Ω at tt) and 3.51 µm for C2 (487 Ω). The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` writes from the defaults of `Biquad`, the same lines as in the section's netlist. signoff reads the include into each run's deck and supplies the arrays like the op-amps, extracted unless `--schematic` is given. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
+
+The banks are each one rppd resistor of 1 µm by 12.18 µm (3.20 kΩ at tt), within 2% of a bank at code 3 (51 units and the switch, 3.13 kΩ at tt on the schematic, from the device corners of `wintab.design.filter`).
 
 | bench | figures |
 | --- | --- |
@@ -58,16 +62,18 @@ gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because t
 
 ## Results
 
-Every figure below is on the extracted cells of the sizes above, from `signoff sim signoff/biquad.toml BENCH --corner NAME` after `make views`, where BENCH is the op-amp's loop, cmloop or noise bench. `signoff run signoff/biquad.toml -j 2` on the same build read the same figures within 0.03° (its build/signoff/biquad/spec/values.csv). The phase-margin rows also run at slow_cold and fast_mos_slow_rc, and their figures there are in the crossings table below.
+Every figure below is on the extracted cells of the sizes above, with the section's leads and arrays in the loop benches, from `signoff sim signoff/biquad.toml BENCH --corner NAME` after `make views`, where BENCH is the op-amp's loop, cmloop or noise bench. The phase-margin rows also run at slow_cold and fast_mos_slow_rc, and their figures there are in the crossings table below. The noise benches hold no lead or capacitor, so vn_nv is from the runs before the benches took the section's leads.
 
 | figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | dc_gain_db | 50 or more | 44.1 | 40.4 | 45.6 | 44.5 | 40.3 | 46.0 |
-| gbw_mhz | 600 or more at tt | 607.3 | | | 611.4 | | |
-| pm_deg | 55 or more | 60.0 | 65.0 | 55.1 | 64.7 | 69.8 | 61.0 |
-| cm_pm_deg | 45 or more | 52.6 | 56.8 | 48.8 | 51.7 | 56.9 | 47.5 |
+| gbw_mhz | 600 or more at tt | 597.1 | | | 605.9 | | |
+| pm_deg | 55 or more | 49.6 | 53.5 | 46.1 | 57.3 | 61.6 | 54.3 |
+| cm_pm_deg | 45 or more | 50.7 | 55.0 | 47.1 | 51.5 | 56.3 | 47.8 |
 | vn_nv | 7.5 or less | 5.70 | 7.15 | 4.61 | 5.14 | 6.52 | 4.13 |
 | out_cm_mv | -10 to 10 | 4.3 | -1.3 | 5.4 | 3.7 | -2.4 | 4.9 |
+
+Since the loop benches took the section's leads and arrays, OA1's phase margin is missed at every corner, OA2's at fast, slow_cold and fast_mos_slow_rc, and OA1's gain-bandwidth product at tt. These rows stand on the pending list with their worst figures, and Leads and arrays of the section, below, gives the cause.
 
 The DC-gain rows are binding and missed at every corner, and they stand on the pending list with their worst figures. The second stage drives about 1.6 kΩ of network per side, so its loaded gain is near 5, and at the slow corner the first-stage loads sit only about 60 mV above saturation, because their drains are at the second stage's gate voltage (0.39 V). These attempts were recorded on the schematic, and each has its own short record, which the two rows name as out of reach:
 
@@ -113,7 +119,56 @@ The schematic reads up to 6° more margin than the extracted cell (OA2 at fast_m
 | OA1 | RZ 620 Ω, driver L 0.13 µm | 584.0 | 64.5 / 59.2 / 63.2 / 61.4 | | GBW under 600 MHz, DC gain 33.5 dB at slow |
 | OA1 | RZ 660 Ω | 605.1 | 60.6 / 55.6 / 57.4 / 55.6 | 47.6 / 45.4 | kept |
 
-Every row of this table was run with the former 50 µA CMFB. The change of the CMFB moved the margins a little, and the Results and Crossings tables hold the current figures. OA1 keeps 0.1° of differential margin at fast and 0.3° at fast_mos_slow_rc, and the least common-mode margin is OA2's 2.5° at fast. A wider output stage buys about one more degree for 150 µA, which was left out to keep the supply current where it is.
+Every row of this table was run with the former 50 µA CMFB, and with the former loop benches, which held C1 and C2 as single MIM devices behind leads of 0.74 µm and 1.44 µm. The Results and Crossings tables hold the current figures. A wider output stage buys about one more degree for 150 µA, which was left out to keep the supply current where it is.
+
+## Leads and arrays of the section
+
+The loop benches formerly held C1 and C2 as single MIM devices of the same value (36.93 µm and 28.4 µm square) behind leads of 0.74 µm and 1.44 µm (131 Ω and 221 Ω at tt), while the section uses 1.96 µm and 3.51 µm and its own arrays. The benches now take both from the section's generator (see Benches above). The table compares the two benches at each corner of the op-amp rows. The schematic columns are from `signoff sim signoff/biquad.toml oa1_loop oa2_loop oa1_cmloop oa2_cmloop --schematic --corner NAME`, and the extracted columns from the same command without `--schematic`, after `make views`. The middle extracted column holds the arrays behind the former leads, from a `benches/branches.inc` written with lead lengths of 0.74 µm and 1.44 µm for that run only.
+
+| row | corner | schematic, former | schematic, section | extracted, former | extracted, arrays and former leads | extracted, section |
+| --- | --- | --- | --- | --- | --- | --- |
+| oa1_pm | tt | 60.22 | 56.85 | 59.98 | 53.13 | 49.56 |
+| oa1_pm | slow | 64.31 | 61.01 | 65.02 | 57.27 | 53.53 |
+| oa1_pm | fast | 56.01 | 52.74 | 55.16 | 49.40 | 46.08 |
+| oa1_pm | slow_cold | 60.58 | 57.86 | 57.15 | 53.19 | 50.30 |
+| oa1_pm | fast_mos_slow_rc | 59.49 | 57.00 | 55.31 | 52.21 | 49.58 |
+| oa2_pm | tt | 66.24 | 61.64 | 64.71 | 61.74 | 57.25 |
+| oa2_pm | slow | 70.30 | 65.74 | 69.83 | 66.29 | 61.58 |
+| oa2_pm | fast | 63.04 | 58.52 | 60.99 | 58.56 | 54.33 |
+| oa2_pm | slow_cold | 62.73 | 59.47 | 58.19 | 57.93 | 54.80 |
+| oa2_pm | fast_mos_slow_rc | 61.88 | 58.89 | 56.62 | 56.87 | 54.05 |
+| oa1_cm_pm | tt | 54.72 | 55.33 | 52.66 | 49.70 | 50.71 |
+| oa1_cm_pm | slow | 59.34 | 59.74 | 56.86 | 54.35 | 55.02 |
+| oa1_cm_pm | fast | 50.44 | 51.20 | 48.89 | 45.81 | 47.06 |
+| oa1_cm_pm | slow_cold | 60.67 | 61.35 | 56.55 | 53.56 | 54.83 |
+| oa1_cm_pm | fast_mos_slow_rc | 60.78 | 61.45 | 58.13 | 54.78 | 56.08 |
+| oa2_cm_pm | tt | 53.55 | 54.11 | 51.74 | 50.57 | 51.54 |
+| oa2_cm_pm | slow | 59.14 | 59.47 | 56.91 | 55.72 | 56.27 |
+| oa2_cm_pm | fast | 48.65 | 49.40 | 47.54 | 46.53 | 47.79 |
+| oa2_cm_pm | slow_cold | 60.01 | 60.67 | 55.77 | 54.64 | 55.98 |
+| oa2_cm_pm | fast_mos_slow_rc | 58.13 | 58.92 | 55.70 | 54.59 | 56.08 |
+| oa1_gbw | tt | 644.9 | 644.0 | 607.3 | 599.2 | 597.1 |
+| oa2_gbw | tt | 659.0 | 658.3 | 611.4 | 607.6 | 605.9 |
+
+dc_gain_db and out_cm_mv did not move by more than 0.01 at any corner. On the schematic the arrays read the same as the single MIM devices (OA1's pm_deg 60.20° against 60.22° at tt with the former leads), and the longer leads take 2.5 to 4.6° of differential margin. The lead and the summing node's capacitance form a pole in the feedback factor, which the longer lead moves down toward the crossover. On the schematic only oa1_pm misses, at fast.
+
+The extracted arrays cost more than the leads. The extracted `caparray_c1` puts 157 fF from each top plate to vss and 151 fF between the two top plates, which counts twice in the differential loop, so each of OA1's summing nodes carries about 0.46 pF more than on the schematic. Its bottom plates carry 170 fF to vss and 143 fF to each other. `caparray_c2` adds about 0.31 pF to each of OA2's summing nodes in the same way (110 fF and 98 fF). These are the extracted netlists in the runs' `cells.spice`. The arrays alone take 3.1 to 7.8° from OA1 and up to 3.5° from OA2, and 8 MHz of OA1's gain-bandwidth product at tt.
+
+A larger nulling resistor recovers part of the loss. Each figure below is OA1's, from the same commands with RZ changed in `wintab.blocks.opamp.oa1` and the cells rebuilt, and RZ was then set back to 660 Ω.
+
+| view | RZ | pm_deg tt / fast / slow_cold / fast_mos_slow_rc | cm_pm_deg fast | gbw_mhz tt |
+| --- | --- | --- | --- | --- |
+| schematic | 560 Ω | 54.16 / 50.28 / 55.59 / 54.84 | 49.25 | |
+| schematic | 660 Ω | 56.85 / 52.74 / 57.86 / 57.00 | 51.20 | 644.0 |
+| schematic | 760 Ω | 58.95 / 54.59 / 58.96 / 57.93 | 53.01 | |
+| schematic | 860 Ω | 60.49 / 55.86 / 58.89 / 57.63 | 54.76 | |
+| schematic | 1000 Ω | 61.50 / 56.52 / 56.97 / 55.42 | 56.97 | |
+| extracted | 560 Ω | 47.77 / 44.48 / 48.67 / 48.00 | 45.65 | 597.3 |
+| extracted | 660 Ω | 49.56 / 46.08 / 50.30 / 49.58 | 47.06 | 597.1 |
+| extracted | 800 Ω | 51.57 / 47.81 / 51.64 / 50.76 | 48.95 | 596.9 |
+| extracted | 1000 Ω | 53.33 / 49.23 / 51.63 / 50.43 | 51.40 | 596.9 |
+
+On the schematic 860 Ω would meet every OA1 row, but the extracted cells, which the rows are signed off on, stay 3.4° or more short of 55° at fast and at the crossings for every RZ up to 1000 Ω, and RZ does not move the gain-bandwidth product. RZ was therefore left at 660 Ω. The rows oa1_pm, oa2_pm and oa1_gbw stand on the pending list with their figures. Winning the margin back needs a larger change than a compensation value, such as less wiring capacitance in the arrays or a faster second stage.
 
 ## Common-mode accuracy
 
@@ -166,22 +221,22 @@ The series resistor lowers the diodes' drains toward the loads' drains, but the 
 
 ## Crossings
 
-The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
+The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. The margins are from the loop benches with the section's leads and arrays, and the other figures did not change with them (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
 
 | crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA1 out_cm_mv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua | OA2 out_cm_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 45.9 | 57.2 | 56.5 | 4.87 | 918 | 1.5 | 46.3 | 58.2 | 55.8 | 4.34 | 970 | 0.3 |
-| fast_hot_low | 34.0 | 64.8 | 58.6 | 6.84 | 963 | -7.2 | 34.3 | 73.7 | 58.3 | 6.27 | 1016 | -7.3 |
-| slow_mos_fast_rc | 39.2 | 62.3 | 49.8 | 7.15 | 942 | -1.3 | 39.1 | 71.1 | 50.0 | 6.52 | 994 | -2.4 |
-| fast_mos_slow_rc | 46.8 | 55.3 | 58.1 | 4.61 | 970 | 5.4 | 47.2 | 56.6 | 55.7 | 4.13 | 1023 | 5.0 |
+| slow_cold | 45.9 | 50.3 | 54.8 | 4.87 | 918 | 1.5 | 46.3 | 54.8 | 56.0 | 4.34 | 970 | 0.3 |
+| fast_hot_low | 34.0 | 54.5 | 56.8 | 6.84 | 963 | -7.2 | 34.3 | 66.6 | 57.5 | 6.27 | 1016 | -7.3 |
+| slow_mos_fast_rc | 39.2 | 51.4 | 48.0 | 7.15 | 942 | -1.3 | 39.1 | 63.5 | 49.4 | 6.52 | 994 | -2.4 |
+| fast_mos_slow_rc | 46.8 | 49.6 | 56.1 | 4.61 | 970 | 5.4 | 47.2 | 54.1 | 56.1 | 4.13 | 1023 | 5.0 |
 
-idd_ua here is the loop bench's figure with its two 25 µA references. Every margin and every output common mode meets its target at every crossing. The least margins are OA1's 55.3° at fast_mos_slow_rc and 49.8° of common-mode margin at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-7.3 mV), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.0 dB), where the first-stage loads leave saturation.
+idd_ua here is the loop bench's figure with its two 25 µA references. Every output common mode and every common-mode margin meets its target at every crossing. The differential margin is short of 55° for OA1 at every crossing (49.6° at worst, at fast_mos_slow_rc) and for OA2 at slow_cold and fast_mos_slow_rc (54.1°). The least common-mode margin is OA1's 48.0° at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-7.3 mV), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.0 dB), where the first-stage loads leave saturation.
 
 ## Start-up and recovery
 
 The two op-amps are also run together in the Thomas loop of the section, to show whether the loop can hold its outputs high. With the outputs near VDD, OA2's inputs follow the bandpass node through R2 and OA1's sit near (vcm + 2 VDD)/3, both above the input range of the PMOS pairs, and the CMFB can then only turn the first-stage loads off.
 
-`benches/loop_recovery.sp` closes the loop with the kit's rppd and MIM devices at the section's values. R1, Rq, R2 and R3 are 3.2 kΩ (rppd, 1 µm by 12.18 µm), C1 is 2.052 pF behind a 131 Ω lead resistor, C2 is 1.214 pF behind 221 Ω, and R3 is crossed back to OA1's inputs. Each lowpass output carries the bench load of 3.2 kΩ and 0.2 pF, with the resistor returned to its own source at the vcm level. The references stay ideal until the bias cell exists: 25 µA sinks on `ibp` and `ibo` of each op-amp, scaled with the supply, and vcm at 0.28 VDD. The input is driven from a source at vcm.
+`benches/loop_recovery.sp` closes the loop with the kit's rppd and MIM devices at the section's values. R1, Rq, R2 and R3 are 3.2 kΩ (rppd, 1 µm by 12.18 µm), C1 and C2 are the section's arrays behind its leads, from `benches/branches.inc` as in the loop benches, and R3 is crossed back to OA1's inputs. Each lowpass output carries the bench load of 3.2 kΩ and 0.2 pF, with the resistor returned to its own source at the vcm level. The references stay ideal until the bias cell exists: 25 µA sinks on `ibp` and `ibo` of each op-amp, scaled with the supply, and vcm at 0.28 VDD. The input is driven from a source at vcm.
 
 The bench makes two transient runs in one ngspice session.
 
@@ -200,21 +255,21 @@ Note that the `.ic` values are parameters (`{force*vdd}`), which ngspice 45 eval
 
 ### Results
 
-All figures are on the extracted cells. The rows tt, slow and fast are from `signoff sim signoff/biquad.toml loop_recovery --corner NAME`, the crossings from the same command, and the 100 µs ramps with `--corner NAME --at tramp=100u`. The 100 µs ramp is not a row and is not run in CI. The bandpass and lowpass columns give each pair's common-mode error at the stop time, which is the same after the release and after the ramp.
+All figures are on the extracted cells. The rows tt, slow and fast are from `signoff sim signoff/biquad.toml loop_recovery --corner NAME`, the crossings from the same command, and the 100 µs ramps with `--corner NAME --at tramp=100u`. The 1 µs rows are with the section's leads and arrays, and the two 100 µs rows are from the former bench, with single MIM devices behind leads of 0.74 µm and 1.44 µm, which read within 0.005 µs of the rows here at every 1 µs corner. The 100 µs ramp is not a row and is not run in CI. The bandpass and lowpass columns give each pair's common-mode error at the stop time, which is the same after the release and after the ramp.
 
 | corner | tramp | settle_force_us | settle_ramp_us | settle_us | recover_force_us | recover_ramp_us | bandpass cm (mV) | lowpass cm (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 µs | 0.012 | 0.670 | 0.670 | 0.012 | 0.685 | 4.4 | 3.8 |
+| tt | 1 µs | 0.013 | 0.670 | 0.670 | 0.012 | 0.685 | 4.4 | 3.8 |
 | slow | 1 µs | 0.020 | 0.843 | 0.843 | 0.020 | 0.833 | -1.3 | -2.4 |
-| fast | 1 µs | 0.010 | 0.536 | 0.536 | 0.013 | 0.551 | 5.5 | 5.0 |
-| slow_cold | 1 µs | 0.018 | 0.848 | 0.848 | 0.018 | 0.853 | 1.5 | 0.4 |
+| fast | 1 µs | 0.013 | 0.539 | 0.539 | 0.014 | 0.554 | 5.5 | 5.0 |
+| slow_cold | 1 µs | 0.019 | 0.849 | 0.849 | 0.019 | 0.854 | 1.5 | 0.4 |
 | fast_hot_low | 1 µs | 0.021 | 0.700 | 0.700 | 0.022 | 0.660 | -7.7 | -7.6 |
-| slow_mos_fast_rc | 1 µs | 0.020 | 0.845 | 0.845 | 0.020 | 0.835 | -1.3 | -2.4 |
-| fast_mos_slow_rc | 1 µs | 0.016 | 0.538 | 0.538 | 0.017 | 0.553 | 5.5 | 5.0 |
+| slow_mos_fast_rc | 1 µs | 0.021 | 0.844 | 0.844 | 0.021 | 0.834 | -1.3 | -2.4 |
+| fast_mos_slow_rc | 1 µs | 0.015 | 0.536 | 0.536 | 0.017 | 0.551 | 5.5 | 5.0 |
 | tt | 100 µs | 0.012 | 67.2 | 67.2 | 0.012 | 68.6 | 4.4 | 3.8 |
 | slow_cold | 100 µs | 0.018 | 85.2 | 85.2 | 0.018 | 85.3 | 1.5 | 0.4 |
 
-The loop does not latch at any corner, and the row `loop_settle_us` is met at tt, slow and fast. Released from VDD, every output is within 20 mV of vcm within 22 ns, and after a 1 µs ramp within 0.85 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps, and it lies within 7.7 mV of vcm. Under the 100 µs ramp the outputs settle once the supply passes about 0.81 V (tt) and 0.92 V (slow_cold).
+The loop does not latch at any corner, and the row `loop_settle_us` is met at tt, slow and fast. On the schematic (`signoff sim signoff/biquad.toml loop_recovery --schematic --corner NAME`) settle_us reads 0.624, 0.776 and 0.506 µs at tt, slow and fast with the section's leads and arrays, against 0.625, 0.774 and 0.503 µs with the former bench. Released from VDD, every output is within 20 mV of vcm within 22 ns, and after a 1 µs ramp within 0.85 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps, and it lies within 7.7 mV of vcm. Under the 100 µs ramp the outputs settle once the supply passes about 0.81 V (tt) and 0.92 V (slow_cold).
 
 With the former CMFB both pairs settled 16 to 53 mV below vcm, and `settle_us` read the 8 µs stop time at tt, slow and three of the crossings, although the outputs reached their end state just as fast.
 
