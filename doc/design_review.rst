@@ -287,7 +287,20 @@ each with the run or test that now covers it, or the work that will.
        and 3.51 µm. A longer lead adds phase lag to the feedback factor near
        the crossover.
      - The loop benches take the lead lengths from the section's generator.
-     - LOOP_LEADS_COVERAGE
+     - Now, and missed. ``benches/branches.inc``, written by
+       ``python -m wintab.blocks.biquad`` (``make branches``), holds C1 and C2
+       as the section's capacitor array cells behind the section's leads,
+       and the five loop decks include it. ``tests/test_biquad.py`` fails
+       while the committed file differs from what the generator writes.
+       With the arrays and leads of the section, OA1's differential margin
+       falls to 46.1° at fast and its GBW to 597.1 MHz at tt on the extracted
+       cells, and OA2's margin to 54.1° at fast_mos_slow_rc. Most of the loss
+       comes from the extracted arrays' wiring, about 0.46 pF on each of
+       OA1's summing nodes, and no nulling resistor up to 1 kΩ restores the
+       margin. The three rows are on the pending list (the op-amp's
+       document, section Leads and arrays of the section). The dense arrays
+       of the next layout step must bring the wiring down, and the section's
+       own loop probes come with the extracted section.
    * - 4\. A second-order Verilog-A model misses the phase limit
      - Serious, for the hand-over step
      - The factors outside the pole pair lag about 14° at slow near f0, past

@@ -74,15 +74,17 @@ def test_branches_hold_the_section_leads_and_arrays(section):
     assert ".subckt branch_c2 lpp lpn s2p s2n vss" in text
     assert "XC1 s1p l1p s1n l1n vss caparray_c1" in text
     assert "XC2 s2p l2p s2n l2n vss caparray_c2" in text
-    assert "XRL1p_0 bpp l1p vss rppd w=2u l=1.96u b=0" in text
-    assert "XRL2n_0 lpn l2n vss rppd w=2u l=3.51u b=0" in text
+    first, second = section.lead1_length * 1e6, section.lead2_length * 1e6
+    assert f"XRL1p_0 bpp l1p vss rppd w=2u l={first:.4g}u b=0" in text
+    assert f"XRL2n_0 lpn l2n vss rppd w=2u l={second:.4g}u b=0" in text
 
 
 def test_branches_follow_the_leads():
     print("leads of 2.5 and 4 um")
     text = biquad.branches_text(biquad.Biquad(lead1_length=2.5e-6, lead2_length=4e-6))
     assert text.count("w=2u l=2.5u") == 2 and text.count("w=2u l=4u") == 2
-    assert "l=1.96u" not in text and "l=3.51u" not in text
+    defaults = biquad.Biquad()
+    assert f"l={defaults.lead1_length * 1e6:.4g}u" not in text and f"l={defaults.lead2_length * 1e6:.4g}u" not in text
 
 
 def test_committed_branches_are_current():
@@ -97,7 +99,9 @@ def test_stale_branches_fail(tmp_path):
     path.write_text(biquad.branches_text(biquad.Biquad(lead1_length=1.97e-6)))
     with pytest.raises(ValueError, match="stale"):
         biquad.check_branches(str(path))
-    path.write_text(biquad.branches_text().replace("l=3.51u", "l=1.44u"))
+    second = f"l={biquad.Biquad().lead2_length * 1e6:.4g}u"
+    assert second in biquad.branches_text()
+    path.write_text(biquad.branches_text().replace(second, "l=1.44u"))
     with pytest.raises(ValueError, match="stale"):
         biquad.check_branches(str(path))
     path.write_text("")

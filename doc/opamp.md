@@ -46,7 +46,7 @@ Note that the input pair is 0.3 µm long, where the architecture's op-amp table 
 
 Each op-amp is measured in its own feedback network, the integrator it sits in, with kit rppd and MIM devices so the network follows the corners. OA1's summing node carries R1, R3 and Rq of 3.2 kΩ, C1 behind its lead resistor and 0.25 pF for the switch junctions and wiring, and its output also drives R2. OA2's summing node carries R2, C2 behind its lead resistor and 0.1 pF, and its output drives R3 and the bench load of 3.2 kΩ to vcm and 0.2 pF.
 
-C1 and C2 and their leads are the section's own. Each is the array cell (`caparray_c1`, 22 units a side, and `caparray_c2`, 13 units) with its top plates on the summing nodes and its bottom plates behind rppd leads 2 µm wide, 1.96 µm long for C1 (288 Ω at tt) and 3.51 µm for C2 (487 Ω). The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` writes from the defaults of `Biquad`, the same lines as in the section's netlist. signoff reads the include into each run's deck and supplies the arrays like the op-amps, extracted unless `--schematic` is given. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
+C1 and C2 and their leads are the section's own. Each is the array cell (`caparray_c1`, 22 units a side, and `caparray_c2`, 13 units) with its top plates on the summing nodes and its bottom plates behind rppd leads 2 µm wide, 1.90 µm long for C1 (280 Ω at tt) and 3.41 µm for C2 (474 Ω). The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` writes from the defaults of `Biquad`, the same lines as in the section's netlist. signoff reads the include into each run's deck and supplies the arrays like the op-amps, extracted unless `--schematic` is given. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
 
 The banks are each one rppd resistor of 1 µm by 12.18 µm (3.20 kΩ at tt), within 2% of a bank at code 3 (51 units and the switch, 3.13 kΩ at tt on the schematic, from the device corners of `wintab.design.filter`).
 
