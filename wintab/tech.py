@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 
 KIT = "ihp-sg13g2"
 
@@ -72,7 +73,16 @@ def load_pcells():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Import in a private temporary folder. The kit writes and removes fixed-name files in the
+    # temporary folder while it loads, so two builds that start together can remove each other's.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="wintab_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise RuntimeError("the kit's SG13_dev PCell library did not register")
