@@ -59,26 +59,40 @@ The thd bench drives 400 mVppd at 1 MHz, lets one period settle and takes the ha
 
 ## Results on the schematic
 
-From `signoff run signoff/biquad.toml -j 6`, which holds every row to the schematic while the section has no layout (20 min 39 s of wall time and 115 min of processor time for the whole run, faults included). The crossings are from `signoff sim signoff/biquad.toml ac op --schematic --corner NAME --samples 0` on the same netlists. The row loop_out_cm was added after that run, and its figures are from `signoff sim signoff/biquad.toml op --schematic --corner NAME` on the same netlists, which read the same supply current.
+The figures are from the section with the leads of 1.90 µm and 3.41 µm. The tuning and psrr rows are from `signoff run signoff/biquad.toml -j 5` (46 min 41 s of wall time and 225 min of processor time, with other simulations running beside it), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The other rows are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` and `signoff sim signoff/biquad.toml thd noise op --schematic --corner NAME --samples 0`.
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | tuning_yield | 0.95 or more | | 1.00 (40 samples at 1.08 V) | 1.00 (40 samples at 1.08 V) |
-| q, lowest to highest of the eight codes | 1.17 to 1.43 | 1.297 to 1.314 | 1.326 to 1.379 | 1.270 to 1.282 |
+| q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.280 to 1.286 | 1.300 to 1.321 | 1.256 to 1.276 |
 | supply_current (mA) | 3 or less | 2.078 | 1.929 | 2.245 |
 | thd (dBc) | -50 or less | -82.4 | -76.7 | -82.6 |
 | noise (nV/rtHz), worst code | 40 or less | 29.1 | 35.4 | 24.3 |
 | psrr (dB), worst of 20 samples | 40 or more (stretch) | 60.7 | | |
 | loop_out_cm (mV), code 3 | -90 to 60 | 5.5 | 0.0 | 6.3 |
 
-| corner | f-3dB, code 0 to code 7 (MHz) | Q | supply current (mA) | output common mode against vcm (mV) |
-| --- | --- | --- | --- | --- |
-| slow_cold | 39.96 to 26.50 | 1.303 to 1.317 | 1.705 | +7.3 |
-| fast_hot_low | 54.93 to 36.67 | 1.323 to 1.388 | 2.322 | -44.8 |
-| slow_mos_fast_rc | 57.78 to 37.94 | 1.389 to 1.473 | 2.408 | -3.2 |
-| fast_mos_slow_rc | 41.26 to 27.45 | 1.203 to 1.230 | 1.812 | +6.1 |
+The table below gives both Q readings at every corner and crossing, lowest to highest of the eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`. The pole Q spans 1.210 to 1.390 over all seven, which leaves 0.040 to each limit. The 90 degree reading would put slow_mos_fast_rc past the 1.43 limit at its upper codes, but it reads the peak's rising side there, not the pole pair.
 
-Q misses the 1.43 limit at the crossing slow_mos_fast_rc, at the highest codes, where the rppd and MIM are fast and the MOS slow and hot, so the lead is too short for the op-amps there. The row's corners are tt, slow and fast, so the miss is listed in the pending list under the q row. The output common mode is lowest at fast_hot_low (see Output common mode below).
+| corner | f-3dB, code 0 to code 7 (MHz) | 90 degree reading | pole Q | pole Q with the former leads (1.96 and 3.51 µm) |
+| --- | --- | --- | --- | --- |
+| tt | 48.84 to 32.29 | 1.306 to 1.325 | 1.280 to 1.286 | 1.271 to 1.280 |
+| slow | 41.10 to 27.16 | 1.334 to 1.391 | 1.300 to 1.321 | 1.293 to 1.311 |
+| fast | 57.93 to 38.30 | 1.280 to 1.290 | 1.256 to 1.276 | 1.247 to 1.270 |
+| slow_cold | 40.03 to 26.54 | 1.312 to 1.329 | 1.293 to 1.298 | 1.285 to 1.291 |
+| fast_hot_low | 55.00 to 36.72 | 1.330 to 1.398 | 1.269 to 1.296 | 1.263 to 1.288 |
+| slow_mos_fast_rc | 57.84 to 37.98 | 1.397 to 1.485 | 1.345 to 1.390 | 1.339 to 1.380 |
+| fast_mos_slow_rc | 41.35 to 27.49 | 1.214 to 1.238 | 1.210 to 1.240 | 1.201 to 1.234 |
+
+The least pole Q is at fast_mos_slow_rc, code 0, and the greatest at slow_mos_fast_rc, code 0, where the MOS and the RC corners pull the op-amps' excess phase against f0 in opposite directions. The crossings' supply current and output common mode are in the next section and in the table below, from `signoff sim signoff/biquad.toml op --schematic --corner NAME` with the former leads (the leads carry no DC current).
+
+| corner | supply current (mA) | output common mode against vcm (mV) |
+| --- | --- | --- |
+| slow_cold | 1.705 | +7.3 |
+| fast_hot_low | 2.322 | -44.8 |
+| slow_mos_fast_rc | 2.408 | -3.2 |
+| fast_mos_slow_rc | 1.812 | +6.1 |
+
+The section on its schematic holds its arrays as ideal MIM units. The extracted C1 array adds about 157 fF from each top plate to vss and 151 fF between the two top plates, which the extracted section will carry on OA1's summing nodes (see the op-amp document, section Leads and arrays of the section).
 
 ## Output common mode
 
@@ -117,7 +131,9 @@ The row is met at every corner and crossing. It is lowest at fast_hot_low, altho
 
 | fault | patch | must fail | on the schematic |
 | --- | --- | --- | --- |
-| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: Q falls to 1.280 to 1.289 at tt, 1.304 to 1.340 at slow and 1.252 to 1.269 at fast |
-| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught: code 0 reaches only 37.71 MHz at tt and 28.05 MHz at slow, so neither corner prints thd_dbc; thd_nearest_dbc reads -81.5 and -70.3 dBc there, and fast tunes at code 3 with -82.7 dBc |
+| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: the pole Q reads 1.276 to 1.283 at tt, 1.290 to 1.306 at slow and 1.254 to 1.273 at fast, inside the row and close to the nominal 1.280 to 1.286, 1.300 to 1.321 and 1.256 to 1.276 |
+| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught, because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc |
 
-The figures are from the fault runs of the same `signoff run`. The quarter-width pair is a listed miss in the pending list.
+The switch fault is not caught through distortion. Its switches sit at the summing nodes, where the signal is the op-amps' error voltage, so even at an eighth of the width they add little distortion. It is caught because the larger switch resistance pulls every code below the tuning window at tt and slow, and a corner without a tuned code has no thd_dbc.
+
+The figures are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` (and `ac thd` for the switch fault) on a copy of the project with the patch applied and the views rebuilt. In `signoff run` the quarter-width entry is reported as able to catch nothing, because its row already fails on the section's missing layout. The quarter-width pair is a listed miss in the pending list.
