@@ -53,10 +53,12 @@ fixed on paper but not yet exercised.
        Distortion alone stays near -72 dBc.
      - Now on the schematic, through ``tests/faults/switch_eighth_width.patch``
        and its ``[[fault]]`` entry (fails spec:thd), which the sign-off
-       run catches. With the patch code 0 reaches only 37.71 MHz at tt and
-       28.05 MHz at slow, so neither corner has a tuned code and neither
-       prints ``thd_dbc``. ``thd_nearest_dbc`` reads -81.5 and -70.3 dBc
-       there, and fast still tunes at code 3 with -82.7 dBc.
+       run catches. With the patch and the centred leads code 0 reaches
+       only 37.77 MHz at tt and 28.09 MHz at slow, so neither corner has a
+       tuned code and neither prints ``thd_dbc``. ``thd_nearest_dbc`` reads
+       -81.5 and -70.3 dBc there, and fast still tunes at code 3 with
+       -82.7 dBc (``signoff sim signoff/biquad.toml ac thd --schematic
+       --corner NAME --samples 0`` on a patched copy).
    * - 3\. Sign of H(s) and the Q reading (the design review of the
        architecture, finding 3)
      - Serious
@@ -64,9 +66,11 @@ fixed on paper but not yet exercised.
        the phase falls from 0 to -180°, against a minus sign in the plan.
        A Q measure at -90° then finds no crossing and voids the run, and a
        model signed from the plan fails against a correct build.
-     - H(s) has a plus sign for the ports as built. Q is read where the
-       phase has moved 90° away from its value at 100 kHz. The model takes
-       its sign from the measured phase.
+     - H(s) has a plus sign for the ports as built. Q was first read where
+       the phase has moved 90° away from its value at 100 kHz, and is now
+       the pole Q from a fit of the complex response, which does not depend
+       on the sign (see the review of the layout step, finding 1). The
+       model takes its sign from the measured phase.
      - Partly now. ``tests/test_filter.py`` compares complex values at
        30 MHz between the filter module and the schematic, which a flipped
        sign would miss by 180°. ``tests/test_section_benches.py`` reads Q
@@ -147,15 +151,16 @@ fixed on paper but not yet exercised.
        GBW. No margin of the nominal design is given up to catch the fault.
      - Now on the schematic, and missed. ``tests/faults/opamp_quarter_width.patch``
        and its ``[[fault]]`` entry (fails spec:q) draw both input pairs at
-       a quarter of their width. On the schematic Q reads 1.280 to 1.289 at
-       tt, 1.304 to 1.340 at slow and 1.252 to 1.269 at fast over the eight
-       codes, lower than the nominal 1.297 to 1.314, 1.326 to 1.379 and
-       1.270 to 1.282 and inside the row (fault runs of
-       ``signoff run signoff/biquad.toml``). The smaller pair also takes
+       a quarter of their width. On the schematic, with the centred leads,
+       the pole Q reads 1.276 to 1.283 at tt, 1.290 to 1.306 at slow and
+       1.254 to 1.273 at fast over the eight codes, a little lower than the
+       nominal 1.280 to 1.286, 1.300 to 1.321 and 1.256 to 1.276 and inside
+       the row (``signoff sim signoff/biquad.toml ac --schematic --corner
+       NAME --samples 0`` on a patched copy). The smaller pair also takes
        three quarters of its gate capacitance off the summing node, which
        is the likely reason that Q falls, though no run separates the two
-       effects. The DC-gain rows are
-       missed (44 dB at tt), so the extra sensitivity this finding counted
+       effects. The DC-gain rows are missed (44 dB at tt), so the extra
+       sensitivity this finding counted
        on is not there either. The fault stays a listed miss.
 
 Not reached by the review

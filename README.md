@@ -39,7 +39,8 @@ make test      # runs the tests
 | `wintab/floorplan.py` | rows of parts with their channels, wells and rings |
 | `wintab/blocks/bank.py` | the resistor bank with its 3-to-8 decoder |
 | `wintab/primitives/rppd_array.py` | the rppd unit array with switch taps |
-| `wintab/design/filter.py` | f0, Q and the code ladder from R and C |
+| `wintab/design/filter.py` | f0, Q and the code ladder from R and C, and the centred leads |
+| `wintab/measure/polefit.py` | the pole Q of each code, fitted to the ac bench's complex response |
 | `wintab/blocks/caparray.py` | the C1, C2 and Miller capacitor arrays |
 | `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet), and `benches/branches.inc` |
 | `wintab/views/` | LEF writer |
