@@ -62,14 +62,14 @@ gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because t
 
 ## Results
 
-Every figure below is on the extracted cells of the sizes above, with the section's leads and arrays in the loop benches, from `signoff sim signoff/biquad.toml BENCH --corner NAME` after `make views`, where BENCH is the op-amp's loop, cmloop or noise bench. The phase-margin rows also run at slow_cold and fast_mos_slow_rc, and their figures there are in the crossings table below. The noise benches hold no lead or capacitor, so vn_nv is from the runs before the benches took the section's leads.
+Every figure below is on the extracted cells of the sizes above, with the section's arrays behind its centred leads (1.90 µm and 3.41 µm) in the loop benches, from the sign-off run of `bash .ci/run` (`signoff run signoff/biquad.toml`, build/signoff/biquad/spec/values.csv). The phase-margin rows also run at slow_cold and fast_mos_slow_rc, where that run reads 50.4° and 49.7° for OA1 and 54.9° and 54.2° for OA2.
 
 | figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | dc_gain_db | 50 or more | 44.1 | 40.4 | 45.6 | 44.5 | 40.3 | 46.0 |
-| gbw_mhz | 600 or more at tt | 597.1 | | | 605.9 | | |
-| pm_deg | 55 or more | 49.6 | 53.5 | 46.1 | 57.3 | 61.6 | 54.3 |
-| cm_pm_deg | 45 or more | 50.7 | 55.0 | 47.1 | 51.5 | 56.3 | 47.8 |
+| gbw_mhz | 600 or more at tt | 597.2 | | | 606.0 | | |
+| pm_deg | 55 or more | 49.7 | 53.7 | 46.2 | 57.4 | 61.8 | 54.5 |
+| cm_pm_deg | 45 or more | 50.7 | 55.0 | 47.0 | 51.5 | 56.2 | 47.7 |
 | vn_nv | 7.5 or less | 5.70 | 7.15 | 4.61 | 5.14 | 6.52 | 4.13 |
 | out_cm_mv | -10 to 10 | 4.3 | -1.3 | 5.4 | 3.7 | -2.4 | 4.9 |
 
@@ -123,7 +123,7 @@ Every row of this table was run with the former 50 µA CMFB, and with the former
 
 ## Leads and arrays of the section
 
-The loop benches formerly held C1 and C2 as single MIM devices of the same value (36.93 µm and 28.4 µm square) behind leads of 0.74 µm and 1.44 µm (131 Ω and 221 Ω at tt), while the section uses 1.96 µm and 3.51 µm and its own arrays. The benches now take both from the section's generator (see Benches above). The table compares the two benches at each corner of the op-amp rows. The schematic columns are from `signoff sim signoff/biquad.toml oa1_loop oa2_loop oa1_cmloop oa2_cmloop --schematic --corner NAME`, and the extracted columns from the same command without `--schematic`, after `make views`. The middle extracted column holds the arrays behind the former leads, from a `benches/branches.inc` written with lead lengths of 0.74 µm and 1.44 µm for that run only.
+The loop benches formerly held C1 and C2 as single MIM devices of the same value (36.93 µm and 28.4 µm square) behind leads of 0.74 µm and 1.44 µm (131 Ω and 221 Ω at tt), while the section used 1.96 µm and 3.51 µm and its own arrays. The section columns of the table were run with those leads, before the leads were centred on the pole Q at 1.90 µm and 3.41 µm, which the Results table above holds. The benches now take both from the section's generator (see Benches above). The table compares the two benches at each corner of the op-amp rows. The schematic columns are from `signoff sim signoff/biquad.toml oa1_loop oa2_loop oa1_cmloop oa2_cmloop --schematic --corner NAME`, and the extracted columns from the same command without `--schematic`, after `make views`. The middle extracted column holds the arrays behind the former leads, from a `benches/branches.inc` written with lead lengths of 0.74 µm and 1.44 µm for that run only.
 
 | row | corner | schematic, former | schematic, section | extracted, former | extracted, arrays and former leads | extracted, section |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -221,7 +221,7 @@ The series resistor lowers the diodes' drains toward the loads' drains, but the 
 
 ## Crossings
 
-The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. The margins are from the loop benches with the section's leads and arrays, and the other figures did not change with them (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
+The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. The margins are from the loop benches with the section's arrays behind the former leads of 1.96 µm and 3.51 µm (the centred leads are 0.06 and 0.10 µm shorter, which moved the margins at the row corners by 0.2° at most), and the other figures did not change with them (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
 
 | crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA1 out_cm_mv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua | OA2 out_cm_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
