@@ -57,21 +57,12 @@ def test_second_order_lowpass():
     assert figures["peak_db"] == pytest.approx(20 * math.log10(peak), abs=0.02)
 
 
-def test_third_order_with_a_real_pole():
+@pytest.mark.parametrize("zero", [None, 4 * F0])
+def test_third_order_pair(zero):
     frequency = sweep()
-    response = lowpass(frequency, pole=10 * F0)
+    response = lowpass(frequency, pole=10 * F0, zero=zero)
     figures = polefit.pole_q(frequency, response)
-    print(f"pair times a pole at 10 f0: q {figures['q']:.5f}, q90 {figures['q90']:.5f}")
-    assert figures["q"] == pytest.approx(QUALITY, rel=5e-3)
-    assert figures["f0"] == pytest.approx(F0, rel=5e-3)
-    assert abs(figures["q90"] / QUALITY - 1) > 0.02
-
-
-def test_third_order_with_a_zero():
-    frequency = sweep()
-    response = lowpass(frequency, pole=10 * F0, zero=4 * F0)
-    figures = polefit.pole_q(frequency, response)
-    print(f"with a zero at 4 f0: q {figures['q']:.5f}, q90 {figures['q90']:.5f}")
+    print(f"pair times a pole at 10 f0, zero {zero}: q {figures['q']:.5f}, q90 {figures['q90']:.5f}")
     assert figures["q"] == pytest.approx(QUALITY, rel=5e-3)
     assert figures["f0"] == pytest.approx(F0, rel=5e-3)
     assert abs(figures["q90"] / QUALITY - 1) > 0.02
