@@ -22,6 +22,11 @@ vinn inn drive dc 0 ac 0.5 180
 
 xdut inp inn lpp lpn bpp bpn b0 b1 b2 vcm vdd vss biquad
 
+* start every operating point with the signal nodes at vcm, which takes about 435 Newton
+* iterations down to 40 with the same solution
+.nodeset v(vcm)={0.28*vdd} v(bpp)={0.28*vdd} v(bpn)={0.28*vdd} v(lpp)={0.28*vdd} v(lpn)={0.28*vdd}
++ v(xdut.s1p)={0.28*vdd} v(xdut.s1n)={0.28*vdd} v(xdut.s2p)={0.28*vdd} v(xdut.s2n)={0.28*vdd}
+
 * next section's R1 bank and wiring, returned to its own source at the vcm level
 vload load 0 {0.28*vdd}
 rlp lpp load 3.2k
