@@ -41,6 +41,12 @@ ebpn bpn vcm bp 0 {{-0.5*sense}}
 rtop vdd vcm 100k noisy=0
 rbottom vcm vss 38.9k noisy=0
 iload vdd vss {load}
+
+* summing nodes at vcm, which the benches' .nodeset names
+rs1p s1p vcm 1k noisy=0
+rs1n s1n vcm 1k noisy=0
+rs2p s2p vcm 1k noisy=0
+rs2n s2n vcm 1k noisy=0
 .ends biquad
 """
 
