@@ -24,9 +24,9 @@ xswitch drain vdd vcm vss sg13_lv_nmos w=10u l=0.13u ng=2
 iswitch vss drain {itest}
 
 * drawn bank at code 0 and code 7, sum held at vcm
-xbank0 top0 vcm vss vss vss vdd vss bank
+xbank0 top0 vcm vdd vss vss vss vss vss vss vss vss bank
 ibank0 vss top0 {itest}
-xbank7 top7 vcm vdd vdd vdd vdd vss bank
+xbank7 top7 vcm vss vss vss vss vss vss vss vdd vss bank
 ibank7 vss top7 {itest}
 
 * MIM unit driven at 1 MHz

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from wintab.blocks import bank, bias, biquad, caparray, opamp
+from wintab.blocks import bank, bias, biquad, caparray, decoder, opamp
 from wintab.primitives import mirror, rppd_array
 from wintab.primitives.cmim_array import CmimArray
 from wintab.views.lef import write_lef
@@ -13,7 +13,7 @@ DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT"
               "vcm": "INPUT", "ibp": "INPUT", "ibo": "INPUT", "vdd": "INOUT", "vss": "INOUT",
               "vs": "OUTPUT", "vsg": "INPUT", "top": "INOUT", "sum": "INOUT",
               "b0": "INPUT", "b1": "INPUT", "b2": "INPUT",
-              **{f"g{index}": "INPUT" for index in range(bank.CODES)},
+              **{f"g{index}": "INPUT" for index in range(decoder.CODES)},
               "top_a": "INOUT", "bottom_a": "INOUT", "top_b": "INOUT", "bottom_b": "INOUT",
               "top_p": "INOUT", "bottom_p": "INOUT", "top_n": "INOUT", "bottom_n": "INOUT"}
 
@@ -21,12 +21,13 @@ DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT"
 CELL_DIRECTIONS = {
     "bias": {"ibp1": "OUTPUT", "ibp2": "OUTPUT", "ibo1": "OUTPUT", "ibo2": "OUTPUT", "vcm": "OUTPUT"},
     "mirror": {"in": "INPUT", "out": "OUTPUT"},
+    "decoder": {f"g{index}": "OUTPUT" for index in range(decoder.CODES)},
 }
 
 
 def cells():
     return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
-            bias.bias(), mirror.default(), bank.Bank(), rppd_array.RppdArray(),
+            bias.bias(), mirror.default(), decoder.Decoder(), bank.Bank(), rppd_array.RppdArray(),
             CmimArray(), caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
 
 

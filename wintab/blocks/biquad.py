@@ -5,7 +5,7 @@ import os
 import sys
 
 from wintab import units
-from wintab.blocks import bank, bias, caparray, opamp
+from wintab.blocks import bank, bias, caparray, decoder, opamp
 from wintab.devices import Resistor
 
 PORTS = ["inp", "inn", "lpp", "lpn", "bpp", "bpn", "b0", "b1", "b2", "vcm", "vdd", "vss"]
@@ -45,10 +45,10 @@ class Biquad(units.Checked):
 
     def cells(self):
         """Every subcell the section instantiates, each once."""
-        return [opamp.oa1(), opamp.oa2(), bias.bias(), bank.Bank(), caparray.c1(), caparray.c2()]
+        return [opamp.oa1(), opamp.oa2(), bias.bias(), decoder.Decoder(), bank.Bank(), caparray.c1(), caparray.c2()]
 
     def instances(self):
-        first, second, reference, resistor, c1, c2 = self.cells()
+        first, second, reference, logic, resistor, c1, c2 = self.cells()
         lines = []
 
         # Bias and vcm
@@ -63,10 +63,14 @@ class Biquad(units.Checked):
         lines.append(_instance("Xoa2", {"inp": "s2n", "inn": "s2p", "outp": "lpp", "outn": "lpn", "vcm": "vcm",
                                         "ibp": "ibp2", "ibo": "ibo2", "vdd": "vdd", "vss": "vss"}, second))
 
+        # One decoder for every bank
+        lines.append(_instance("Xdec", {port: port for port in logic.ports}, logic))
+
         # Banks
+        gate_lines = {f"g{code}": f"g{code}" for code in range(decoder.CODES)}
         for name, driven, summing in BANKS:
-            lines.append(_instance(f"X{name}", {"top": driven, "sum": summing, "b0": "b0", "b1": "b1",
-                                                "b2": "b2", "vdd": "vdd", "vss": "vss"}, resistor))
+            lines.append(_instance(f"X{name}", {"top": driven, "sum": summing, **gate_lines, "vss": "vss"},
+                                   resistor))
 
         # Integrating capacitors, top plate on the summing node
         lines.append(_instance("XC1", {"top_p": "s1p", "bottom_p": "l1p", "top_n": "s1n", "bottom_n": "l1n",

@@ -201,8 +201,16 @@ class Section:
             angle = cmath.phase(self.response(frequency) / start)
             return -angle if angle <= 0 else 2 * math.pi - angle
 
-        f90 = _bisect(lambda f: moved(f) - math.pi / 2, reference, 1e10)
-        f3db_point = _bisect(lambda f: -(abs(self.response(f)) / gain0 - 1 / math.sqrt(2)), reference, 1e10)
+        # Bracket the first crossing, because far above the band the phase wraps past a full turn
+        def first(function, low):
+            for index in range(1, 121):
+                high = low * 10 ** (index / 20)
+                if function(high) > 0:
+                    return _bisect(function, high / 10 ** 0.05, high)
+            raise FilterError(f"no crossing above {low:g} Hz")
+
+        f90 = first(lambda f: moved(f) - math.pi / 2, reference)
+        f3db_point = first(lambda f: -(abs(self.response(f)) / gain0 - 1 / math.sqrt(2)), reference)
         return f3db_point, abs(self.response(f90)) / gain0
 
 
@@ -291,6 +299,7 @@ class Ladder:
     unit: tuple = DRAWN_UNIT
     amplifiers: dict = None
     leads: tuple = LEAD_LENGTHS
+    segments: tuple = None
 
     def __post_init__(self):
         if len(self.counts) != len(self.switch_widths) or len(self.counts) < 2:
@@ -305,6 +314,26 @@ class Ladder:
         if not self.corners:
             raise FilterError("no device corners")
         _positive("factor", self.factor)
+        if self.segments is not None:
+            self._tap_segments()
+
+    def _tap_segments(self):
+        """For each tap, the segments from the top of the string to it."""
+        reached, taps = 0, []
+        for index, segment in enumerate(self.segments):
+            if len(segment) != 3:
+                raise FilterError(f"segments[{index}]: expected units, width and length")
+            count, width, length = segment
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise FilterError(f"segments[{index}]: {count!r} is not a whole unit count")
+            _positive(f"segments[{index}] width", width)
+            _positive(f"segments[{index}] length", length)
+            reached += count
+            if reached in self.counts:
+                taps.append(index + 1)
+        if len(taps) != len(self.counts):
+            raise FilterError(f"segments: taps fall at {len(taps)} of the {len(self.counts)} counts")
+        return taps
 
     def unit_resistance(self, corner):
         """The drawn unit as measured, any other size from the sheet and head fit."""
@@ -313,12 +342,20 @@ class Ladder:
             return device.unit
         return device.unit_resistance(*self.unit)
 
-    def resistances(self, corner):
-        """R_k in ohm at a corner: the units of each tap with their wiring, plus its switch."""
+    def strings(self, corner):
+        """Resistance of the string from the top to each tap, wiring excluded."""
         device = self._corner(corner)
-        unit = self.unit_resistance(corner) + device.wiring
-        return [count * unit + device.switch * SWITCH_REFERENCE_WIDTH / width
-                for count, width in zip(self.counts, self.switch_widths)]
+        if self.segments is None:
+            unit = self.unit_resistance(corner)
+            return [count * unit for count in self.counts]
+        each = [device.unit_resistance(width, length) for _, width, length in self.segments]
+        return [sum(each[:end]) for end in self._tap_segments()]
+
+    def resistances(self, corner):
+        """R_k in ohm at a corner: the string to each tap with its wiring, plus its switch."""
+        device = self._corner(corner)
+        return [string + count * device.wiring + device.switch * SWITCH_REFERENCE_WIDTH / width
+                for string, count, width in zip(self.strings(corner), self.counts, self.switch_widths)]
 
     def frequencies(self, corner):
         """f-3dB of every code, from the section model where the op-amps are known at the corner."""
@@ -466,11 +503,38 @@ def study(firsts=(20, 25, 30, 35, 40, 42, 45, 50), column_gap=0.85, row_height=2
     return rows
 
 
-def drawn_ladder():
-    from wintab.primitives.rppd_array import RppdArray
-    array = RppdArray()
-    return Ladder(array.taps, tuple(array.switch_widths()), corners(), factor=1.0, unit=DRAWN_UNIT,
-                  amplifiers=amplifiers())
+def string_segments(string):
+    """(units, width, length) of each drawn segment of a bank's string, in um."""
+    length = round(string.unit_length * 1e6, 4)
+    return tuple((count, string.segment_width(count), length) for count, _, _ in string.segments())
+
+
+def drawn_ladder(string=None):
+    from wintab.blocks.bank import Bank
+    string = Bank().string if string is None else string
+    return Ladder(string.taps, tuple(string.switch_widths()), corners(), factor=1.0,
+                  amplifiers=amplifiers(), segments=string_segments(string))
+
+
+def centred_unit_width(names, length=None, low=4.0, high=20.0, steps=14):
+    """Width in um of the one-unit segment that balances the code 0 and code 7 margins."""
+    import dataclasses as fields
+    from wintab.blocks.bank import Bank
+    string = Bank().string
+    if length is not None:
+        string = fields.replace(string, unit_length=length * 1e-6)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        trial = fields.replace(string, unit_width=middle * 1e-6)
+        (code0, _), (code7, _) = drawn_ladder(trial).worst_margins(names)
+        print(f"unit width {middle:.4f} um: code 0 {code0 * 100:.2f}%, code 7 {code7 * 100:.2f}%", flush=True)
+
+        # A wider unit lowers every R, which helps code 0 and costs code 7
+        if code0 < code7:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def lead_time_constant(ladder, leads, corner="tt"):

@@ -114,9 +114,12 @@ class RppdArray(units.Checked):
         lines += [switch.spice() for switch in self.switches(gate_prefix)]
         return lines
 
+    def string_layout(self, drawing):
+        return StringLayout(self, drawing)
+
     def draw_rows(self, drawing, router, x, y):
         """Switches under their taps, a channel for the gates, then the string above it."""
-        string = StringLayout(self, drawing)
+        string = self.string_layout(drawing)
         taps = string.tap_x(x)
 
         # Switches with their drains under the taps
@@ -162,6 +165,76 @@ class RppdArray(units.Checked):
 
     def spice(self):
         lines = [f"* {self.name}: rppd unit array with switch taps, written by wintab.primitives.rppd_array",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += self.spice_lines()
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+SEGMENT_WIDTH = units.Quantity("m", 0.5e-6, 20e-6)
+SEGMENT_LENGTH = units.Quantity("m", 0.5e-6, 20e-6)
+BASE_SEGMENTS = units.Quantity("", 1, 14)
+
+# The kit's rppd body is wider than drawn by this much in um, so a segment of u units is
+# drawn (W + WIDTH_OFFSET)/u - WIDTH_OFFSET wide to keep its body at exactly u units.
+WIDTH_OFFSET = 0.006
+WIDTH_GRID = 0.005
+
+
+@dataclasses.dataclass
+class RppdSegments(RppdArray):
+    """The string as a few rppd segments of one length, each as wide as one unit over its unit count.
+
+    Every segment then keeps the same share of head resistance as a unit, so the taps hold their
+    unit ratio at every corner with a tenth of the devices.
+    """
+    name: str = "rppd_segments"
+    unit_width: float = units.field(SEGMENT_WIDTH, 10.19e-6)
+    unit_length: float = units.field(SEGMENT_LENGTH, 2.0e-6)
+    base_segments: int = units.field(BASE_SEGMENTS, 3)
+
+    def __post_init__(self):
+        units.Checked.__post_init__(self)
+        object.__setattr__(self, "switch_fingers", self._whole("switch_fingers", self.switch_fingers))
+        object.__setattr__(self, "base_segments", self._whole("base_segments", self.base_segments))
+        self.taps = self._check_taps(self.taps)
+        if self.taps[0] % self.base_segments:
+            raise units.QuantityError(
+                f"base_segments: {self.base_segments} does not divide the {self.taps[0]} units of code 0")
+        for count, _, _ in self.segments():
+            SEGMENT_WIDTH.parse(f"width of a {count}-unit segment", self.segment_width(count) * 1e-6)
+        for width in self.switch_widths():
+            SWITCH_WIDTH.parse("switch width", width * 1e-6)
+
+    def segment_width(self, count):
+        """Drawn width in um of a segment of count units."""
+        width = (self.unit_width * 1e6 + WIDTH_OFFSET) / count - WIDTH_OFFSET
+        return round(round(width / WIDTH_GRID) * WIDTH_GRID, 4)
+
+    def segments(self):
+        """(units, a, b) of each segment along the string, base pieces first."""
+        piece = self.taps[0] // self.base_segments
+        counts = [piece] * self.base_segments
+        counts += [after - before for before, after in zip(self.taps, self.taps[1:])]
+        nodes = ["top"] + [f"n{index}" for index in range(1, self.base_segments)]
+        nodes += [f"tap{index}" for index in range(len(self.taps))]
+        return [(count, nodes[index], nodes[index + 1]) for index, count in enumerate(counts)]
+
+    def units(self):
+        return [(f"R{index}", a, b) for index, (_, a, b) in enumerate(self.segments())]
+
+    def spice_lines(self, gate_prefix="g"):
+        lines = [f"X{name} {a} {b} vss rppd w={self.segment_width(count):.4g}u "
+                 f"l={self.unit_length * 1e6:.4g}u b=0"
+                 for (name, a, b), (count, _, _) in zip(self.units(), self.segments())]
+        lines += [switch.spice() for switch in self.switches(gate_prefix)]
+        return lines
+
+    def string_layout(self, drawing):
+        return SegmentLayout(self, drawing)
+
+    def spice(self):
+        lines = [f"* {self.name}: rppd segment string with switch taps, written by wintab.primitives.rppd_array",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         lines += self.spice_lines()
         lines.append(f".ends {self.name}")
@@ -355,6 +428,93 @@ class StringLayout:
         return xs
 
 
+class SegmentLayout:
+    """Segments side by side in one row, bridged alternately at top and bottom."""
+
+    def __init__(self, string, drawing):
+        self.string = string
+        self.drawing = drawing
+        length = string.unit_length * 1e6
+        self.cells = []
+        for count, _, _ in string.segments():
+            width = string.segment_width(count)
+            cell = drawing.pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"})
+            pads = sorted(drawing.shapes_of(cell, "Metal1"), key=lambda item: item.bottom)
+            self.cells.append((cell, width, pads[0], pads[-1]))
+        self.lefts = []
+        x = 0.0
+        for _, width, _, _ in self.cells:
+            self.lefts.append(x)
+            x += width + COLUMN_GAP
+        self.bottom = -self.cells[0][2].bottom
+
+    def pad(self, x0, y0, index, high):
+        _, _, low_pad, high_pad = self.cells[index]
+        pad = high_pad if high else low_pad
+        left = x0 + self.lefts[index]
+        return (left + pad.left, y0 + self.bottom + pad.bottom, left + pad.right, y0 + self.bottom + pad.top)
+
+    def tap_indices(self):
+        """Index of the segment that each tap follows."""
+        base = self.string.base_segments
+        return [base - 1 + index for index in range(len(self.string.taps))]
+
+    def draw(self, x0, y0, occupied):
+        drawing = self.drawing
+        count = len(self.cells)
+
+        # Segments
+        for index, (cell, _, _, _) in enumerate(self.cells):
+            drawing.place(cell, x0 + self.lefts[index], y0 + self.bottom)
+
+        # Bridges, widened away from the bodies
+        nodes = {0: self.pad(x0, y0, 0, high=False)}
+        for index in range(count - 1):
+            high = index % 2 == 0
+            first = self.pad(x0, y0, index, high)
+            second = self.pad(x0, y0, index + 1, high)
+            box = (first[0], min(first[1], second[1]), second[2], max(first[3], second[3]))
+            drawing.box("Metal1", box[0], box[1] - BRIDGE_GROWTH * (not high), box[2],
+                        box[3] + BRIDGE_GROWTH * high)
+            nodes[index + 1] = box
+
+        # End pad carried out past the last segment, so that the last switch keeps its pitch
+        high = count % 2 == 1
+        left, bottom, right, top = self.pad(x0, y0, count - 1, high)
+        end = (left, bottom, right + COLUMN_GAP / 2 + LANDING, top)
+        drawing.box("Metal1", end[0], end[1] - BRIDGE_GROWTH * (not high), end[2], end[3] + BRIDGE_GROWTH * high)
+        nodes[count] = end
+
+        # Top end and tap landings, each with a row of vias
+        left, bottom, right, top = nodes[0]
+        self.top_box = (left, bottom, right, top)
+        drawing.box("Metal2", *self.top_box)
+        via_row(drawing, left + 0.15, right - 0.15, (bottom + top) / 2)
+        landings = []
+        for index, x in zip(self.tap_indices(), self.tap_x(x0)):
+            left, bottom, right, top = nodes[index + 1]
+            middle = (bottom + top) / 2
+            reach = LANDING
+            drawing.box("Metal2", x - reach, middle - 0.145, x + reach, middle + 0.145)
+            via_row(drawing, x - reach + 0.1, x + reach - 0.1, middle)
+            landings.append(middle)
+        top = max(self.pad(x0, y0, index, True)[3] for index in range(count)) + BRIDGE_GROWTH
+        return [], landings, top
+
+    def tap_x(self, x0):
+        """x of each tap: the middle of the gap its bridge crosses, or the middle of the end pad."""
+        xs = []
+        count = len(self.cells)
+        for index in self.tap_indices():
+            if index == count - 1:
+                xs.append(x0 + self.pad(0, 0, index, high=False)[2] + COLUMN_GAP / 2)
+                continue
+            first = self.pad(0, 0, index, high=False)
+            second = self.pad(0, 0, index + 1, high=False)
+            xs.append(x0 + (first[2] + second[0]) / 2)
+        return xs
+
+
 def finish(cell, drawing, router, fixed, ring_left=0.6):
     """Tie vss tracks to the substrate ring, route, close the ring and label every port."""
     for entry in router.channels:
@@ -384,4 +544,10 @@ def finish(cell, drawing, router, fixed, ring_left=0.6):
                 cell.pins[port] = ("Metal3", label)
                 break
         else:
-            raise RuntimeError(f"{cell.name}: port {port} has no track")
+            if port != "vss":
+                raise RuntimeError(f"{cell.name}: port {port} has no track")
+
+            # Label the ring itself where no track carries vss
+            label = (ring_left + 0.02, 0.62, ring_left + 0.34, 0.94)
+            drawing.label("Metal1", port, *label)
+            cell.pins[port] = ("Metal1", label)

@@ -1,0 +1,153 @@
+# Shared 3-to-8 decoder
+
+import dataclasses
+import re
+
+from wintab import layout, units
+from wintab.devices import Mos
+from wintab.primitives.rppd_array import draw_devices, finish
+
+BITS = 3
+CODES = 2 ** BITS
+PORTS = [f"b{bit}" for bit in range(BITS)] + [f"g{code}" for code in range(CODES)] + ["vdd", "vss"]
+
+LOGIC_WIDTH = units.Quantity("m", 0.3e-6, 5e-6)
+LOGIC_LENGTH = units.Quantity("m", 0.13e-6, 1e-6)
+
+
+@dataclasses.dataclass
+class Decoder(units.Checked):
+    name: str = "decoder"
+    nmos_width: float = units.field(LOGIC_WIDTH, 0.5e-6)
+    pmos_width: float = units.field(LOGIC_WIDTH, 1.0e-6)
+    stack_width: float = units.field(LOGIC_WIDTH, 1.5e-6)
+    logic_length: float = units.field(LOGIC_LENGTH, 0.13e-6)
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    @staticmethod
+    def literals(code):
+        """Gate inputs of the NOR that selects a code: b_i where bit i is 0, its inverse where 1."""
+        return [f"b{bit}n" if code >> bit & 1 else f"b{bit}" for bit in range(BITS)]
+
+    def devices(self):
+        length = self.logic_length * 1e6
+        nmos, pmos, stack = self.nmos_width * 1e6, self.pmos_width * 1e6, self.stack_width * 1e6
+        parts = []
+
+        # Input inverters
+        for bit in range(BITS):
+            parts.append(Mos(f"MIN{bit}", "nmos", nmos, length, 1, f"b{bit}n", f"b{bit}", "vss", "vss"))
+            parts.append(Mos(f"MIP{bit}", "pmos", pmos, length, 1, f"b{bit}n", f"b{bit}", "vdd", "vdd"))
+
+        # One three-input NOR for each code, series PMOS from vdd down to the gate line
+        for code in range(CODES):
+            inputs = self.literals(code)
+            output = f"g{code}"
+            chain = ["vdd", f"d{code}a", f"d{code}b", output]
+            for index, signal in enumerate(inputs):
+                parts.append(Mos(f"MN{code}_{index}", "nmos", nmos, length, 1, output, signal, "vss", "vss"))
+                parts.append(Mos(f"MP{code}_{index}", "pmos", stack, length, 1,
+                                 chain[index + 1], signal, chain[index], "vdd"))
+        return parts
+
+    def draw(self):
+        drawing = layout.Drawing(self.name)
+        router = layout.Router(drawing)
+        left = 3.4
+        well_left = left - 1.6
+        parts = self.devices()
+
+        # PMOS in an n-well with its ntap ring
+        bottom = 1.6
+        pins, top, right = draw_devices(drawing, [part for part in parts if part.kind == "pmos"],
+                                        left, bottom + 1.6)
+        channel_top, _ = router.channel(top, pins)
+        router.channels[-1]["pins"].append(layout.Pin("vdd", well_left + 0.18, 0, "stack"))
+        well_top = channel_top + 0.6
+        well_right = right + 0.6
+        drawing.box("NWell", well_left - 0.24, bottom - 0.24, well_right + 0.24, well_top + 0.24)
+        layout.ring(drawing, well_left, bottom, well_right, well_top, "ntap")
+
+        # NMOS above the well
+        y = well_top + 3.2
+        pins, top, _ = draw_devices(drawing, [part for part in parts if part.kind == "nmos"], left, y + 0.4)
+        router.channel(top, pins)
+        finish(self, drawing, router, {})
+
+        # The ring alone leaves the middle of the NMOS row over 20 um from a tie (LU.b)
+        ring_left, _, ring_right, _ = self.ring
+        tap_bar(drawing, ring_left, ring_right, well_top + 1.2)
+        return drawing
+
+    def spice(self):
+        lines = [f"* {self.name}: 3-to-8 decoder for the banks, written by wintab.blocks.decoder",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [part.spice() for part in self.devices()]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+def tap_bar(drawing, x1, x2, y, width=0.36):
+    """A ptap strip from x1 to x2 with its bottom at y, joined to the ring at both ends."""
+    drawing.box("Activ", x1, y, x2, y + width)
+    drawing.box("pSD", x1 - 0.03, y - 0.03, x2 + 0.03, y + width + 0.03)
+    drawing.box("Metal1", x1 + 0.02, y + 0.02, x2 - 0.02, y + width - 0.02)
+    start, stop = x1 + width + 0.3, x2 - width - 0.3
+    count = int((stop - start) / 0.5) + 1
+    for index in range(count):
+        drawing.square("Cont", start + index * 0.5, y + width / 2, 0.16)
+
+
+def evaluate(netlist, inputs, outputs, supply="vdd", ground="vss"):
+    """Logic levels of the outputs of a static CMOS netlist, by switch-level relaxation.
+
+    inputs maps nets to 0 or 1. An output driven to both rails, or to neither, raises.
+    """
+    devices = []
+    for line in netlist.splitlines():
+        match = MOS_LINE.match(line)
+        if match:
+            drain, gate, source, model = match.groups()
+            devices.append((model.endswith("nmos"), drain, gate, source))
+    if not devices:
+        raise ValueError("the netlist holds no transistor")
+    levels = dict(inputs)
+    levels[supply], levels[ground] = 1, 0
+    for _ in range(len(devices) + 1):
+        reach = {level: _reached(devices, levels, rail, {supply, ground} - {rail})
+                 for rail, level in ((supply, 1), (ground, 0))}
+        update = {}
+        for net in reach[0] | reach[1]:
+            if net in inputs or net in (supply, ground):
+                continue
+            if net in reach[0] and net in reach[1]:
+                raise ValueError(f"{net} is driven to both rails")
+            update[net] = 1 if net in reach[1] else 0
+        if all(levels.get(net) == level for net, level in update.items()):
+            break
+        levels.update(update)
+    missing = [net for net in outputs if net not in levels]
+    if missing:
+        raise ValueError(f"nothing drives {', '.join(missing)}")
+    return {net: levels[net] for net in outputs}
+
+
+MOS_LINE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_nmos|sg13_lv_pmos)\b")
+
+
+def _reached(devices, levels, rail, stops):
+    reached = {rail}
+    frontier = [rail]
+    while frontier:
+        net = frontier.pop()
+        for is_nmos, drain, gate, source in devices:
+            if levels.get(gate) != (1 if is_nmos else 0):
+                continue
+            for a, b in ((drain, source), (source, drain)):
+                if a == net and b not in reached and b not in stops:
+                    reached.add(b)
+                    frontier.append(b)
+    return reached
