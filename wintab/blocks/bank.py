@@ -28,7 +28,7 @@ class Bank(units.Checked):
     def draw(self):
         drawing = layout.Drawing(self.name)
         router = layout.Router(drawing)
-        self.string.draw_rows(drawing, router, 1.6, 1.6)
+        self.string.draw_rows(drawing, router, 2.4, 1.6)
         finish(self, drawing, router, {"top": ("Metal2", self.string.top_box),
                                        "sum": ("Metal3", self.string.sum_box)})
         return drawing

@@ -27,6 +27,9 @@ class RppdArray(units.Checked):
     switch_fingers: int = units.field(FINGERS, 2)
     row_units: int = units.field(FINGERS, 13)
 
+    # Drain straps above the switches, in um
+    strap_width = 0.29
+
     def __post_init__(self):
         super().__post_init__()
         object.__setattr__(self, "switch_fingers", self._whole("switch_fingers", self.switch_fingers))
@@ -152,6 +155,9 @@ class RppdArray(units.Checked):
         vss_pins, landings, string_top = string.draw(x, top + channel_height + 0.6, occupied)
         for (_, drain), landing in zip(strips, landings):
             drawing.box("Metal2", drain - 0.145, y + 0.1, drain + 0.145, landing + 0.145)
+            if self.strap_width > 0.29:
+                half = self.strap_width / 2
+                drawing.box("Metal2", drain - half, top + 0.1, drain + half, landing + 0.145)
         self.top_box = string.top_box
         router.channel(top, gate_pins + vss_pins)
         return string_top
@@ -192,6 +198,9 @@ class RppdSegments(RppdArray):
     unit_width: float = units.field(SEGMENT_WIDTH, 10.19e-6)
     unit_length: float = units.field(SEGMENT_LENGTH, 2.0e-6)
     base_segments: int = units.field(BASE_SEGMENTS, 3)
+
+    # A strap 0.29 um wide from the switch to its tap adds about 4 ohm to every code
+    strap_width = 0.7
 
     def __post_init__(self):
         units.Checked.__post_init__(self)
@@ -250,6 +259,7 @@ LANDING = 1.0
 BRIDGE_GROWTH = 0.5
 VIA_PITCH = 0.45
 SUM_BUS = (1.0, 4.0)
+TOP_REACH = 1.2
 
 
 def via_row(drawing, low, high, y, number=1):
@@ -485,11 +495,15 @@ class SegmentLayout:
         drawing.box("Metal1", end[0], end[1] - BRIDGE_GROWTH * (not high), end[2], end[3] + BRIDGE_GROWTH * high)
         nodes[count] = end
 
-        # Top end and tap landings, each with a row of vias
+        # Top end carried out beside the first pad, because one via on a narrow pad reads 16 ohm
         left, bottom, right, top = nodes[0]
-        self.top_box = (left, bottom, right, top)
+        self.top_box = (left - TOP_REACH, bottom - BRIDGE_GROWTH, right, top)
+        drawing.box("Metal1", *self.top_box)
         drawing.box("Metal2", *self.top_box)
-        via_row(drawing, left + 0.15, right - 0.15, (bottom + top) / 2)
+        for row in range(2):
+            via_row(drawing, self.top_box[0] + 0.2, right - 0.2, self.top_box[1] + 0.2 + row * VIA_PITCH)
+
+        # Tap landings, each with a row of vias
         landings = []
         for index, x in zip(self.tap_indices(), self.tap_x(x0)):
             left, bottom, right, top = nodes[index + 1]
