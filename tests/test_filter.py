@@ -6,7 +6,7 @@ import math
 import pytest
 
 from wintab.design import filter as design
-from wintab.primitives.rppd_array import RppdArray
+from wintab.blocks.bank import Bank
 
 C1 = 22 * 93.4e-15
 C2 = 13 * 93.4e-15
@@ -15,8 +15,9 @@ LOW_SUPPLY = ["slow", "slow_cold", "fast_hot_low", "slow_mos_fast_rc", "fast_1v0
 
 @pytest.fixture(scope="module")
 def ladder():
-    array = RppdArray()
-    return design.Ladder(array.taps, tuple(array.switch_widths()), design.corners())
+    string = Bank().string
+    return design.Ladder(string.taps, tuple(string.switch_widths()), design.corners(),
+                         segments=design.string_segments(string))
 
 
 def test_f0_and_q_by_hand():
@@ -38,16 +39,48 @@ def test_response_sign_and_phase():
     assert abs(at_f0) == pytest.approx(design.quality(C1, C2), rel=1e-9)
 
 
-def test_ladder_is_units_plus_switch(ladder):
-    print("R_k against the sum of its units and its switch")
-    array = RppdArray()
+def test_ladder_is_segments_plus_switch(ladder):
+    print("R_k against the sum of its segments, its wiring and its switch")
+    string = Bank().string
     for name, corner in ladder.corners.items():
-        expected = [count * (corner.unit + corner.wiring) + corner.switch * 10.0 / width
-                    for count, width in zip(array.taps, array.switch_widths())]
+        each = [corner.unit_resistance(width, length) for _, width, length in design.string_segments(string)]
+        ends = [string.base_segments + index for index in range(len(string.taps))]
+        expected = [sum(each[:end]) + count * corner.wiring + corner.switch * 10.0 / width
+                    for end, count, width in zip(ends, string.taps, string.switch_widths())]
         assert ladder.resistances(name) == pytest.approx(expected, rel=1e-12)
     tt = ladder.resistances("tt")
     assert tt[0] == pytest.approx(2500, rel=0.05)
     assert tt[-1] == pytest.approx(4000, rel=0.05)
+
+
+def test_units_without_segments_keep_the_unit_formula():
+    print("a ladder of units is the unit count times the unit, its wiring and its switch")
+    counts, widths = (42, 45, 48), (15.0, 14.0, 13.0)
+    units = design.Ladder(counts, widths, design.corners())
+    corner = units.corners["tt"]
+    expected = [count * (corner.unit + corner.wiring) + corner.switch * 10.0 / width
+                for count, width in zip(counts, widths)]
+    assert units.resistances("tt") == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("segments, match", [
+    (((42, 1.0, 2.0), (3, 3.0, 2.0)), "taps fall at 2 of the 3"),
+    (((42, 1.0, 2.0), (3, 3.0), (3, 3.0, 2.0)), "units, width and length"),
+    (((42, 1.0, 2.0), (3, -3.0, 2.0), (3, 3.0, 2.0)), "width"),
+    (((42, 1.0, 2.0), (3, 3.0, "long"), (3, 3.0, 2.0)), "length"),
+    (((42.0, 1.0, 2.0), (3, 3.0, 2.0), (3, 3.0, 2.0)), "whole unit count")])
+def test_bad_segments_raise(segments, match):
+    with pytest.raises(design.FilterError, match=match):
+        design.Ladder((42, 45, 48), (15.0, 14.0, 13.0), design.corners(), segments=segments)
+
+
+def test_segment_widths_keep_the_unit_ratio():
+    print("every segment of the drawn string is within 0.5% of its unit count times one unit")
+    string = Bank().string
+    corner = design.corners()["tt"]
+    unit = corner.unit_resistance(string.unit_width * 1e6, string.unit_length * 1e6)
+    for count, width, length in design.string_segments(string):
+        assert corner.unit_resistance(width, length) == pytest.approx(count * unit, rel=0.005)
 
 
 def test_drawn_ladder_meets_its_margins(ladder):
@@ -58,7 +91,8 @@ def test_drawn_ladder_meets_its_margins(ladder):
 
 
 def _scaled(ladder, factor):
-    return design.Ladder(ladder.counts, ladder.switch_widths, ladder.corners, factor=factor)
+    return design.Ladder(ladder.counts, ladder.switch_widths, ladder.corners, factor=factor,
+                         segments=ladder.segments)
 
 
 @pytest.mark.parametrize("end", [0, 1])

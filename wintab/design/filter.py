@@ -26,24 +26,26 @@ WIDTH_OFFSET = 0.006
 
 # Device corners from `signoff sim signoff/biquad.toml device_corners --schematic --corner NAME`
 # (benches/device_corners.sp), and for fast_1v08 the fast corner with `--at vdd=1.08`.
-# Resistances are in ohm: rppd units of w 1 um at l 0.5 and 1 um, the drawn unit
-# (w 3.36 um, l 0.5 um), and the 10 um / 0.13 um switch (ng 2) with its source at 0.28 VDD.
-# The MIM unit (7.84 um square) is in fF. wiring is what each unit gains in the extracted bank
-# (bridges and the heads' contacts), in ohm: the code 0 to code 7 difference of
-# `signoff sim signoff/biquad.toml bank --corner NAME` less that of the schematic bank above, over 23 units.
+# Resistances are in ohm: rppd units of w 1 um at l 0.5 and 1 um, from which the sheet and head
+# resistance of every drawn segment follow, the unit of the first bank (w 3.36 um, l 0.5 um), and
+# the 10 um / 0.13 um switch (ng 2) with its source at 0.28 VDD. The MIM unit (7.84 um square) is
+# in fF. wiring is what the extracted bank adds for each unit of string, in ohm: the code 7 less
+# code 0 difference of `signoff sim signoff/biquad.toml bank --corner NAME --samples 0` less that
+# of the same bench with --schematic, over 23 units. The corners without a run of their own take
+# the figure of the corner at the same temperature and rppd corner.
 DEVICE_CORNERS = {
-    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453, "wiring": 0.987},
-    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71, "wiring": 1.239},
-    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213, "wiring": 0.817},
-    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65, "wiring": 0.817},
+    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453, "wiring": 0.383},
+    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71, "wiring": 0.47},
+    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213, "wiring": 0.33},
+    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65, "wiring": 0.335},
     "fast_hot_low": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 155.99,
-                     "mim": 84.264, "wiring": 1.239},
+                     "mim": 84.264, "wiring": 0.465},
     "slow_mos_fast_rc": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 221.22,
-                         "mim": 84.264, "wiring": 1.239},
+                         "mim": 84.264, "wiring": 0.465},
     "fast_mos_slow_rc": {"vdd": 1.32, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 90.874,
-                         "mim": 102.65, "wiring": 0.817},
+                         "mim": 102.65, "wiring": 0.335},
     "fast_1v08": {"vdd": 1.08, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 149.3,
-                  "mim": 84.213, "wiring": 0.817},
+                  "mim": 84.213, "wiring": 0.33},
 }
 DRAWN_UNIT = (3.36, 0.5)
 
