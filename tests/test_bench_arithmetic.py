@@ -9,9 +9,12 @@ FOLDER = ROOT / "build" / "bench_known"
 COUNTS = (42, 45, 48, 51, 54, 57, 61, 65)
 WIDTHS = (15.48, 14.44, 13.54, 12.74, 12.04, 11.4, 10.66, 10.0)
 
-# Kit unit (3.36 um x 0.5 um) and 10 um switch at tt, as the bank bench measures them alone
-UNIT = 59.386
+# Kit segments and the 10 um switch at tt, as the bank bench measures them alone
+BASE = 807.6
+STEP3 = 173.25
+STEP4 = 230.87
 SWITCH = 131.58
+STRINGS = [3 * BASE + STEP3 * min(code, 5) + STEP4 * max(code - 5, 0) for code in range(8)]
 
 SWITCH_MODEL = ".model closed sw vt=0.5 vh=0.1 ron=1e-3 roff=1e12"
 
@@ -59,26 +62,36 @@ def capacitor_array(name, positive, negative):
 
 
 def resistance(code, errors):
-    return (COUNTS[code] * UNIT + SWITCH * 10 / WIDTHS[code]) * (1 + errors.get(code, 0.0))
+    return (STRINGS[code] + SWITCH * 10 / WIDTHS[code]) * (1 + errors.get(code, 0.0))
 
 
 def bank(errors):
-    lines = [".subckt bank top sum b0 b1 b2 vdd vss", SWITCH_MODEL,
-             "bcode code 0 v = (v(b0) > 0.5*v(vdd)) + 2*(v(b1) > 0.5*v(vdd)) + 4*(v(b2) > 0.5*v(vdd))",
-             "rcode code 0 1meg"]
+    lines = [".subckt bank top sum g0 g1 g2 g3 g4 g5 g6 g7 vss", SWITCH_MODEL]
     for code in range(8):
-        lines.append(f"bg{code} g{code} vss v = v(vdd)*(abs(v(code) - {code}) < 0.5)")
         lines.append(f"r{code} top t{code} {resistance(code, errors):.6f}")
         lines.append(f"s{code} t{code} sum g{code} vss closed")
     return "\n".join(lines + [".ends bank", ""])
 
 
-def write_cells(variant, errors=None, capacitors=(0.0, 0.0), gain=0.0, sides=None):
+def decoder(leak=None):
+    """Ideal one-hot decoder; leak = (code, share) also lifts the line after the selected one."""
+    lines = [".subckt decoder b0 b1 b2 g0 g1 g2 g3 g4 g5 g6 g7 vdd vss",
+             "bcode code 0 v = (v(b0) > 0.5*v(vdd)) + 2*(v(b1) > 0.5*v(vdd)) + 4*(v(b2) > 0.5*v(vdd))",
+             "rcode code 0 1meg"]
+    for code in range(8):
+        extra = ""
+        if leak and leak[0] == (code - 1) % 8:
+            extra = f" + {leak[1]}*v(vdd)*(abs(v(code) - {leak[0]}) < 0.5)"
+        lines.append(f"bg{code} g{code} vss v = v(vdd)*(abs(v(code) - {code}) < 0.5){extra}")
+    return "\n".join(lines + [".ends decoder", ""])
+
+
+def write_cells(variant, errors=None, capacitors=(0.0, 0.0), gain=0.0, sides=None, leak=None):
     errors = errors or {}
     sides = sides or {}
     FOLDER.mkdir(parents=True, exist_ok=True)
     texts = {"rppd_array": rppd_array(errors), "cmim_array": cmim_array(*capacitors),
-             "mirror": mirror(gain), "bank": bank(errors)}
+             "mirror": mirror(gain), "bank": bank(errors), "decoder": decoder(leak)}
     for name in UNITS:
         texts[name] = capacitor_array(name, *sides.get(name, (0.0, 0.0)))
     for cell, text in texts.items():
@@ -102,11 +115,22 @@ def nearest(errors):
 def test_worst_tap_and_ladder_error_in_either_order(tmp_path, variant, errors):
     values = run(tmp_path, variant, errors)
     print(f"{variant}: tap {values['tap_error']}, ladder {values['b_ladder']}, nearest {values['b_nearest']}, "
-          f"unit {values['b_unit']}, switch {values['b_switch']}")
+          f"base {values['b_base']}, switch {values['b_switch']}")
     assert values["tap_error"][0] == pytest.approx(1.2, abs=1e-4)
     assert values["b_ladder"][0] == pytest.approx(1.2, abs=0.05)
     assert values["b_nearest"][0] == pytest.approx(nearest(errors), abs=1e-3)
-    assert values["b_margin"][0] == pytest.approx(100.0, abs=1e-3)
+    assert values["b_base"][0] == pytest.approx(BASE, rel=1e-4)
+    assert values["b_switch"][0] == pytest.approx(SWITCH, rel=1e-4)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("variant, leak, margin", [
+    ("clean", None, 100.0), ("inside", (2, 0.09), 91.0), ("outside", (6, 0.11), 89.0)])
+def test_decoder_margin_takes_the_worst_code(tmp_path, variant, leak, margin):
+    write_cells(variant, leak=leak)
+    values = simulate_all(CONFIG, ["decoder"], tmp_path, defines=[f"variant={variant}"])
+    print(f"{variant}: margin {values['b_margin']} with leak {leak}")
+    assert values["b_margin"][0] == pytest.approx(margin, abs=1e-3)
 
 
 @pytest.mark.slow

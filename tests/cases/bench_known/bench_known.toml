@@ -50,6 +50,9 @@ name = "mirror"
 name = "bank"
 
 [[cell]]
+name = "decoder"
+
+[[cell]]
 name = "caparray_c1"
 
 [[cell]]
@@ -80,6 +83,10 @@ deck = "benches/mirror.sp"
 [[bench]]
 name = "bank"
 deck = "benches/bank.sp"
+
+[[bench]]
+name = "decoder"
+deck = "benches/decoder.sp"
 
 [[bench]]
 name = "caparray"
@@ -143,15 +150,15 @@ reason = "ideal cells do not follow the corners"
 
 [[spec]]
 name = "b_margin"
-figure = "bank.decode_margin_pct"
+figure = "decoder.decode_margin_pct"
 max = 1e9
 stretch = true
 corners = ["tt"]
 reason = "ideal cells do not follow the corners"
 
 [[spec]]
-name = "b_unit"
-figure = "bank.r_unit_ohm"
+name = "b_base"
+figure = "bank.r_base_ohm"
 max = 1e9
 stretch = true
 corners = ["tt"]

@@ -49,6 +49,9 @@ name = "opamp_oa2"
 name = "bias"
 
 [[cell]]
+name = "decoder"
+
+[[cell]]
 name = "bank"
 
 [[cell]]
