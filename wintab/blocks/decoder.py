@@ -5,13 +5,18 @@ import re
 
 from wintab import layout, units
 from wintab.devices import Mos
-from wintab.primitives.rppd_array import draw_devices, finish
+from wintab.primitives.rppd_array import finish
 
 BITS = 3
 CODES = 2 ** BITS
 PORTS = [f"b{bit}" for bit in range(BITS)] + [f"g{code}" for code in range(CODES)] + ["vdd", "vss"]
 
 LOGIC_WIDTH = units.Quantity("m", 0.3e-6, 5e-6)
+
+# Column pitch in um, the least that keeps a drain line 0.21 um from the next gate line on Metal2
+COLUMN_PITCH = 1.5
+SOURCE = 0.7
+DRAIN = 1.21
 LOGIC_LENGTH = units.Quantity("m", 0.13e-6, 1e-6)
 
 
@@ -55,31 +60,64 @@ class Decoder(units.Checked):
 
     def draw(self):
         drawing = layout.Drawing(self.name)
-        router = layout.Router(drawing)
+        router = PackedRouter(drawing)
         left = 3.4
-        well_left = left - 1.6
+        well_left, bottom = left - 1.6, 1.6
         parts = self.devices()
+        pmos = [part for part in parts if part.kind == "pmos"]
+        nmos = [part for part in parts if part.kind == "nmos"]
+        columns = [left + index * COLUMN_PITCH for index in range(len(pmos))]
 
-        # PMOS in an n-well with its ntap ring
-        bottom = 1.6
-        pins, top, right = draw_devices(drawing, [part for part in parts if part.kind == "pmos"],
-                                        left, bottom + 1.6)
-        channel_top, _ = router.channel(top, pins)
-        router.channels[-1]["pins"].append(layout.Pin("vdd", well_left + 0.18, 0, "stack"))
-        well_top = channel_top + 0.6
-        well_right = right + 0.6
+        # PMOS row in an n-well with its ntap ring
+        low = bottom + 1.6
+        upper = [part.draw(drawing, x, low)[0] for part, x in zip(pmos, columns)]
+        well_top = max(low + part.finger + 0.44 for part in pmos) + 0.6
+        well_right = columns[-1] + pmos[-1].width() + 0.6
         drawing.box("NWell", well_left - 0.24, bottom - 0.24, well_right + 0.24, well_top + 0.24)
         layout.ring(drawing, well_left, bottom, well_right, well_top, "ntap")
 
-        # NMOS above the well
-        y = well_top + 3.2
-        pins, top, _ = draw_devices(drawing, [part for part in parts if part.kind == "nmos"], left, y + 0.4)
-        router.channel(top, pins)
-        finish(self, drawing, router, {})
+        # Tie sources to the well ring and join each series stack below its row
+        for index, (part, x) in enumerate(zip(pmos, columns)):
+            if part.s == "vdd":
+                drawing.box("Metal1", x + SOURCE - 0.08, bottom + 0.3, x + SOURCE + 0.08, low + 0.1)
+            if index + 1 < len(pmos) and pmos[index + 1].s == part.d:
+                after = columns[index + 1]
+                drawing.box("Metal1", x + DRAIN - 0.08, low - 0.5, x + DRAIN + 0.08, low + 0.1)
+                drawing.box("Metal1", after + SOURCE - 0.08, low - 0.5, after + SOURCE + 0.08, low + 0.1)
+                drawing.box("Metal1", x + DRAIN - 0.08, low - 0.5, after + SOURCE + 0.08, low - 0.25)
 
-        # The ring alone leaves the middle of the NMOS row over 20 um from a tie (LU.b)
+        # NMOS row above a ptap bar that takes every source
+        bar = well_top + 1.2
+        high = well_top + 2.6
+        lower = [part.draw(drawing, x, high)[0] for part, x in zip(nmos, columns)]
+        for x in columns:
+            drawing.box("Metal1", x + SOURCE - 0.08, bar + 0.2, x + SOURCE + 0.08, high + 0.1)
+        top = max(high + part.finger + 0.44 for part in nmos)
+
+        # Gates and outputs run straight up from each PMOS to the NMOS of its column
+        for pins, below in zip(lower, upper):
+            nets = {pin.net: pin for pin in pins}
+            for pin in below:
+                if pin.net in nets and abs(nets[pin.net].x - pin.x) < 1e-6:
+                    drawing.box("Metal2", pin.x - 0.1, pin.y - 0.145, pin.x + 0.1, nets[pin.net].y + 0.1)
+                else:
+                    drawing.box("Metal2", pin.x - 0.1, pin.y - 0.38, pin.x + 0.1, pin.y + 0.38)
+
+        # Gates and drains of the NMOS row to the channel, sources only covered
+        channel = []
+        for part, pins in zip(nmos, lower):
+            for pin in pins:
+                if pin.net == part.s:
+                    drawing.box("Metal2", pin.x - 0.1, pin.y - 0.38, pin.x + 0.1, pin.y + 0.38)
+                else:
+                    channel.append(pin)
+        router.channel(top, channel)
+        ring_piece = (well_left + 0.02, bottom + 0.02, well_left + 0.34, bottom + 0.34)
+        finish(self, drawing, router, {"vdd": ("Metal1", ring_piece)})
+
+        # A ptap bar under the NMOS row ties its sources
         ring_left, _, ring_right, _ = self.ring
-        tap_bar(drawing, ring_left, ring_right, well_top + 1.2)
+        tap_bar(drawing, ring_left, ring_right, bar)
         return drawing
 
     def spice(self):
@@ -88,6 +126,31 @@ class Decoder(units.Checked):
         lines += [part.spice() for part in self.devices()]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+class PackedRouter(layout.Router):
+    """One channel whose nets share a track wherever their spans leave room."""
+
+    GAP = 0.6
+
+    def channel(self, bottom, pins, extra=()):
+        spans = {}
+        for pin in pins:
+            low, high = spans.get(pin.net, (pin.x, pin.x))
+            spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+        rows = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+            high = max(high + 0.145, low - 0.145 + 0.8)
+            for row in rows:
+                if row[-1][1] + self.GAP <= low - 0.145:
+                    row.append((net, high))
+                    break
+            else:
+                rows.append([(net, high)])
+        tracks = {net: bottom + layout.CHANNEL_MARGIN + index * layout.TRACK_PITCH
+                  for index, row in enumerate(rows) for net, _ in row}
+        self.channels.append({"pins": list(pins), "tracks": tracks, "extra": {}})
+        return bottom + 2 * layout.CHANNEL_MARGIN + max(0, len(rows) - 1) * layout.TRACK_PITCH, tracks
 
 
 def tap_bar(drawing, x1, x2, y, width=0.36):
