@@ -69,9 +69,10 @@ class Decoder(units.Checked):
         columns = [left + index * COLUMN_PITCH for index in range(len(pmos))]
 
         # PMOS row in an n-well with its ntap ring
-        low = bottom + 1.6
+        low = bottom + 1.2
         upper = [part.draw(drawing, x, low)[0] for part, x in zip(pmos, columns)]
-        well_top = max(low + part.finger + 0.44 for part in pmos) + 0.6
+        row_top = max(low + part.finger + 0.44 for part in pmos)
+        well_top = row_top + 0.6
         well_right = columns[-1] + pmos[-1].width() + 0.6
         drawing.box("NWell", well_left - 0.24, bottom - 0.24, well_right + 0.24, well_top + 0.24)
         layout.ring(drawing, well_left, bottom, well_right, well_top, "ntap")
@@ -86,13 +87,17 @@ class Decoder(units.Checked):
                 drawing.box("Metal1", after + SOURCE - 0.08, low - 0.5, after + SOURCE + 0.08, low + 0.1)
                 drawing.box("Metal1", x + DRAIN - 0.08, low - 0.5, after + SOURCE + 0.08, low - 0.25)
 
-        # NMOS row above a ptap bar that takes every source
-        bar = well_top + 1.2
-        high = well_top + 2.6
+        # NMOS row, leaving room below it for the tracks over the well ring and the ptap bar
+        bar = well_top + 0.9
+        channel = []
+        for part, x in zip(nmos, columns):
+            pins, _ = part.draw(layout.Drawing("scratch"), x, 0.0)
+            channel += [pin for pin in pins if pin.net != part.s]
+        rows = len(PackedRouter.pack(channel))
+        high = max(bar + 1.0, row_top + 2 * layout.CHANNEL_MARGIN + (rows - 1) * layout.TRACK_PITCH)
         lower = [part.draw(drawing, x, high)[0] for part, x in zip(nmos, columns)]
         for x in columns:
             drawing.box("Metal1", x + SOURCE - 0.08, bar + 0.2, x + SOURCE + 0.08, high + 0.1)
-        top = max(high + part.finger + 0.44 for part in nmos)
 
         # Gates and outputs run straight up from each PMOS to the NMOS of its column
         for pins, below in zip(lower, upper):
@@ -103,7 +108,7 @@ class Decoder(units.Checked):
                 else:
                     drawing.box("Metal2", pin.x - 0.1, pin.y - 0.38, pin.x + 0.1, pin.y + 0.38)
 
-        # Gates and drains of the NMOS row to the channel, sources only covered
+        # Gates and drains of the NMOS row down to tracks that cross the vertical lines
         channel = []
         for part, pins in zip(nmos, lower):
             for pin in pins:
@@ -111,7 +116,7 @@ class Decoder(units.Checked):
                     drawing.box("Metal2", pin.x - 0.1, pin.y - 0.38, pin.x + 0.1, pin.y + 0.38)
                 else:
                     channel.append(pin)
-        router.channel(top, channel)
+        router.channel(row_top, channel)
         ring_piece = (well_left + 0.02, bottom + 0.02, well_left + 0.34, bottom + 0.34)
         finish(self, drawing, router, {"vdd": ("Metal1", ring_piece)})
 
@@ -133,7 +138,9 @@ class PackedRouter(layout.Router):
 
     GAP = 0.6
 
-    def channel(self, bottom, pins, extra=()):
+    @classmethod
+    def pack(cls, pins):
+        """Nets grouped into rows whose spans keep GAP apart."""
         spans = {}
         for pin in pins:
             low, high = spans.get(pin.net, (pin.x, pin.x))
@@ -142,13 +149,17 @@ class PackedRouter(layout.Router):
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
             high = max(high + 0.145, low - 0.145 + 0.8)
             for row in rows:
-                if row[-1][1] + self.GAP <= low - 0.145:
+                if row[-1][1] + cls.GAP <= low - 0.145:
                     row.append((net, high))
                     break
             else:
                 rows.append([(net, high)])
+        return [[net for net, _ in row] for row in rows]
+
+    def channel(self, bottom, pins, extra=()):
+        rows = self.pack(pins)
         tracks = {net: bottom + layout.CHANNEL_MARGIN + index * layout.TRACK_PITCH
-                  for index, row in enumerate(rows) for net, _ in row}
+                  for index, row in enumerate(rows) for net in row}
         self.channels.append({"pins": list(pins), "tracks": tracks, "extra": {}})
         return bottom + 2 * layout.CHANNEL_MARGIN + max(0, len(rows) - 1) * layout.TRACK_PITCH, tracks
 
