@@ -14,7 +14,7 @@ PORTS = [f"b{bit}" for bit in range(BITS)] + [f"g{code}" for code in range(CODES
 LOGIC_WIDTH = units.Quantity("m", 0.3e-6, 5e-6)
 
 # Column pitch in um, the least that keeps a drain line 0.21 um from the next gate line on Metal2
-COLUMN_PITCH = 1.5
+COLUMN_PITCH = 1.47
 SOURCE = 0.7
 DRAIN = 1.21
 LOGIC_LENGTH = units.Quantity("m", 0.13e-6, 1e-6)
@@ -61,17 +61,21 @@ class Decoder(units.Checked):
     def draw(self):
         drawing = layout.Drawing(self.name)
         router = PackedRouter(drawing)
-        left = 3.4
-        well_left, bottom = left - 1.6, 1.6
+        left = 2.2
+        well_left, bottom = left - 0.6, 1.6
         parts = self.devices()
         pmos = [part for part in parts if part.kind == "pmos"]
         nmos = [part for part in parts if part.kind == "nmos"]
         columns = [left + index * COLUMN_PITCH for index in range(len(pmos))]
 
         # PMOS row in an n-well with its ntap ring
-        low = bottom + 1.2
+        low = bottom + 1.1
         upper = [part.draw(drawing, x, low)[0] for part, x in zip(pmos, columns)]
         row_top = max(low + part.finger + 0.44 for part in pmos)
+
+        # One pSD over the row, because the PCells' own pSD stands 0.30 um apart at this pitch (pSD.b)
+        highest = max(part.finger for part in pmos)
+        drawing.box("pSD", columns[0] + 0.37, low - 0.3, columns[-1] + 1.54, low + highest + 0.3)
         well_top = row_top + 0.6
         well_right = columns[-1] + pmos[-1].width() + 0.6
         drawing.box("NWell", well_left - 0.24, bottom - 0.24, well_right + 0.24, well_top + 0.24)
@@ -118,7 +122,7 @@ class Decoder(units.Checked):
                     channel.append(pin)
         router.channel(row_top, channel)
         ring_piece = (well_left + 0.02, bottom + 0.02, well_left + 0.34, bottom + 0.34)
-        finish(self, drawing, router, {"vdd": ("Metal1", ring_piece)})
+        finish(self, drawing, router, {"vdd": ("Metal1", ring_piece)}, right_margin=1.0, top_margin=0.7)
 
         # A ptap bar under the NMOS row ties its sources
         ring_left, _, ring_right, _ = self.ring

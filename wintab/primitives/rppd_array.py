@@ -529,14 +529,14 @@ class SegmentLayout:
         return xs
 
 
-def finish(cell, drawing, router, fixed, ring_left=0.6):
+def finish(cell, drawing, router, fixed, ring_left=0.6, right_margin=1.6, top_margin=1.0):
     """Tie vss tracks to the substrate ring, route, close the ring and label every port."""
     for entry in router.channels:
         if "vss" in entry["tracks"]:
             entry["pins"].append(layout.Pin("vss", ring_left + 0.18, 0, "stack"))
     _, spans = router.finish()
     box = drawing.bbox()
-    right, top = box.right + 1.6, box.top + 1.0
+    right, top = box.right + right_margin, box.top + top_margin
     layout.ring(drawing, ring_left, 0.6, right, top, "ptap")
     drawing.box("prBoundary", 0, 0, right + 0.6, top + 0.6)
     cell.ring = (ring_left, 0.6, right, top)
