@@ -17,6 +17,7 @@ LOGIC_WIDTH = units.Quantity("m", 0.3e-6, 5e-6)
 COLUMN_PITCH = 1.47
 SOURCE = 0.7
 DRAIN = 1.21
+OVER_PMOS = ("b0", "b1", "b2", "b0n")
 LOGIC_LENGTH = units.Quantity("m", 0.13e-6, 1e-6)
 
 
@@ -91,14 +92,9 @@ class Decoder(units.Checked):
                 drawing.box("Metal1", after + SOURCE - 0.08, low - 0.5, after + SOURCE + 0.08, low + 0.1)
                 drawing.box("Metal1", x + DRAIN - 0.08, low - 0.5, after + SOURCE + 0.08, low - 0.25)
 
-        # NMOS row, leaving room below it for the tracks over the well ring and the ptap bar
+        # NMOS row just clear of the ptap bar that takes its sources
         bar = well_top + 0.9
-        channel = []
-        for part, x in zip(nmos, columns):
-            pins, _ = part.draw(layout.Drawing("scratch"), x, 0.0)
-            channel += [pin for pin in pins if pin.net != part.s]
-        rows = len(PackedRouter.pack(channel))
-        high = max(bar + 1.0, row_top + 2 * layout.CHANNEL_MARGIN + (rows - 1) * layout.TRACK_PITCH)
+        high = bar + 0.7
         lower = [part.draw(drawing, x, high)[0] for part, x in zip(nmos, columns)]
         for x in columns:
             drawing.box("Metal1", x + SOURCE - 0.08, bar + 0.2, x + SOURCE + 0.08, high + 0.1)
@@ -120,9 +116,14 @@ class Decoder(units.Checked):
                     drawing.box("Metal2", pin.x - 0.1, pin.y - 0.38, pin.x + 0.1, pin.y + 0.38)
                 else:
                     channel.append(pin)
-        router.channel(row_top, channel)
+
+        # The gate-only nets run over the PMOS row, and the outputs, which would meet the series
+        # nodes' pads there, between the rows
+        over = [pin for pin in channel if pin.net in OVER_PMOS]
+        router.channel(low - 0.2 - layout.CHANNEL_MARGIN, over)
+        router.channel(row_top, [pin for pin in channel if pin.net not in OVER_PMOS])
         ring_piece = (well_left + 0.02, bottom + 0.02, well_left + 0.34, bottom + 0.34)
-        finish(self, drawing, router, {"vdd": ("Metal1", ring_piece)}, right_margin=1.0, top_margin=0.7)
+        finish(self, drawing, router, {"vdd": ("Metal1", ring_piece)}, right_margin=0.8, top_margin=0.6)
 
         # A ptap bar under the NMOS row ties its sources
         ring_left, _, ring_right, _ = self.ring
