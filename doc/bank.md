@@ -86,9 +86,9 @@ bank_ladder compares R_k with its segments and the 10 µm switch measured alone 
 | cell | size (µm) | area (µm²) | budget (µm²) |
 | --- | --- | --- | --- |
 | bank | 37.88 x 20.08 | 760.6 | 1,000 |
-| decoder | 44.22 x 10.67 | 471.8 | 400 |
+| decoder | 44.02 x 8.99 | 395.7 | 400 |
 
-The areas are the bounding boxes that `signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef` reports, and DRC, LVS, PEX and LEF pass for both cells in that run. The decoder is over its budget, and its row is listed as pending with this figure.
+The areas are the bounding boxes that `signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef` reports, and DRC, LVS, PEX and LEF pass for both cells in that run. The eight banks and the decoder take 6,481 µm², against 34,200 µm² for the eight banks of the first drawing.
 
 Circuit equations, counted with `rusage equations` after an operating point at tt in a testbench that holds only the cell and its sources:
 
@@ -104,8 +104,8 @@ Circuit equations, counted with `rusage equations` after an operating point at t
 
 The bank holds the switches in one row at the bottom, each with its drain under its tap, the gate channel above them and the string in one row above the channel. The segments stand side by side, bridged alternately at top and bottom, and every tap lands on its bridge with a row of vias. The last tap is carried out past the last segment so that its switch keeps the pitch of the others. The straps from the switches to the taps are 0.7 µm wide above the switches, and `top` is labelled on a Metal1 and Metal2 plate beside the first segment with eight vias, because one via on the narrow base segment read 16 Ω. The switch sources meet on a Metal3 bus, on which `sum` is labelled, and a ptap ring surrounds the cell with `vss` labelled on it.
 
-The decoder is 27 columns at 1.47 µm pitch, each a PMOS under the NMOS of the same gate input. The PMOS sit in an n-well with an ntap ring, which takes their sources, and a ptap bar under the NMOS row takes the NMOS sources. Gates and outputs run straight up on Metal2 from each PMOS to its NMOS, and the series PMOS of each NOR are joined on Metal1 below their row. Seven Metal3 tracks cross the vertical lines between the two rows, and the eight outputs share one of them because each spans its own NOR only. One pSD shape covers the PMOS row, because the PCells' own pSD would stand 0.30 µm apart at this pitch. A ptap ring surrounds the cell, `vdd` is labelled on the n-well ring and `vss` on the ptap ring.
+The decoder is 27 columns at 1.47 µm pitch, each a PMOS under the NMOS of the same gate input. The PMOS sit in an n-well with an ntap ring, which takes their sources, and a ptap bar under the NMOS row takes the NMOS sources. Gates and outputs run straight up on Metal2 from each PMOS to its NMOS, and the series PMOS of each NOR are joined on Metal1 below their row. Seven Metal3 tracks cross the vertical lines. Four of them (b0, b1, b2 and b0n) run over the PMOS row, and the other three run between the rows, because the outputs would meet the pads of the series nodes over the PMOS row. The eight outputs share one track, since each spans its own NOR only. One pSD shape covers the PMOS row, because the PCells' own pSD would stand 0.30 µm apart at this pitch. A ptap ring surrounds the cell, `vdd` is labelled on the n-well ring and `vss` on the ptap ring. Note that the pitch is the least that keeps a drain line 0.21 µm from the next column's gate line on Metal2, so a wider device needs a wider pitch.
 
 ## Tests
 
-`python -m pytest -q tests/test_bank.py` checks the ports, the segments and switch widths against the ladder, the decoder's logic at all eight codes with a switch-level evaluation of its netlist, both decks against the drawn cells, the placed devices, the labels and both areas against their budgets. The decoder area case fails at 471.8 µm² against 400. The bench arithmetic is held on ideal cells by `tests/test_bench_arithmetic.py`, including a decoder whose second line is lifted to 9% and 11% of VDD, which the bench must read as 91% and 89%.
+`python -m pytest -q tests/test_bank.py` checks the ports, the segments and switch widths against the ladder, the decoder's logic at all eight codes with a switch-level evaluation of its netlist, both decks against the drawn cells, the placed devices, the labels and both areas against their budgets. The bench arithmetic is held on ideal cells by `tests/test_bench_arithmetic.py`, including a decoder whose second line is lifted to 9% and 11% of VDD, which the bench must read as 91% and 89%.
