@@ -520,14 +520,13 @@ def drawn_ladder(string=None):
 
 def centred_unit_width(names, length=None, low=4.0, high=20.0, steps=14):
     """Width in um of the one-unit segment that balances the code 0 and code 7 margins."""
-    import dataclasses as fields
     from wintab.blocks.bank import Bank
     string = Bank().string
     if length is not None:
-        string = fields.replace(string, unit_length=length * 1e-6)
+        string = dataclasses.replace(string, unit_length=length * 1e-6)
     for _ in range(steps):
         middle = (low + high) / 2
-        trial = fields.replace(string, unit_width=middle * 1e-6)
+        trial = dataclasses.replace(string, unit_width=middle * 1e-6)
         (code0, _), (code7, _) = drawn_ladder(trial).worst_margins(names)
         print(f"unit width {middle:.4f} um: code 0 {code0 * 100:.2f}%, code 7 {code7 * 100:.2f}%", flush=True)
 
