@@ -157,6 +157,20 @@ def test_an_open_tap_fails_the_row(tmp_path):
     assert "tap_error" not in values or values["tap_error"][0] > 1e3
 
 
+@pytest.mark.slow
+def test_a_missing_decoder_line_fails_the_row(tmp_path):
+    write_cells("noline")
+    broken = decoder().replace("bg5 g5 vss", "bg5 g5x vss")
+    (FOLDER / "decoder_noline.spice").write_text(broken)
+    try:
+        values = simulate_all(CONFIG, ["decoder"], tmp_path, defines=["variant=noline"])
+    except RuntimeError as error:
+        print(f"the run with line 5 left open failed: {error}")
+        return
+    print("figures with line 5 left open:", values)
+    assert values["b_margin"][0] < 90.0
+
+
 def worse_side_pct(positive, negative):
     return 100 * max(abs(positive), abs(negative))
 
