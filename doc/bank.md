@@ -108,4 +108,4 @@ The decoder is 27 columns at 1.47 µm pitch, each a PMOS under the NMOS of the s
 
 ## Tests
 
-`python -m pytest -q tests/test_bank.py` checks the ports, the segments and switch widths against the ladder, the decoder's logic at all eight codes with a switch-level evaluation of its netlist, both decks against the drawn cells, the placed devices, the labels and both areas against their budgets. The bench arithmetic is held on ideal cells by `tests/test_bench_arithmetic.py`, including a decoder whose second line is lifted to 9% and 11% of VDD, which the bench must read as 91% and 89%, and a decoder with line 5 left open, which the bench reads as 0%. Both files were run with `python -m pytest -q -m slow tests/test_filter.py tests/test_bench_arithmetic.py tests/test_bank.py` and without `-m slow`, and every case passed.
+`python -m pytest -q tests/test_bank.py` checks the ports, the segments and switch widths against the ladder, the decoder's logic at all eight codes with a switch-level evaluation of its netlist, both decks against the drawn cells, the placed devices, the labels and both areas against their budgets. The bench arithmetic is held on ideal cells by `tests/test_bench_arithmetic.py`, including a decoder whose second line is lifted to 9% and 11% of VDD, which the bench must read as 91% and 89%, and a decoder with line 5 left open, which the bench reads as 0%. The three files were run with `python -m pytest -q -m slow tests/test_filter.py tests/test_bench_arithmetic.py tests/test_bank.py` and without `-m slow`, and every case passed.
