@@ -26,24 +26,26 @@ WIDTH_OFFSET = 0.006
 
 # Device corners from `signoff sim signoff/biquad.toml device_corners --schematic --corner NAME`
 # (benches/device_corners.sp), and for fast_1v08 the fast corner with `--at vdd=1.08`.
-# Resistances are in ohm: rppd units of w 1 um at l 0.5 and 1 um, the drawn unit
-# (w 3.36 um, l 0.5 um), and the 10 um / 0.13 um switch (ng 2) with its source at 0.28 VDD.
-# The MIM unit (7.84 um square) is in fF. wiring is what each unit gains in the extracted bank
-# (bridges and the heads' contacts), in ohm: the code 0 to code 7 difference of
-# `signoff sim signoff/biquad.toml bank --corner NAME` less that of the schematic bank above, over 23 units.
+# Resistances are in ohm: rppd units of w 1 um at l 0.5 and 1 um, from which the sheet and head
+# resistance of every drawn segment follow, the unit of the first bank (w 3.36 um, l 0.5 um), and
+# the 10 um / 0.13 um switch (ng 2) with its source at 0.28 VDD. The MIM unit (7.84 um square) is
+# in fF. wiring is what the extracted bank adds for each unit of string, in ohm: the code 7 less
+# code 0 difference of `signoff sim signoff/biquad.toml bank --corner NAME --samples 0` less that
+# of the same bench with --schematic, over 23 units. The corners without a run of their own take
+# the figure of the corner at the same temperature and rppd corner.
 DEVICE_CORNERS = {
-    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453, "wiring": 0.987},
-    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71, "wiring": 1.239},
-    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213, "wiring": 0.817},
-    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65, "wiring": 0.817},
+    "tt": {"vdd": 1.2, "w10_l05": 198.46, "w10_l10": 326.92, "unit": 59.386, "switch": 131.58, "mim": 93.453, "wiring": 0.383},
+    "slow": {"vdd": 1.08, "w10_l05": 207.68, "w10_l10": 351.89, "unit": 62.171, "switch": 221.22, "mim": 102.71, "wiring": 0.47},
+    "fast": {"vdd": 1.32, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 90.874, "mim": 84.213, "wiring": 0.33},
+    "slow_cold": {"vdd": 1.08, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 240.57, "mim": 102.65, "wiring": 0.335},
     "fast_hot_low": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 155.99,
-                     "mim": 84.264, "wiring": 1.239},
+                     "mim": 84.264, "wiring": 0.465},
     "slow_mos_fast_rc": {"vdd": 1.08, "w10_l05": 181.47, "w10_l10": 299.45, "unit": 54.303, "switch": 221.22,
-                         "mim": 84.264, "wiring": 1.239},
+                         "mim": 84.264, "wiring": 0.465},
     "fast_mos_slow_rc": {"vdd": 1.32, "w10_l05": 214.4, "w10_l10": 354.35, "unit": 64.161, "switch": 90.874,
-                         "mim": 102.65, "wiring": 0.817},
+                         "mim": 102.65, "wiring": 0.335},
     "fast_1v08": {"vdd": 1.08, "w10_l05": 188.96, "w10_l10": 303.46, "unit": 56.524, "switch": 149.3,
-                  "mim": 84.213, "wiring": 0.817},
+                  "mim": 84.213, "wiring": 0.33},
 }
 DRAWN_UNIT = (3.36, 0.5)
 
@@ -201,8 +203,16 @@ class Section:
             angle = cmath.phase(self.response(frequency) / start)
             return -angle if angle <= 0 else 2 * math.pi - angle
 
-        f90 = _bisect(lambda f: moved(f) - math.pi / 2, reference, 1e10)
-        f3db_point = _bisect(lambda f: -(abs(self.response(f)) / gain0 - 1 / math.sqrt(2)), reference, 1e10)
+        # Bracket the first crossing, because far above the band the phase wraps past a full turn
+        def first(function, low):
+            for index in range(1, 121):
+                high = low * 10 ** (index / 20)
+                if function(high) > 0:
+                    return _bisect(function, high / 10 ** 0.05, high)
+            raise FilterError(f"no crossing above {low:g} Hz")
+
+        f90 = first(lambda f: moved(f) - math.pi / 2, reference)
+        f3db_point = first(lambda f: -(abs(self.response(f)) / gain0 - 1 / math.sqrt(2)), reference)
         return f3db_point, abs(self.response(f90)) / gain0
 
 
@@ -291,6 +301,7 @@ class Ladder:
     unit: tuple = DRAWN_UNIT
     amplifiers: dict = None
     leads: tuple = LEAD_LENGTHS
+    segments: tuple = None
 
     def __post_init__(self):
         if len(self.counts) != len(self.switch_widths) or len(self.counts) < 2:
@@ -305,6 +316,26 @@ class Ladder:
         if not self.corners:
             raise FilterError("no device corners")
         _positive("factor", self.factor)
+        if self.segments is not None:
+            self._tap_segments()
+
+    def _tap_segments(self):
+        """For each tap, the segments from the top of the string to it."""
+        reached, taps = 0, []
+        for index, segment in enumerate(self.segments):
+            if len(segment) != 3:
+                raise FilterError(f"segments[{index}]: expected units, width and length")
+            count, width, length = segment
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise FilterError(f"segments[{index}]: {count!r} is not a whole unit count")
+            _positive(f"segments[{index}] width", width)
+            _positive(f"segments[{index}] length", length)
+            reached += count
+            if reached in self.counts:
+                taps.append(index + 1)
+        if len(taps) != len(self.counts):
+            raise FilterError(f"segments: taps fall at {len(taps)} of the {len(self.counts)} counts")
+        return taps
 
     def unit_resistance(self, corner):
         """The drawn unit as measured, any other size from the sheet and head fit."""
@@ -313,12 +344,20 @@ class Ladder:
             return device.unit
         return device.unit_resistance(*self.unit)
 
-    def resistances(self, corner):
-        """R_k in ohm at a corner: the units of each tap with their wiring, plus its switch."""
+    def strings(self, corner):
+        """Resistance of the string from the top to each tap, wiring excluded."""
         device = self._corner(corner)
-        unit = self.unit_resistance(corner) + device.wiring
-        return [count * unit + device.switch * SWITCH_REFERENCE_WIDTH / width
-                for count, width in zip(self.counts, self.switch_widths)]
+        if self.segments is None:
+            unit = self.unit_resistance(corner)
+            return [count * unit for count in self.counts]
+        each = [device.unit_resistance(width, length) for _, width, length in self.segments]
+        return [sum(each[:end]) for end in self._tap_segments()]
+
+    def resistances(self, corner):
+        """R_k in ohm at a corner: the string to each tap with its wiring, plus its switch."""
+        device = self._corner(corner)
+        return [string + count * device.wiring + device.switch * SWITCH_REFERENCE_WIDTH / width
+                for string, count, width in zip(self.strings(corner), self.counts, self.switch_widths)]
 
     def frequencies(self, corner):
         """f-3dB of every code, from the section model where the op-amps are known at the corner."""
@@ -466,11 +505,37 @@ def study(firsts=(20, 25, 30, 35, 40, 42, 45, 50), column_gap=0.85, row_height=2
     return rows
 
 
-def drawn_ladder():
-    from wintab.primitives.rppd_array import RppdArray
-    array = RppdArray()
-    return Ladder(array.taps, tuple(array.switch_widths()), corners(), factor=1.0, unit=DRAWN_UNIT,
-                  amplifiers=amplifiers())
+def string_segments(string):
+    """(units, width, length) of each drawn segment of a bank's string, in um."""
+    length = round(string.unit_length * 1e6, 4)
+    return tuple((count, string.segment_width(count), length) for count, _, _ in string.segments())
+
+
+def drawn_ladder(string=None):
+    from wintab.blocks.bank import Bank
+    string = Bank().string if string is None else string
+    return Ladder(string.taps, tuple(string.switch_widths()), corners(), factor=1.0,
+                  amplifiers=amplifiers(), segments=string_segments(string))
+
+
+def centred_unit_width(names, length=None, low=4.0, high=20.0, steps=14):
+    """Width in um of the one-unit segment that balances the code 0 and code 7 margins."""
+    from wintab.blocks.bank import Bank
+    string = Bank().string
+    if length is not None:
+        string = dataclasses.replace(string, unit_length=length * 1e-6)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        trial = dataclasses.replace(string, unit_width=middle * 1e-6)
+        (code0, _), (code7, _) = drawn_ladder(trial).worst_margins(names)
+        print(f"unit width {middle:.4f} um: code 0 {code0 * 100:.2f}%, code 7 {code7 * 100:.2f}%", flush=True)
+
+        # A wider unit lowers every R, which helps code 0 and costs code 7
+        if code0 < code7:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def lead_time_constant(ladder, leads, corner="tt"):
