@@ -7,10 +7,11 @@ LEFT = 3.4
 RING_LEFT = 0.6
 
 
-def draw_rows(name, parts, plan, ports):
+def draw_rows(name, parts, plan, ports, capacitors_over=False):
     """Draw plan, a list of (well net or None, part names), bottom to top.
 
-    Capacitors go above the top channel. Returns the drawing and the port pins.
+    Capacitors go above the top channel, or over the rows with capacitors_over.
+    Returns the drawing and the port pins.
     """
     drawing = layout.Drawing(name)
     placed = [part for _, row in plan for part in row]
@@ -59,10 +60,13 @@ def draw_rows(name, parts, plan, ports):
     # Capacitors over the top channel
     x = LEFT
     capacitor_pins = []
-    for item in capacitors:
-        pins = item.draw(drawing, x, y + 1.0)
-        capacitor_pins += [(item.top, pins.top), (item.bottom, pins.bottom)]
-        x = pins.footprint.right + 2.0
+    if capacitors_over:
+        capacitor_pins = place_over(drawing, router, capacitors)
+    else:
+        for item in capacitors:
+            pins = item.draw(drawing, x, y + 1.0)
+            capacitor_pins += [(item.top, pins.top), (item.bottom, pins.bottom)]
+            x = pins.footprint.right + 2.0
     capacitor_top = max(drawing.bbox().top, y)
 
     # Tie each well ring and the substrate ring into its channels
@@ -81,7 +85,10 @@ def draw_rows(name, parts, plan, ports):
     for net, box in capacitor_pins:
         if net not in top_channel["tracks"]:
             raise RuntimeError(f"{name}: capacitor net {net} has no track in the top channel")
-        top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
+        if capacitors_over:
+            top_channel["pins"].append(layout.Pin(net, box.center().x, box.top, "up"))
+        else:
+            top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
     _, spans = router.finish()
 
     # Rings and boundary
@@ -108,6 +115,27 @@ def draw_rows(name, parts, plan, ports):
         else:
             raise RuntimeError(f"{name}: port {port} has no track")
     return drawing, pins
+
+
+def place_over(drawing, router, capacitors):
+    """Place the capacitors in a row over the devices, from the bottom left.
+
+    MIM lies above Metal4, so only the plates' Metal4 pads and their leads up to the top channel
+    block the trunks.
+    """
+    x, y = LEFT, 2.0
+    placed = []
+    for item in capacitors:
+        pins = item.draw(drawing, x, y)
+        placed.append((item.top, pins.top))
+        placed.append((item.bottom, pins.bottom))
+        x = pins.footprint.right + 2.0
+    for _, box in placed:
+        steps = max(1, round((box.width() - 0.2) / 0.2))
+        for index in range(steps + 1):
+            router.blocked.append((box.left + 0.1 + index * (box.width() - 0.2) / steps,
+                                   box.bottom - 0.2, box.top + 0.2))
+    return placed
 
 
 def row_extent(parts, plan):

@@ -20,7 +20,7 @@ class Pin:
     net: str
     x: float
     y: float
-    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track) or down (Metal4 from above)
+    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track), down or up (Metal4 from above or below)
 
 
 class Drawing:
@@ -85,6 +85,7 @@ class Router:
     def __init__(self, drawing):
         self.drawing = drawing
         self.channels = []
+        self.blocked = []
 
     def channel(self, bottom, pins, extra=()):
         nets = []
@@ -124,6 +125,10 @@ class Router:
                     drawing.box("Metal4", pin.x - STUB / 2, track_y - 0.145,
                                 pin.x + STUB / 2, pin.y)
                     drawing.via(3, pin.x, track_y)
+                elif pin.kind == "up":
+                    drawing.box("Metal4", pin.x - STUB / 2, pin.y,
+                                pin.x + STUB / 2, track_y + 0.145)
+                    drawing.via(3, pin.x, track_y)
                 else:
                     raise ValueError(f"unknown pin kind {pin.kind}")
                 spans.setdefault((index, pin.net), []).append(pin.x)
@@ -148,11 +153,13 @@ class Router:
 
     def _place_trunks(self, where):
         """Put each trunk near the middle of its pins, clear of other Metal4 in its height."""
-        occupied = []
+        occupied = list(self.blocked)
         for index, entry in enumerate(self.channels):
             for pin in entry["pins"]:
                 if pin.kind == "down":
                     occupied.append((pin.x, entry["tracks"][pin.net] - 0.2, pin.y + 0.2))
+                elif pin.kind == "up":
+                    occupied.append((pin.x, pin.y - 0.2, entry["tracks"][pin.net] + 0.2))
         multi = [net for net, channels in where.items() if len(channels) > 1]
         height = {net: max(where[net]) - min(where[net]) for net in multi}
         trunks = {}

@@ -109,10 +109,11 @@ class Bias(units.Checked):
         def mos(name, kind, w, l, d, g, s, b, ng=1):
             parts.append(Mos(name, kind, round(w * 1e6, 4), round(l * 1e6, 4), ng, d, g, s, b))
 
-        # Vsg reference and its error amplifier
+        # Vsg reference and its error amplifier. The pair shares the mirror's n-well on vdd, which
+        # moved ibo by under 0.1% at every corner against a well of its own at the tail.
         mos("MPR", "pmos", self.reference_width, self.reference_length, "pref", "pref", "vdd", "vdd")
-        mos("MPA", "pmos", self.pair_width, self.pair_length, "nbo", "pref", "tail", "tail")
-        mos("MPB", "pmos", self.pair_width, self.pair_length, "ob", "sense", "tail", "tail")
+        mos("MPA", "pmos", self.pair_width, self.pair_length, "nbo", "pref", "tail", "vdd", ng=2)
+        mos("MPB", "pmos", self.pair_width, self.pair_length, "ob", "sense", "tail", "vdd", ng=2)
         mos("MNA", "nmos", self.load_width, self.load_length, "nbo", "ob", "vss", "vss")
         mos("MNB", "nmos", self.load_width, self.load_length, "ob", "ob", "vss", "vss")
 
@@ -161,16 +162,20 @@ class Bias(units.Checked):
         reference = mirrors["reference"].floorplan()
         sinks = mirrors["sinks"].floorplan()
         sources = mirrors["sources"].floorplan()
-        return reference + [
-            (None, sinks[0][1] + ["MNA", "MNB", "MNJ", "MSU2", "MSU3"]),
-            ("vdd", sources[0][1] + ["MPR"]),
-            ("tail", ["MPA", "MPB"]),
-            (None, ["RS", "RSU", "R2", "RT", "RB"]),
+        return [
+            (None, reference[0][1] + ["MNA", "MNB"]),
+            (None, reference[1][1] + ["MSU2", "MSU3"]),
+            (None, sinks[0][1]),
+            ("vdd", sources[0][1] + ["MPR", "MPA", "MPB"]),
+            (None, ["RT", "MNJ"]),
+            (None, ["RSU", "R2", "RS", "RB"]),
         ]
 
+    # The capacitors sit over the mirrors, where their bottom plates on vdd and vss screen the rows
     def draw(self):
         parts = {part.name: part for part in self.devices()}
-        drawing, self.pins = floorplan.draw_rows(self.name, parts, self.floorplan(), self.ports)
+        drawing, self.pins = floorplan.draw_rows(self.name, parts, self.floorplan(), self.ports,
+                                                 capacitors_over=True)
         return drawing
 
 
