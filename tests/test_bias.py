@@ -8,6 +8,8 @@ import pytest
 from wintab import units
 from wintab.blocks import bias
 
+AREA_BUDGET = 2500.0
+
 
 @pytest.fixture(scope="module")
 def cell():
@@ -103,8 +105,40 @@ def test_current_off_the_unit_grid_raises():
         bias.Bias(output_current=26e-6)
 
 
-def test_every_port_is_labelled(cell):
+@pytest.fixture(scope="module")
+def drawing(cell):
     print("drawing the bias cell")
-    cell.draw()
+    return cell.draw()
+
+
+def test_every_port_is_labelled(cell, drawing):
     assert set(cell.pins) == set(bias.PORTS)
     assert all(layer == "Metal3" for layer, _ in cell.pins.values())
+
+
+def test_area_within_budget(drawing):
+    box = drawing.bbox()
+    area = box.width() * box.height()
+    print(f"bias: {box.width():.2f} x {box.height():.2f} um, {area:.0f} um2 against {AREA_BUDGET:.0f}")
+    assert area <= AREA_BUDGET
+
+
+def test_capacitors_lie_over_the_devices(drawing):
+    devices = drawing.cell.dbbox_per_layer(drawing.layers["Activ"])
+    mim = drawing.layout.layer(36, 0)
+    plates = []
+    iterator = drawing.cell.begin_shapes_rec(mim)
+    while not iterator.at_end():
+        plates.append(iterator.shape().dbox.transformed(iterator.dtrans()))
+        iterator.next()
+    print(f"{len(plates)} plates over devices from y {devices.bottom:.2f} to {devices.top:.2f}")
+    assert len(plates) == 2
+    for plate in plates:
+        assert devices.contains(plate.p1) and devices.contains(plate.p2)
+
+
+def test_pair_shares_the_mirror_well(cell):
+    parts = {part.name: part for part in cell.devices()}
+    assert parts["MPA"].b == parts["MPB"].b == parts["MP1_1"].b == "vdd"
+    wells = {well for well, row in cell.floorplan() if "MPA" in row or "MP1_1" in row}
+    assert wells == {"vdd"}

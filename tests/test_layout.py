@@ -57,3 +57,26 @@ def test_track_without_pins_fails():
     router.channel(5.0, [], extra=["a"])
     with pytest.raises(RuntimeError, match="no pins"):
         router.finish()
+
+
+def test_up_pin_reaches_the_track_from_below():
+    drawing = layout.Drawing("up")
+    router = layout.Router(drawing)
+    router.channel(10.0, [layout.Pin("a", 1.0, 2.0, "up"), layout.Pin("a", 4.0, 9.0)])
+    router.finish()
+    stubs = [box for box in drawing.shapes_of(drawing.cell, "Metal4") if box.left < 1.0 < box.right]
+    track = 10.0 + layout.CHANNEL_MARGIN
+    assert len(stubs) == 1
+    assert stubs[0].bottom == pytest.approx(2.0) and stubs[0].top >= track + layout.VIA / 2
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_trunk_keeps_off_a_blockage(side):
+    drawing = layout.Drawing("blocked")
+    router = layout.Router(drawing)
+    router.blocked.append((5.0 + side * 0.1, -5.0, 20.0))
+    for bottom in (0.0, 10.0):
+        router.channel(bottom, [layout.Pin("a", 5.0, bottom - 1.0)])
+    trunks, _ = router.finish()
+    print(f"trunk at {trunks['a']} beside a blockage at {5.0 + side * 0.1}")
+    assert abs(trunks["a"] - (5.0 + side * 0.1)) >= layout.TRUNK_PITCH
