@@ -37,18 +37,5 @@ let vcm_v = v(vcm)
 let out_cm_mv = 1e3*((v(lpp) + v(lpn))/2 - v(vcm))
 let out_dm_mv = 1e3*(v(lpp) - v(lpn))
 print idd_ma vcm_v out_cm_mv out_dm_mv
-
-* Sum the four units of one side of each input pair
-let oa1_gm = @n.xdut.xoa1.xm1_1.nsg13_lv_pmos[gm] + @n.xdut.xoa1.xm1_2.nsg13_lv_pmos[gm] + @n.xdut.xoa1.xm1_3.nsg13_lv_pmos[gm] + @n.xdut.xoa1.xm1_4.nsg13_lv_pmos[gm]
-let oa1_id = @n.xdut.xoa1.xm1_1.nsg13_lv_pmos[ids] + @n.xdut.xoa1.xm1_2.nsg13_lv_pmos[ids] + @n.xdut.xoa1.xm1_3.nsg13_lv_pmos[ids] + @n.xdut.xoa1.xm1_4.nsg13_lv_pmos[ids]
-let oa2_gm = @n.xdut.xoa2.xm1_1.nsg13_lv_pmos[gm] + @n.xdut.xoa2.xm1_2.nsg13_lv_pmos[gm] + @n.xdut.xoa2.xm1_3.nsg13_lv_pmos[gm] + @n.xdut.xoa2.xm1_4.nsg13_lv_pmos[gm]
-let oa2_id = @n.xdut.xoa2.xm1_1.nsg13_lv_pmos[ids] + @n.xdut.xoa2.xm1_2.nsg13_lv_pmos[ids] + @n.xdut.xoa2.xm1_3.nsg13_lv_pmos[ids] + @n.xdut.xoa2.xm1_4.nsg13_lv_pmos[ids]
-let oa1_pair_gm_ms = oa1_gm*1e3
-let oa1_pair_id_ua = abs(oa1_id)*1e6
-let oa1_pair_gm_id = oa1_gm/abs(oa1_id)
-let oa2_pair_gm_ms = oa2_gm*1e3
-let oa2_pair_id_ua = abs(oa2_id)*1e6
-let oa2_pair_gm_id = oa2_gm/abs(oa2_id)
-print oa1_pair_gm_ms oa1_pair_id_ua oa1_pair_gm_id oa2_pair_gm_ms oa2_pair_id_ua oa2_pair_gm_id
 .endc
 .end
