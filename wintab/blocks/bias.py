@@ -166,9 +166,9 @@ class Bias(units.Checked):
             (None, reference[0][1] + ["MNA", "MNB"]),
             (None, reference[1][1] + ["MSU2", "MSU3"]),
             (None, sinks[0][1]),
-            ("vdd", sources[0][1] + ["MPR", "MPA", "MPB"]),
             (None, ["RT", "MNJ"]),
             (None, ["RSU", "R2", "RS", "RB"]),
+            ("vdd", sources[0][1] + ["MPR", "MPA", "MPB"]),
         ]
 
     # The capacitors sit over the mirrors, where their bottom plates on vdd and vss screen the rows
