@@ -27,9 +27,9 @@ Note that the kick relies on `sug` following the ramp faster than MSU2 leaks it 
 
 ### Output-stage reference
 
-The constant-gm current grows with 1/(µR²) and would take the output stages with it. The output stages are therefore fed from a current set by the source-gate voltage of the PMOS diode MPR across R2. The error amplifier (pair MPA and MPB in their own n-well at `tail`, loads MNA and MNB) drives the gate `nbo` of the sink MX until the bottom of R2 (`sense`) sits at the level of `pref`. MK copies the sink current back into MPR, so the loop biases its own reference, and MO1 and MO2 (four units each against two of MX) give the outputs. A trickle from the constant-gm core through MNJ (0.13 µA at tt on the schematic) keeps this loop out of its own zero state.
+The constant-gm current grows with 1/(µR²) and would take the output stages with it. The output stages are therefore fed from a current set by the source-gate voltage of the PMOS diode MPR across R2. The error amplifier (pair MPA and MPB, loads MNA and MNB) drives the gate `nbo` of the sink MX until the bottom of R2 (`sense`) sits at the level of `pref`. MK copies the sink current back into MPR, so the loop biases its own reference, and MO1 and MO2 (four units each against two of MX) give the outputs. A trickle from the constant-gm core through MNJ (0.13 µA at tt on the schematic) keeps this loop out of its own zero state.
 
-The amplifier's input pair is PMOS because its inputs sit at VDD less one source-gate voltage. Its tail then sits at VDD less the difference between MPR's and the pair's source-gate voltages, which does not depend on VDD.
+The amplifier's input pair is PMOS because its inputs sit at VDD less one source-gate voltage. Its tail then sits at VDD less the difference between MPR's and the pair's source-gate voltages, which does not depend on VDD. The pair shares the n-well of the PMOS mirror on vdd. With so little between the tail and vdd the body effect is small, and on the schematic `ibo` moved by less than 0.1% at every corner against a well of its own at `tail`.
 
 ### vcm divider
 
@@ -43,7 +43,7 @@ Two rppd strings of identical units run from vdd to `vcm` (18 units) and from `v
 | PMOS mirror | MP1, MP2, MPT | 4 / 2 | 2, 2, 1 |
 | output sinks | MX, MK, MO1, MO2 | 0.8 / 1 | 2, 1, 4, 4 |
 | Vsg reference | MPR | 3 / 0.5 | 1 |
-| amplifier pair | MPA, MPB | 8 / 1 | 1 each |
+| amplifier pair | MPA, MPB | 8 / 1, two fingers | 1 each |
 | amplifier loads | MNA, MNB | 1 / 2 | 1 each |
 | trickle | MNJ | 0.5 / 10 | 1 |
 | start-up | MSU2, MSU3 | 1 / 1 | 1 each |
@@ -60,6 +60,29 @@ Two rppd strings of identical units run from vdd to `vcm` (18 units) and from `v
 Every rppd is 0.5 µm wide, so the strings sit at the least pitch of `wintab.devices.Resistor`, 1.7 µm. Segments wider than 0.88 µm widen the pitch to keep the EXTBlock and SalBlock spacing rules. Each mirror row ends in a dummy unit at each side, and the units of every branch are spread evenly along the row.
 
 The inversion level of MPR sets how the Vsg/R current moves over the corners. On the schematic, with earlier values of R2 and MNJ, MPR widths of 1.5, 2.2, 3.5, 6 and 10 µm gave a maximum over minimum of 1.41, 1.36, 1.35, 1.41 and above 1.5 over the seven corners, and 3 µm was kept. What remains comes from rppd alone (±10% at bcs and wcs, and its temperature term), which the loop through MK raises a little, because MPR's current follows the output current.
+
+## Layout
+
+The cell is 49.5 µm × 65.8 µm (3,255 µm²) and is drawn with `wintab.floorplan.draw_rows` in six bands, bottom to top:
+
+| band | contents |
+| --- | --- |
+| 1 | first row of the constant-gm mirror, MNA and MNB |
+| 2 | second row of the constant-gm mirror, MSU2 and MSU3 |
+| 3 | output sinks |
+| 4 | RT and MNJ |
+| 5 | RSU, R2, RS and RB |
+| 6 | PMOS mirror, MPR, MPA and MPB in one n-well ring on vdd |
+
+A routing channel of Metal3 tracks lies above each band, and Metal4 trunks join the channels. CSU and CC lie over bands 1 to 3, because MIM sits between Metal5 and TopMetal1 and leaves the devices and the Metal1 to Metal4 wiring free below it. Their bottom plates are on vdd and vss, so they screen the mirrors from the top plates. Each plate is brought down to a Metal4 pad beside the capacitor and taken up to the top channel, and the trunks keep clear of those pads. The n-well band is placed last because a well band at the top needs no gap above it.
+
+A ptap ring surrounds the cell and an ntap ring surrounds the n-well, so every device lies within the 20 µm of LU.b. Check the layout with:
+
+```
+signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef --out /tmp/bias-run
+```
+
+DRC, LVS, PEX and LEF pass on the cell, and the run prints `bias.area_um2=3255.1`. The `bias_area` row holds the cell to 2,500 µm², which it misses by 30%. The first drawing was 7,510 µm², with the capacitors in a band of their own and each PMOS group in its own band. The remaining area is set by the 39 rppd segments (about 300 µm of 0.5 µm wide strip at a 1.7 µm pitch) and by a routing channel above every band, so a further cut needs a denser routing scheme rather than another order of the bands.
 
 ## Testbench
 
@@ -78,7 +101,7 @@ signoff sim signoff/biquad.toml bias_startup --corner tt
 | bias_idd_ua | the cell's own supply current, the output currents excluded |
 | vcm_vdd | vcm over vdd |
 
-The rows are binding at tt, slow and fast.
+The rows are binding at tt, slow and fast. `bias_ibp` is also binding at slow_cold, and `bias_ibo` at the three crossings fast_hot_low, slow_mos_fast_rc and fast_mos_slow_rc. `bias_area` is judged on the layout.
 
 | row | figure | limit | why |
 | --- | --- | --- | --- |
@@ -89,26 +112,61 @@ The rows are binding at tt, slow and fast.
 | bias_start_1us | settle_1us_us | 6 µs or less | started within 5 µs of the end of the ramp |
 | bias_start_100us | settle_100us_us | 105 µs or less | the same for the slow ramp |
 | bias_startup_branch | startup_100us_ua | 0.1 µA or less | the start-up path is switched off |
+| bias_area | bias.area_um2 | 2,500 µm² or less | the architecture's area budget for the cell |
 
 ## Results
 
-On the extracted cell, from `signoff sim signoff/biquad.toml bias_startup --corner NAME` at each corner. Where the two outputs of a kind differ, both are given. The start-up branch current was the same after both ramps at every corner.
+On the extracted cell, from `signoff sim signoff/biquad.toml bias_startup --corner NAME --samples 0 --out /tmp/bias-sim` at each corner. Where the two outputs of a kind differ, both are given. The start-up branch current was the same after both ramps at every corner.
 
 | corner | ibp (µA) | ibo (µA) | vcm / vdd | settled after 1 µs ramp (µs) | settled after 100 µs ramp (µs) | start-up branch (nA) | bias supply (µA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 24.26, 24.28 | 25.66, 25.67 | 0.2814 | 1.01 | 95.06 | 2.8 | 61.9 |
-| slow | 24.87, 24.88 | 22.52 | 0.2813 | 1.04 | 94.96 | 0.35 | 58.0 |
-| fast | 25.60, 25.63 | 27.20, 27.21 | 0.2814 | 0.90 | 94.91 | 2.8 | 66.6 |
-| slow_cold | 13.75, 13.76 | 26.53, 26.54 | 0.2812 | 1.31 | 96.31 | 2.0 | 50.7 |
-| fast_hot_low | 35.39, 35.41 | 21.83 | 0.2816 | 0.92 | 93.81 | 20.5 | 69.3 |
-| slow_mos_fast_rc | 30.19, 30.22 | 28.83 | 0.2817 | 0.97 | 94.96 | 2.0 | 72.3 |
-| fast_mos_slow_rc | 21.08, 21.11 | 21.57, 21.58 | 0.2811 | 1.07 | 94.96 | 2.4 | 53.8 |
+| tt | 24.27, 24.28 | 25.75, 25.74 | 0.2819 | 1.01 | 95.11 | 3.2 | 61.7 |
+| slow | 24.87, 24.89 | 22.58 | 0.2819 | 1.05 | 94.96 | 6.1 | 57.8 |
+| fast | 25.60, 25.62 | 27.31 | 0.2820 | 0.89 | 94.91 | 2.9 | 66.5 |
+| slow_cold | 13.74, 13.75 | 26.60 | 0.2818 | 1.31 | 96.31 | 1.8 | 50.6 |
+| fast_hot_low | 35.40, 35.42 | 21.92 | 0.2822 | 0.92 | 93.81 | 30 | 69.1 |
+| slow_mos_fast_rc | 30.20, 30.22 | 28.93 | 0.2823 | 0.97 | 94.96 | 6.4 | 72.1 |
+| fast_mos_slow_rc | 21.08, 21.10 | 21.64 | 0.2816 | 1.06 | 94.96 | 2.3 | 53.7 |
 
-Over the seven corners `ibo` spans 21.57 to 28.83 µA, 1.34 times, against the 1.3 of the architecture's section Bias and references. The rows at tt, slow and fast hold (22.52 to 27.21 µA). The crossings fast_mos_slow_rc and fast_hot_low fall under 22 µA, and slow_mos_fast_rc rises over 28.6 µA. `ibp` spans 2.6 times, from 13.8 µA at slow_cold to 35.4 µA at fast_hot_low, which is what a constant gm asks for with rppd and mobility at their extremes.
+Every row holds at tt, slow and fast. Over the seven corners `ibo` spans 21.64 to 28.93 µA, 1.34 times, against the 1.3 of the architecture's section Bias and references. The crossings fast_mos_slow_rc and fast_hot_low fall under 22 µA, and slow_mos_fast_rc rises over 28.6 µA. `ibp` spans 2.6 times, from 13.7 µA at slow_cold to 35.4 µA at fast_hot_low, which is what a constant gm asks for with rppd and mobility at their extremes. It misses the 20 µA of the `bias_ibp` row at slow_cold, which the next section examines.
 
-At slow_mos_fast_rc the op-amps draw about 30 × 30.2 + 44 × 28.8 = 2.17 mA of mirrored current, and the bias adds 0.07 mA. The section's supply row is judged by its own op bench.
+At slow_mos_fast_rc the op-amps draw about 30 × 30.2 + 44 × 28.9 = 2.18 mA of mirrored current, and the bias adds 0.07 mA. The section's supply row is judged by its own op bench.
 
-The extracted `vcm / vdd` figures sit 0.4% to 0.6% above 7/25, against exactly 0.2800 on the schematic, so the difference comes with the extracted wiring.
+The extracted `vcm / vdd` figures sit 0.6% to 0.8% above 7/25, against exactly 0.2800 on the schematic, so the difference comes with the extracted wiring.
+
+## Constant-gm current at slow_cold
+
+The constant-gm reference is meant to hold the first stages' gain-bandwidth against the filter's RC, not their current. Both integrating capacitors and the Miller capacitors are MIM, so the ratio of GBW to the filter's f0 follows the product of the input pair's gm and the bank resistance. The table gives the input pairs at the section's operating point on its schematic, with one side of each pair summed over its four units, and the bank at code 7 with its switch.
+
+```
+signoff sim signoff/biquad.toml pair_gm --schematic --corner NAME --samples 0
+signoff sim signoff/biquad.toml device_corners --schematic --corner NAME --samples 0
+```
+
+| corner | OA1 pair, a side (µA) | OA1 gm (mS) | OA1 gm/ID (1/V) | OA2 gm (mS) | OA2 gm/ID (1/V) | bank at code 7 (kΩ) | OA1 gm × R over tt | OA2 gm × R over tt |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 149.4 | 3.21 | 21.5 | 3.51 | 23.4 | 3.992 | 1.000 | 1.000 |
+| slow | 151.2 | 2.57 | 17.0 | 2.79 | 18.4 | 4.262 | 0.857 | 0.849 |
+| fast | 161.8 | 4.10 | 25.4 | 4.55 | 28.1 | 3.765 | 1.207 | 1.224 |
+| slow_cold | 81.2 | 2.44 | 30.0 | 2.64 | 32.4 | 4.411 | 0.840 | 0.832 |
+| fast_hot_low | 221.0 | 3.46 | 15.7 | 3.77 | 17.0 | 3.686 | 0.998 | 0.994 |
+| slow_mos_fast_rc | 183.7 | 2.99 | 16.3 | 3.26 | 17.7 | 3.751 | 0.877 | 0.875 |
+| fast_mos_slow_rc | 133.0 | 3.55 | 26.7 | 3.91 | 29.3 | 4.261 | 1.184 | 1.189 |
+
+At slow_cold the pair carries 54% of its current at tt, but its gm falls only to 76%, because at -40 °C the pair moves toward weak inversion (gm/ID 30 against 21.5). The product of gm and R is 0.84 of tt, 2% under the slow corner, so slow_cold is not an outlier for the filter. The section's rows hold there on its schematic:
+
+```
+signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0 --out /tmp/bias-sc
+```
+
+| figure | slow_cold, schematic | row |
+| --- | --- | --- |
+| pole Q, eight codes | 1.293 to 1.298 | 1.17 to 1.43 |
+| f-3dB, code 0 to code 7 | 26.5 to 40.0 MHz | |
+| in_window | 1 | 1 |
+| supply current | 1.705 mA | 3 mA or less |
+
+The bias is therefore left as it is. The `bias_ibp` row keeps its 20 µA minimum at slow_cold and stays on the pending list with its figure. The ac bench was run at slow_cold only, and its figures at the other corners are in the section's document.
 
 ## Mirror primitive
 
