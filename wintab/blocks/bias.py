@@ -109,8 +109,8 @@ class Bias(units.Checked):
         def mos(name, kind, w, l, d, g, s, b, ng=1):
             parts.append(Mos(name, kind, round(w * 1e6, 4), round(l * 1e6, 4), ng, d, g, s, b))
 
-        # Vsg reference and its error amplifier. The pair shares the mirror's n-well on vdd, which
-        # moved ibo by under 0.1% at every corner against a well of its own at the tail.
+        # Vsg reference and its error amplifier. The pair shares the mirror's n-well on vdd, and a
+        # well of its own at the tail gave ibo within 0.1% of this at every corner.
         mos("MPR", "pmos", self.reference_width, self.reference_length, "pref", "pref", "vdd", "vdd")
         mos("MPA", "pmos", self.pair_width, self.pair_length, "nbo", "pref", "tail", "vdd", ng=2)
         mos("MPB", "pmos", self.pair_width, self.pair_length, "ob", "sense", "tail", "vdd", ng=2)

@@ -29,7 +29,7 @@ Note that the kick relies on `sug` following the ramp faster than MSU2 leaks it 
 
 The constant-gm current grows with 1/(µR²) and would take the output stages with it. The output stages are therefore fed from a current set by the source-gate voltage of the PMOS diode MPR across R2. The error amplifier (pair MPA and MPB, loads MNA and MNB) drives the gate `nbo` of the sink MX until the bottom of R2 (`sense`) sits at the level of `pref`. MK copies the sink current back into MPR, so the loop biases its own reference, and MO1 and MO2 (four units each against two of MX) give the outputs. A trickle from the constant-gm core through MNJ (0.13 µA at tt on the schematic) keeps this loop out of its own zero state.
 
-The amplifier's input pair is PMOS because its inputs sit at VDD less one source-gate voltage. Its tail then sits at VDD less the difference between MPR's and the pair's source-gate voltages, which does not depend on VDD. The pair shares the n-well of the PMOS mirror on vdd. With so little between the tail and vdd the body effect is small, and on the schematic `ibo` moved by less than 0.1% at every corner against a well of its own at `tail`.
+The amplifier's input pair is PMOS because its inputs sit at VDD less one source-gate voltage. Its tail then sits at VDD less the difference between MPR's and the pair's source-gate voltages, which does not depend on VDD. The pair shares the n-well of the PMOS mirror on vdd. With so little between the tail and vdd the body effect is small. The first drawing had the pair in a well of its own at `tail`, with one finger a device, and the move to the shared well and two fingers changed `ibo` by less than 0.1% at every corner on the schematic (`signoff sim signoff/biquad.toml bias_startup --schematic --corner NAME --samples 0`, before and after the change).
 
 ### vcm divider
 
