@@ -156,7 +156,7 @@ signoff sim signoff/biquad.toml device_corners --schematic --corner NAME --sampl
 At slow_cold the pair carries 54% of its current at tt, but its gm falls only to 76%, because at -40 °C the pair moves toward weak inversion (gm/ID 30 against 21.5). The product of gm and R is 0.84 of tt, 2% under the slow corner, so slow_cold is not an outlier for the filter. The section's rows hold there on its schematic:
 
 ```
-signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0 --out /tmp/bias-sc
+signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0 --out /tmp/bias-sc2
 ```
 
 | figure | slow_cold, schematic | row |
@@ -164,7 +164,7 @@ signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0
 | pole Q, eight codes | 1.293 to 1.298 | 1.17 to 1.43 |
 | f-3dB, code 0 to code 7 | 26.5 to 40.0 MHz | |
 | in_window | 1 | 1 |
-| supply current | 1.705 mA | 3 mA or less |
+| supply current | 1.707 mA | 3 mA or less |
 
 The bias is therefore left as it is. The `bias_ibp` row keeps its 20 µA minimum at slow_cold and stays on the pending list with its figure. The ac bench was run at slow_cold only, and its figures at the other corners are in the section's document.
 
