@@ -49,6 +49,7 @@ class MimPins:
     top: db.DBox
     bottom: db.DBox
     footprint: db.DBox
+    island: db.DBox
 
 
 def _to_nm(name, value):
@@ -85,8 +86,12 @@ def _pcell_box(pcell, layer):
     return box
 
 
-def place_mim(layout, cell, x, y, w, l):
-    """Place a cap_cmim with its MIM lower-left at (x, y) and bring both plates to Metal4."""
+def place_mim(layout, cell, x, y, w, l, full_pads=True):
+    """Place a cap_cmim with its MIM lower-left at (x, y) and bring both plates to Metal4.
+
+    With full_pads false the top plate's Metal4 pad covers only its Metal5 island, and the
+    caller runs it on to its own wire.
+    """
     if layout.dbu != DBU:
         raise MimError(f"layout dbu is {layout.dbu}, expected {DBU}")
     if layout.technology_name not in ("", TECHNOLOGY):
@@ -131,7 +136,10 @@ def place_mim(layout, cell, x, y, w, l):
 
     # Run both Metal4 pads over the whole height, so a vertical wire lands from either side
     footprint = pcell.bbox() + top_plate + strip + island
-    top_pad = db.Box(island.left, footprint.bottom, island.right, footprint.top)
+    if full_pads:
+        top_pad = db.Box(island.left, footprint.bottom, island.right, footprint.top)
+    else:
+        top_pad = island
     bottom_pad = db.Box(plate.left, footprint.bottom, mim.left, footprint.top)
 
     # Keep Via4 out from under the MIM, because Magic's DRC still flags it there (MIM.i)
@@ -153,4 +161,5 @@ def place_mim(layout, cell, x, y, w, l):
     def to_um(box):
         return box.transformed(move).to_dtype(DBU)
 
-    return MimPins(top=to_um(top_pad), bottom=to_um(bottom_pad), footprint=to_um(footprint))
+    return MimPins(top=to_um(top_pad), bottom=to_um(bottom_pad), footprint=to_um(footprint),
+                   island=to_um(island))

@@ -13,16 +13,18 @@ from wintab.mimcap import place_mim
 # Geometry in nm
 GRID = 5
 UNIT_GAP = 1700
+ROW_GAP = 400
+DUMMY_SIDE = 2380
 TRACK_WIDTH = 300
 TRACK_PITCH = 600
-TRACK_OFFSET = 500
-PAD_OVERHANG = 250
-ROW_GAP = 350
-TRUNK_WIDTH = 600
-TRUNK_PITCH = 1200
-TRUNK_CLEARANCE = 1400
+TRACK_OFFSET = 600
+PAD_REACH = 200
+SHIELD_CLEARANCE = 300
+TRUNK_WIDTH = 400
+TRUNK_PITCH = 1000
+TRUNK_CLEARANCE = 600
 RING_WIDTH = 360
-RING_MARGIN = 600
+RING_MARGIN = 300
 VIA = 190
 
 UNIT_CAPACITANCE = units.Quantity("F", 2.5e-15, 8.4e-12)
@@ -240,6 +242,18 @@ class CmimArray(units.Checked):
         border = [None] * (self.columns + 2)
         return [list(border)] + [[None] + list(line) + [None] for line in self.grid] + [list(border)]
 
+    def sizes(self):
+        """MIM width of each drawn column and length of each drawn row in um.
+
+        The ring's dummies are narrow strips, because they only need to give the outer units
+        the same neighbours as the inner ones.
+        """
+        widths, lengths = [self.w] * self.columns, [self.l] * self.rows
+        if self.dummies:
+            side = DUMMY_SIDE / 1000
+            widths, lengths = [side] + widths + [side], [side] + lengths + [side]
+        return widths, lengths
+
     def plates(self, value):
         if value is None:
             return "vss", "vss"
@@ -250,90 +264,121 @@ class CmimArray(units.Checked):
         lines = [f"* {self.name}: cap_cmim unit array, written by wintab.primitives.cmim_array",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         numbers = {}
-        for line in self.full_grid():
-            for value in line:
+        widths, lengths = self.sizes()
+        for row, line in enumerate(self.full_grid()):
+            for column, value in enumerate(line):
                 label = "D" if value is None else self.suffixes[value].upper()
                 numbers[label] = numbers.get(label, 0) + 1
                 top, bottom = self.plates(value)
                 lines.append(f"XC{label}_{numbers[label]} {top} {bottom} cap_cmim "
-                             f"w={self.w:g}u l={self.l:g}u")
+                             f"w={widths[column]:g}u l={lengths[row]:g}u")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
     def draw(self):
         drawing = layout.Drawing(self.name)
         grid = self.full_grid()
+        widths, lengths = self.sizes()
         row_count, column_count = len(grid), len(grid[0])
 
-        # Draw one unit as a subcell
-        unit_cell = drawing.layout.create_cell(f"{self.name}_unit")
-        probe = place_mim(drawing.layout, unit_cell, 0, 0, self.w, self.l)
-        footprint = _nm_box(probe.footprint)
-        top_pad, bottom_pad = _nm_box(probe.top), _nm_box(probe.bottom)
+        # Draw each size of unit once as a subcell
+        cells = {}
+        for width in sorted(set(widths)):
+            for length in sorted(set(lengths)):
+                if (width, length) == (self.w, self.l):
+                    name = f"{self.name}_unit"
+                else:
+                    name = f"{self.name}_dummy_{len(cells)}"
+                cell = drawing.layout.create_cell(name)
+                pins = place_mim(drawing.layout, cell, 0, 0, width, length, full_pads=False)
+                cells[width, length] = (cell, {key: _nm_box(getattr(pins, key))
+                                               for key in ("top", "bottom", "footprint")})
 
-        # Pitches
-        # Shield both edges of the channel with vss, so every group's tracks see the same
-        # neighbours and no track couples to the plate edges of the rows beside it
+        # Tracks under every row: the top plates, then the bottom plates, each between vss
         tops = [f"top_{suffix}" for suffix in self.suffixes]
         bottoms = [f"bottom_{suffix}" for suffix in self.suffixes]
-        tracks = ["vss"] + tops + ["vss"] + bottoms + ["vss"]
-        channel = TRACK_OFFSET + (len(tracks) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + PAD_OVERHANG
-        pitch_x = footprint.width() + UNIT_GAP
-        pitch_y = footprint.height() + channel + ROW_GAP
+        unit_tracks = ["vss", tops[0], "vss", tops[1], "vss", bottoms[0], "vss", bottoms[1], "vss"]
 
-        # Frame: ring, stack column, two trunks, then the units
+        # Column and row edges
+        column_widths = [cells[width, lengths[0]][1]["footprint"].width() for width in widths]
+        row_heights = [cells[widths[0], length][1]["footprint"].height() for length in lengths]
         ring_left = RING_MARGIN
         stack_x = ring_left + RING_WIDTH // 2
-        left_trunks = [ring_left + RING_WIDTH + TRUNK_CLEARANCE + TRUNK_WIDTH // 2 + index * TRUNK_PITCH
-                       for index in (1, 0)]
-        array_left = left_trunks[0] + TRUNK_WIDTH // 2 + TRUNK_CLEARANCE
-        array_right = array_left + column_count * pitch_x - UNIT_GAP
-        right_trunks = [array_right + TRUNK_CLEARANCE + TRUNK_WIDTH // 2 + index * TRUNK_PITCH
-                        for index in (0, 1)]
-        ring_right = right_trunks[1] + TRUNK_WIDTH // 2 + TRUNK_CLEARANCE + RING_WIDTH
-        array_bottom = RING_MARGIN + RING_WIDTH + ROW_GAP + channel
-        array_top = array_bottom + row_count * pitch_y - channel - ROW_GAP
-        ring_top = array_top + ROW_GAP + RING_WIDTH
-        trunk_x = {tops[0]: left_trunks[0], tops[1]: left_trunks[1],
-                   bottoms[0]: right_trunks[0], bottoms[1]: right_trunks[1]}
+        left_trunks = {bottoms[0]: ring_left + RING_WIDTH + TRUNK_CLEARANCE + TRUNK_WIDTH // 2}
+        left_trunks[tops[0]] = left_trunks[bottoms[0]] + TRUNK_PITCH
+        array_left = left_trunks[tops[0]] + TRUNK_WIDTH // 2 + TRUNK_CLEARANCE
+        lefts = [array_left + sum(column_widths[:index]) + index * UNIT_GAP for index in range(column_count)]
+        array_right = lefts[-1] + column_widths[-1]
+        right_trunks = {tops[1]: array_right + TRUNK_CLEARANCE + TRUNK_WIDTH // 2}
+        right_trunks[bottoms[1]] = right_trunks[tops[1]] + TRUNK_PITCH
+        ring_right = right_trunks[bottoms[1]] + TRUNK_WIDTH // 2 + TRUNK_CLEARANCE + RING_WIDTH
+        array_bottom = RING_MARGIN + RING_WIDTH + TRUNK_CLEARANCE
+        bottoms_y = [array_bottom + sum(row_heights[index + 1:]) + (row_count - 1 - index) * ROW_GAP
+                     for index in range(row_count)]
+        array_top = bottoms_y[0] + row_heights[0]
+        ring_top = array_top + TRUNK_CLEARANCE + RING_WIDTH
+        trunk_x = {**left_trunks, **right_trunks}
 
-        # Units, each with its pads run down through the channel below. Every other column
-        # is mirrored, so neighbours face top plate to top plate and bottom to bottom, and no
-        # unit couples its own group's plates through its neighbour.
-        track_ys = []
+        # Units, every other column mirrored, so that neighbours face top pad to top pad and
+        # bottom pad to bottom pad and no unit couples its own plates through its neighbour
         self.units = []
-        pad_xs = {net: [] for net in set(tracks)}
+        track_ys = []
+        reach = {}
+        shields = []
         for row_index, line in enumerate(grid):
-            bottom = array_bottom + (row_count - 1 - row_index) * pitch_y
-            ys = [(net, bottom - TRACK_OFFSET - index * TRACK_PITCH) for index, net in enumerate(tracks)]
+            bottom = bottoms_y[row_index]
+            names = unit_tracks if lengths[row_index] == self.l else ["vss"]
+            ys = [(net, bottom + TRACK_OFFSET + index * TRACK_PITCH) for index, net in enumerate(names)]
             track_ys.append(ys)
-            pad_bottom = bottom - channel
+            own = dict(reversed(ys))
             for column_index, value in enumerate(line):
-                left = array_left + column_index * pitch_x
+                cell, boxes = cells[widths[column_index], lengths[row_index]]
+                footprint = boxes["footprint"]
+                left = lefts[column_index]
                 if column_index % 2:
                     move = db.Trans(2, True, left + footprint.right, bottom - footprint.bottom)
                 else:
                     move = db.Trans(0, False, left - footprint.left, bottom - footprint.bottom)
-                drawing.cell.insert(db.CellInstArray(unit_cell.cell_index(), move))
-                mim = db.Box(0, 0, round(self.w * 1000), round(self.l * 1000)).transformed(move)
-                self.units.append((value, mim.center().x / 1000, mim.center().y / 1000))
-                for pad, net in zip((top_pad, bottom_pad), self.plates(value)):
-                    placed = pad.transformed(move)
-                    x1, x2 = placed.left, placed.right
-                    _box(drawing, "Metal4", x1, pad_bottom, x2, bottom)
-                    centre = (x1 + x2) // 2 // GRID * GRID
-                    _via(drawing, 3, centre, dict(reversed(ys))[net])
-                    pad_xs[net].append(centre)
+                drawing.cell.insert(db.CellInstArray(cell.cell_index(), move))
+                width_nm, length_nm = round(widths[column_index] * 1000), round(lengths[row_index] * 1000)
+                mim = db.Box(0, 0, width_nm, length_nm).transformed(move)
+                if value is not None:
+                    self.units.append((value, mim.center().x / 1000, mim.center().y / 1000))
+                top_net, bottom_net = self.plates(value)
 
-        # Tracks, top plates to the left trunks and bottom plates to the right
-        for ys in track_ys:
+                # Run the top pad from its island to its own track, and drop both pads there
+                island = boxes["top"].transformed(move)
+                pad = boxes["bottom"].transformed(move)
+                y = own[top_net]
+                _box(drawing, "Metal4", island.left, min(island.bottom, y - PAD_REACH),
+                     island.right, max(island.top, y + PAD_REACH))
+                for box, net in ((island, top_net), (pad, bottom_net)):
+                    centre = (box.left + box.right) // 2 // GRID * GRID
+                    _via(drawing, 3, centre, own[net])
+                    reach.setdefault((row_index, net), []).append(centre)
+                if row_index == 0:
+                    shields.append((min(pad.right, island.right) + SHIELD_CLEARANCE,
+                                    max(pad.left, island.left) - SHIELD_CLEARANCE))
+
+        # Metal4 shield on vss under every column, between the plates and the tracks
+        for x1, x2 in shields:
+            _box(drawing, "Metal4", x1, array_bottom, x2, array_top)
+            for ys in track_ys:
+                for net, y in ys:
+                    if net == "vss":
+                        _via(drawing, 3, (x1 + x2) // 2 // GRID * GRID, y)
+
+        # Tracks, group a to the trunks at the left and group b to those at the right
+        for row_index, ys in enumerate(track_ys):
             for net, y in ys:
                 if net == "vss":
                     start, stop = stack_x, ring_right - RING_WIDTH // 2
-                elif net.startswith("top"):
-                    start, stop = trunk_x[net], max(pad_xs[net] + [trunk_x[net]])
+                elif (row_index, net) not in reach:
+                    continue
+                elif net in left_trunks:
+                    start, stop = trunk_x[net], max(reach[row_index, net])
                 else:
-                    start, stop = min(pad_xs[net] + [trunk_x[net]]), trunk_x[net]
+                    start, stop = min(reach[row_index, net]), trunk_x[net]
                 _box(drawing, "Metal3", start - 300, y - TRACK_WIDTH // 2, stop + 300, y + TRACK_WIDTH // 2)
                 if net == "vss":
                     for x in (start, stop):
@@ -345,9 +390,12 @@ class CmimArray(units.Checked):
 
         # Trunks and their pins at the top end
         self.pins = {}
-        lowest = min(y for ys in track_ys for _, y in ys) - 400
-        highest = max(y for ys in track_ys for _, y in ys) + 400
         for net, x in trunk_x.items():
+            used = [y for row_index, ys in enumerate(track_ys) for name, y in ys
+                    if name == net and (row_index, net) in reach]
+            if not used:
+                raise CmimArrayError(f"{self.name}: no unit reaches {net}")
+            lowest, highest = min(used) - 400, max(used) + 400
             _box(drawing, "Metal4", x - TRUNK_WIDTH // 2, lowest, x + TRUNK_WIDTH // 2, highest)
             pin = (x - TRUNK_WIDTH // 2, highest - 600, x + TRUNK_WIDTH // 2, highest)
             drawing.label("Metal4", net, *(value / 1000 for value in pin))
@@ -360,7 +408,9 @@ class CmimArray(units.Checked):
         drawing.label("Metal3", "vss", *(value / 1000 for value in pin))
         self.pins["vss"] = ("Metal3", tuple(value / 1000 for value in pin))
         drawing.box("prBoundary", 0, 0, (ring_right + RING_MARGIN) / 1000, (ring_top + RING_MARGIN) / 1000)
-        self.placed = {"pitch_x": pitch_x / 1000, "pitch_y": pitch_y / 1000}
+        inner = 1 if self.dummies else 0
+        self.placed = {"pitch_x": (lefts[inner + 1] - lefts[inner]) / 1000,
+                       "pitch_y": (bottoms_y[inner] - bottoms_y[inner + 1]) / 1000}
         return drawing
 
 
