@@ -19,7 +19,6 @@ TRACK_WIDTH = 300
 TRACK_PITCH = 600
 TRACK_OFFSET = 600
 PAD_REACH = 200
-SHIELD_CLEARANCE = 300
 TRUNK_WIDTH = 400
 TRUNK_PITCH = 1000
 TRUNK_CLEARANCE = 600
@@ -294,10 +293,10 @@ class CmimArray(units.Checked):
                 cells[width, length] = (cell, {key: _nm_box(getattr(pins, key))
                                                for key in ("top", "bottom", "footprint")})
 
-        # Tracks under every row: the top plates, then the bottom plates, each between vss
+        # Tracks under every row, with vss between the two top plates and beside each
         tops = [f"top_{suffix}" for suffix in self.suffixes]
         bottoms = [f"bottom_{suffix}" for suffix in self.suffixes]
-        unit_tracks = ["vss", tops[0], "vss", tops[1], "vss", bottoms[0], "vss", bottoms[1], "vss"]
+        unit_tracks = [tops[0], "vss", tops[1], "vss", bottoms[0], bottoms[1], "vss"]
 
         # Column and row edges
         column_widths = [cells[width, lengths[0]][1]["footprint"].width() for width in widths]
@@ -324,11 +323,15 @@ class CmimArray(units.Checked):
         self.units = []
         track_ys = []
         reach = {}
-        shields = []
         for row_index, line in enumerate(grid):
             bottom = bottoms_y[row_index]
-            names = unit_tracks if lengths[row_index] == self.l else ["vss"]
-            ys = [(net, bottom + TRACK_OFFSET + index * TRACK_PITCH) for index, net in enumerate(names)]
+            if lengths[row_index] == self.l:
+                # Spread the tracks evenly over the row pitch, so no two lie closer than they must
+                pitch = max(TRACK_PITCH, (row_heights[row_index] + ROW_GAP) // len(unit_tracks) // GRID * GRID)
+                ys = [(net, bottom + pitch // 2 // GRID * GRID + index * pitch)
+                      for index, net in enumerate(unit_tracks)]
+            else:
+                ys = [("vss", bottom + TRACK_OFFSET)]
             track_ys.append(ys)
             own = dict(reversed(ys))
             for column_index, value in enumerate(line):
@@ -356,17 +359,6 @@ class CmimArray(units.Checked):
                     centre = (box.left + box.right) // 2 // GRID * GRID
                     _via(drawing, 3, centre, own[net])
                     reach.setdefault((row_index, net), []).append(centre)
-                if row_index == 0:
-                    shields.append((min(pad.right, island.right) + SHIELD_CLEARANCE,
-                                    max(pad.left, island.left) - SHIELD_CLEARANCE))
-
-        # Metal4 shield on vss under every column, between the plates and the tracks
-        for x1, x2 in shields:
-            _box(drawing, "Metal4", x1, array_bottom, x2, array_top)
-            for ys in track_ys:
-                for net, y in ys:
-                    if net == "vss":
-                        _via(drawing, 3, (x1 + x2) // 2 // GRID * GRID, y)
 
         # Tracks, group a to the trunks at the left and group b to those at the right
         for row_index, ys in enumerate(track_ys):
@@ -403,7 +395,7 @@ class CmimArray(units.Checked):
 
         # Substrate ring, with vss labelled on the top track beside it
         layout.ring(drawing, ring_left / 1000, RING_MARGIN / 1000, ring_right / 1000, ring_top / 1000, "ptap")
-        vss_y = track_ys[0][0][1]
+        vss_y = next(y for net, y in track_ys[0] if net == "vss")
         pin = (stack_x + 300, vss_y - TRACK_WIDTH // 2, stack_x + 900, vss_y + TRACK_WIDTH // 2)
         drawing.label("Metal3", "vss", *(value / 1000 for value in pin))
         self.pins["vss"] = ("Metal3", tuple(value / 1000 for value in pin))
