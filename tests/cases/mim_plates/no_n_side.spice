@@ -1,0 +1,30 @@
+* no_n_side
+.subckt caparray_c1 top_p bottom_p top_n bottom_n vss
+X0 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X1 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X2 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X3 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X4 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X5 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X6 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X7 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X8 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X9 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X10 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X11 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X12 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X13 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X14 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X15 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X16 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X17 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X18 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X19 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X20 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X21 top_p bottom_p cap_cmim l=7.84u w=7.835u
+X22 vss vss cap_cmim l=7.84u w=2.38u
+X23 vss vss cap_cmim l=7.84u w=2.38u
+X24 vss vss cap_cmim l=7.84u w=2.38u
+X25 vss vss cap_cmim l=7.84u w=2.38u
+Cw0 top_p vss 1e-15
+.ends caparray_c1

@@ -1,0 +1,3 @@
+* nothing here
+.subckt other a b
+.ends other
