@@ -113,3 +113,28 @@ def test_missing_field():
     with pytest.raises(units.QuantityError, match="dummies"):
         caparray.CapArray.from_dict(values)
     assert caparray.CapArray.from_dict({**values, "dummies": True}).capacitance == pytest.approx(13 * 93.4e-15)
+
+
+def test_areas_within_their_rows():
+    import tomllib
+    with open(ROOT / "signoff" / "biquad.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    limits = {name: rows[f"cap_{name[-2:]}_area"]["max"] for name in ("caparray_c1", "caparray_c2")}
+    assert sum(limits.values()) == 12500
+    for cell in (caparray.c1(), caparray.c2()):
+        box = cell.draw().bbox()
+        area = box.width() * box.height()
+        print(f"{cell.name}: {box.width():.3f} x {box.height():.3f} um, {area:.1f} um2 of {limits[cell.name]}")
+        assert area <= limits[cell.name]
+        assert rows[f"cap_{cell.name[-2:]}_area"]["figure"] == f"{cell.name}.area_um2"
+
+
+def test_each_side_has_its_own_edge(cells):
+    for cell in cells:
+        middle = sum(cell.pins["vss"][1][0::2]) / 2
+        box = cell.array.draw().bbox()
+        centre = (box.left + box.right) / 2
+        sides = {net: (shape[0] + shape[2]) / 2 < centre for net, (_, shape) in cell.pins.items()}
+        print(cell.name, {net: "left" if left else "right" for net, left in sides.items()})
+        assert sides["top_p"] and sides["bottom_p"] and not sides["top_n"] and not sides["bottom_n"]
+        assert middle < centre

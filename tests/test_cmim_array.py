@@ -124,9 +124,19 @@ def test_ports_and_ends(array):
 
 def test_only_kit_devices_and_no_multiplier(array):
     for line in array.spice().splitlines():
-        if line.startswith("X"):
+        if line.startswith("XCD"):
+            assert re.fullmatch(r"XCD_\d+ vss vss cap_cmim w=(7\.835|2\.38)u l=(7\.84|2\.38)u", line), line
+        elif line.startswith("X"):
             assert re.fullmatch(r"X\S+ \S+ \S+ cap_cmim w=7\.835u l=7\.84u", line), line
-            assert not re.search(r"\bm\s*=", line), line
+        assert not re.search(r"\bm\s*=", line), line
+
+
+def test_narrow_dummies_on_the_ring(array):
+    widths, lengths = array.sizes()
+    print("column widths", widths, "row lengths", lengths)
+    assert widths == [2.38] + [7.835] * 7 + [2.38]
+    assert lengths == [2.38] + [7.84] * 5 + [2.38]
+    assert CmimArray(group_a=4, group_b=4, rows=2, columns=4, dummies=False).sizes() == ([7.835] * 4, [7.84] * 2)
 
 
 def test_unit_counts(array):
@@ -158,16 +168,29 @@ def test_units_on_a_regular_grid(array):
     import klayout.db as db
     drawing = array.draw()
     mim = drawing.layout.layer(36, 0)
-    boxes = sorted((shape.bbox().left, shape.bbox().bottom) for shape in
-                   db.Region(drawing.cell.begin_shapes_rec(mim)).each())
-    assert len(boxes) == 9 * 7
-    xs = sorted({box[0] for box in boxes})
-    ys = sorted({box[1] for box in boxes})
-    assert len(xs) == 9 and len(ys) == 7
+    boxes = [shape.bbox() for shape in db.Region(drawing.cell.begin_shapes_rec(mim)).each()]
+    units = sorted((box.left, box.bottom) for box in boxes if (box.width(), box.height()) == (7835, 7840))
+    dummies = [box for box in boxes if 2380 in (box.width(), box.height())]
+    print(f"{len(units)} units and {len(dummies)} dummies, pitch {array.placed}")
+    assert len(units) == 35 and len(dummies) == 9 * 7 - 35
+    xs = sorted({box[0] for box in units})
+    ys = sorted({box[1] for box in units})
+    assert len(xs) == 7 and len(ys) == 5
     # Check steps two columns apart, because mirroring shifts the MIM within odd columns
     assert len({round(b - a) for a, b in zip(xs, xs[2:])}) == 1
     assert round(xs[2] - xs[0]) == round(2 * array.placed["pitch_x"] * 1000)
-    assert len({round(b - a) for a, b in zip(ys, ys[1:])}) == 1
+    assert {round(b - a) for a, b in zip(ys, ys[1:])} == {round(array.placed["pitch_y"] * 1000)}
+
+
+def test_units_keep_the_kit_spacing(array):
+    import klayout.db as db
+    drawing = array.draw()
+    mim = db.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(36, 0)))
+    top = db.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(126, 0))).merged()
+    print(f"MIM {mim.count()} plates, TopMetal1 {top.count()} pieces")
+    assert mim.space_check(600).is_empty()
+    assert top.space_check(1640).is_empty()
+    assert top.count() == mim.count()
 
 
 # Fields
