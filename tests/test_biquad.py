@@ -43,8 +43,8 @@ def test_integrators_close_on_the_inverting_inputs(section):
     parts = instances(section.spice())
     assert parts["Xoa1"][:4] == ["s1n", "s1p", "bpp", "bpn"]
     assert parts["Xoa2"][:4] == ["s2n", "s2p", "lpp", "lpn"]
-    assert parts["XC1"][:4] == ["l1p", "bpp", "l1n", "bpn"]
-    assert parts["XC2"][:4] == ["l2p", "lpp", "l2n", "lpn"]
+    assert parts["XC1"][:4] == ["s1p", "l1p", "s1n", "l1n"]
+    assert parts["XC2"][:4] == ["s2p", "l2p", "s2n", "l2n"]
 
 
 def test_only_cells_and_kit_devices_without_multiplier(section):
@@ -72,11 +72,11 @@ def test_branches_hold_the_section_leads_and_arrays(section):
     print(text)
     assert ".subckt branch_c1 bpp bpn s1p s1n vss" in text
     assert ".subckt branch_c2 lpp lpn s2p s2n vss" in text
-    assert "XC1 l1p bpp l1n bpn vss caparray_c1" in text
-    assert "XC2 l2p lpp l2n lpn vss caparray_c2" in text
+    assert "XC1 s1p l1p s1n l1n vss caparray_c1" in text
+    assert "XC2 s2p l2p s2n l2n vss caparray_c2" in text
     first, second = section.lead1_length * 1e6, section.lead2_length * 1e6
-    assert f"XRL1p_0 l1p s1p vss rppd w=2u l={first:.4g}u b=0" in text
-    assert f"XRL2n_0 l2n s2n vss rppd w=2u l={second:.4g}u b=0" in text
+    assert f"XRL1p_0 bpp l1p vss rppd w=2u l={first:.4g}u b=0" in text
+    assert f"XRL2n_0 lpn l2n vss rppd w=2u l={second:.4g}u b=0" in text
 
 
 def test_branches_follow_the_leads():

@@ -68,12 +68,10 @@ class Biquad(units.Checked):
             lines.append(_instance(f"X{name}", {"top": driven, "sum": summing, "b0": "b0", "b1": "b1",
                                                 "b2": "b2", "vdd": "vdd", "vss": "vss"}, resistor))
 
-        # Integrating capacitors, bottom plate on the op-amp output and top plate on the lead.
-        # The lead sits on the summing node's side, so the plate capacitance under the bottom
-        # plates loads the output and does not lengthen the lead's time constant.
-        lines.append(_instance("XC1", {"top_p": "l1p", "bottom_p": "bpp", "top_n": "l1n", "bottom_n": "bpn",
+        # Integrating capacitors, top plate on the summing node
+        lines.append(_instance("XC1", {"top_p": "s1p", "bottom_p": "l1p", "top_n": "s1n", "bottom_n": "l1n",
                                        "vss": "vss"}, c1))
-        lines.append(_instance("XC2", {"top_p": "l2p", "bottom_p": "lpp", "top_n": "l2n", "bottom_n": "lpn",
+        lines.append(_instance("XC2", {"top_p": "s2p", "bottom_p": "l2p", "top_n": "s2n", "bottom_n": "l2n",
                                        "vss": "vss"}, c2))
         return lines
 
@@ -81,8 +79,8 @@ class Biquad(units.Checked):
         one = (round(self.lead1_width * 1e6, 3), round(self.lead1_length * 1e6, 3))
         two = (round(self.lead2_width * 1e6, 3), round(self.lead2_length * 1e6, 3))
         return [
-            Resistor("RL1p", 1, *one, "l1p", "s1p"), Resistor("RL1n", 1, *one, "l1n", "s1n"),
-            Resistor("RL2p", 1, *two, "l2p", "s2p"), Resistor("RL2n", 1, *two, "l2n", "s2n"),
+            Resistor("RL1p", 1, *one, "bpp", "l1p"), Resistor("RL1n", 1, *one, "bpn", "l1n"),
+            Resistor("RL2p", 1, *two, "lpp", "l2p"), Resistor("RL2n", 1, *two, "lpn", "l2n"),
         ]
 
     def branches(self):
