@@ -63,7 +63,31 @@ The primitive names its groups a and b (`top_a`, `bottom_a`, `top_b`, `bottom_b`
 
 ## In the section
 
-The bottom plates face the op-amp outputs and the top plates sit on the inner node of the phase lead. The lead runs from that node to the summing node (C1 from bpp to l1p, lead RL1p from l1p to s1p, and the same for C2 with lpp, l2p and s2p). The plate capacitance under the bottom plates then loads the op-amp output and does not lengthen the lead's time constant. The series lead and capacitor have the same impedance in either order, so the lead sizes are kept. `benches/branches.inc` is written from `wintab.blocks.biquad` with `python -m wintab.blocks.biquad`.
+Each top plate sits on a summing node, and each bottom plate on the inner node of the phase lead (C1 from s1p to l1p and lead RL1p from l1p to bpp, and the same for C2 with s2p, l2p and lpp). The bottom plate's wiring capacitance therefore lies on the inner node, where it lengthens the lead's time constant from RL C to RL (C + Cb). For a differential signal Cb is the capacitance to vss, plus twice that to the other bottom plate, plus that to the other side's top plate.
+
+| array | Cb, p side | Cb, n side | C a side, schematic | longer time constant |
+| --- | --- | --- | --- | --- |
+| caparray_c1 | 237 fF | 239 fF | 2,055 fF | 11.5% |
+| caparray_c2 | 113 fF | 115 fF | 1,214 fF | 9.3% |
+
+Moving the lead between the summing node and the top plate was drawn and benched, so that the bottom plates face the op-amp outputs. The top plate's own wiring (67 fF to vss and 32.5 fF to the other top plate in C1, 140 fF for a differential signal) then lies on the inner node instead, and the bottom plate's loads the output directly. The phase margins got worse, so the lead stays on the output side.
+
+| configuration, extracted cells | oa1_pm at fast | oa2_pm at fast_mos_slow_rc |
+| --- | --- | --- |
+| earlier arrays, lead on the output side (the pending list) | 46.2° | 54.2° |
+| new arrays, lead on the output side | 49.0° | 54.8° |
+| new arrays, lead on the summing-node side | 46.5° | 52.9° |
+
+The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration.
+
+The leads are centred on the schematic's pole Q by `wintab.design.filter`, and the schematic holds no plate capacitance. The model there gives a pole Q of 1.283 at tt with the drawn leads and 1.250 with the time constant 11.5% longer. To keep the schematic's time constant with the extracted plates, the leads must be shorter in proportion, R C / (C + Cb) with the schematic's C.
+
+| lead | drawn | sized with Cb | resistance at tt, drawn and sized |
+| --- | --- | --- | --- |
+| RL1p, RL1n | 1.90 µm | 1.68 µm | 279.8 and 251 Ω |
+| RL2p, RL2n | 3.41 µm | 3.10 µm | 474.4 and 434 Ω |
+
+The generator still draws 1.90 µm and 3.41 µm. The sized lengths hold only for the extracted section, and the same lengths on the schematic would raise its pole Q by about 2.5%, so they belong in the centring of `wintab.design.filter` together with the plate capacitance, and not in the generator alone.
 
 ## Using the generator
 
