@@ -254,3 +254,11 @@ def test_swaps_keep_the_grid_centroid():
     assert centre_of(grid, 0) == pytest.approx(centre_of(grid, 1))
     with pytest.raises(CmimArrayError, match="mirrored"):
         cmim_array.placement(5, 7, (22, 13), mirrored[:-1])
+
+
+def test_a_unit_too_short_for_its_tracks():
+    small = CmimArray(unit=10e-15, group_a=4, group_b=4, rows=2, columns=4, dummies=False)
+    print(f"{small.w} x {small.l} um unit")
+    with pytest.raises(CmimArrayError, match="no room under it"):
+        small.draw()
+    CmimArray(unit=20e-15, group_a=4, group_b=4, rows=2, columns=4, dummies=False).draw()

@@ -301,6 +301,9 @@ class CmimArray(units.Checked):
         # Column and row edges
         column_widths = [cells[width, lengths[0]][1]["footprint"].width() for width in widths]
         row_heights = [cells[widths[0], length][1]["footprint"].height() for length in lengths]
+        if cells[self.w, self.l][1]["footprint"].height() + ROW_GAP < len(unit_tracks) * TRACK_PITCH:
+            raise CmimArrayError(f"{self.name}: a unit {self.l} um long leaves no room under it for "
+                                 f"{len(unit_tracks)} tracks")
         ring_left = RING_MARGIN
         stack_x = ring_left + RING_WIDTH // 2
         left_trunks = {bottoms[0]: ring_left + RING_WIDTH + TRUNK_CLEARANCE + TRUNK_WIDTH // 2}
