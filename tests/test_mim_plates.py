@@ -44,21 +44,12 @@ def edited(source, target, change):
     return target
 
 
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
 # Layout
 
 def test_drawn_array_reads_exact(drawn, capsys):
     array, path = drawn
     assert mim_plates.main([f"x={path}:2:{array.w}:{array.l}"]) == 0
-    values = figures(capsys)
+    values = figures_from(capsys.readouterr().out)
     print(values)
     assert values == {"x_plate_area_pct": 0.0, "x_plate_perimeter_pct": 0.0, "x_plate_capacitance_pct": 0.0}
 
