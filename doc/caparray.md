@@ -118,19 +118,19 @@ The grid must hold exactly the units, plus the centre cell when no group is odd.
 
 ## Results
 
-Every figure is from `signoff sim signoff/biquad.toml caparray --corner NAME --samples 0` on the extracted netlists (C extraction). The crossings were not run with the new arrays. On the earlier drawing each crossing read within 0.002% of slow or fast, because an array sees only the MIM corner and temperature.
+Every figure is from `signoff sim signoff/biquad.toml caparray --corner NAME --samples 0` on the extracted netlists (C extraction). An array sees only the MIM corner and temperature, so each crossing reads within 0.001% of slow or fast.
 
-| figure (%) | limit | tt | slow | fast |
-| --- | --- | --- | --- | --- |
-| cap_c1_error_pct | 1 | 1.480 | 1.346 | 1.642 |
-| cap_c2_error_pct | 1 | 1.496 | 1.361 | 1.660 |
-| cap_q_error_pct | 0.5 | 0.0079 | 0.0072 | 0.0088 |
-| cap_c1_mismatch_pct | 0.5 | 0.051 | 0.047 | 0.057 |
-| cap_c2_mismatch_pct | 0.5 | 0.054 | 0.049 | 0.060 |
-| cap_miller_oa1_error_pct | 2 | 1.181 | 1.075 | 1.311 |
-| cap_miller_oa2_error_pct | 2 | 1.151 | 1.047 | 1.278 |
-| cap_miller_oa1_mismatch_pct | | 0.129 | 0.117 | 0.143 |
-| cap_miller_oa2_mismatch_pct | | 0.126 | 0.115 | 0.139 |
+| figure (%) | limit | tt | slow | fast | slow_cold | fast_hot_low | slow_mos_fast_rc | fast_mos_slow_rc |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cap_c1_error_pct | 1 | 1.480 | 1.346 | 1.642 | 1.347 | 1.641 | 1.641 | 1.347 |
+| cap_c2_error_pct | 1 | 1.496 | 1.361 | 1.660 | 1.362 | 1.659 | 1.659 | 1.362 |
+| cap_q_error_pct | 0.5 | 0.0079 | 0.0072 | 0.0088 | 0.0072 | 0.0088 | 0.0088 | 0.0072 |
+| cap_c1_mismatch_pct | 0.5 | 0.051 | 0.047 | 0.057 | 0.047 | 0.057 | 0.057 | 0.047 |
+| cap_c2_mismatch_pct | 0.5 | 0.054 | 0.049 | 0.060 | 0.049 | 0.060 | 0.060 | 0.049 |
+| cap_miller_oa1_error_pct | 2 | 1.181 | 1.075 | 1.311 | 1.075 | 1.310 | 1.310 | 1.075 |
+| cap_miller_oa2_error_pct | 2 | 1.151 | 1.047 | 1.278 | 1.048 | 1.277 | 1.277 | 1.048 |
+| cap_miller_oa1_mismatch_pct | | 0.129 | 0.117 | 0.143 | 0.117 | 0.142 | 0.142 | 0.117 |
+| cap_miller_oa2_mismatch_pct | | 0.126 | 0.115 | 0.139 | 0.115 | 0.139 | 0.139 | 0.115 |
 
 cap_c1_plates and cap_c2_plates read 0 at every corner (`signoff sim signoff/biquad.toml mim_plates_c1` and `mim_plates_c2`). cap_c1_error_pct and cap_c2_error_pct are not met and stand in the pending list with a tool reason. The earlier drawing read 1.535% and 1.556% at tt.
 
