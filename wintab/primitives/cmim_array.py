@@ -170,6 +170,25 @@ def placement(rows, columns, counts, mirrored=None):
                 if swapped:
                     break
 
+    # Swap pairs of like columns between the groups while fewer unlike neighbours remain. Every
+    # pair mirrors through the centre and keeps its mirrored shift, so neither centroid moves.
+    like = (lambda first, second: mirrored[first[1]] == mirrored[second[1]]) if mirrored else (lambda *_: True)
+    swapped = True
+    while swapped:
+        swapped = False
+        current = _boundary(grid)
+        for first in [cell for cell in pairs if grid[cell[0]][cell[1]] == 0]:
+            for second in [cell for cell in pairs if grid[cell[0]][cell[1]] == 1]:
+                if not like(first, second):
+                    continue
+                _swap(grid, first, second)
+                if _boundary(grid) < current:
+                    swapped = True
+                    break
+                _swap(grid, first, second)
+            if swapped:
+                break
+
     # Check the result
     placed = [sum(line.count(group) for line in grid) for group in (0, 1)]
     if placed != list(counts) or centroid(grid, 0) != centroid(grid, 1):
@@ -184,6 +203,20 @@ def _shift(grid, mirrored, counts):
             if value is not None:
                 sums[value] += 1 if mirrored[column] else -1
     return abs(sums[0] / counts[0] - sums[1] / counts[1])
+
+
+def _boundary(grid):
+    """Neighbours of unlike groups, a row above another counted as 3 and side by side as 2."""
+    total = 0
+    for row, line in enumerate(grid):
+        for column, value in enumerate(line):
+            if value is None:
+                continue
+            if column + 1 < len(line) and line[column + 1] not in (None, value):
+                total += 2
+            if row + 1 < len(grid) and grid[row + 1][column] not in (None, value):
+                total += 3
+    return total
 
 
 def _swap(grid, first, second):
