@@ -262,3 +262,19 @@ def test_a_unit_too_short_for_its_tracks():
     with pytest.raises(CmimArrayError, match="no room under it"):
         small.draw()
     CmimArray(unit=20e-15, group_a=4, group_b=4, rows=2, columns=4, dummies=False).draw()
+
+
+@pytest.mark.parametrize("rows, columns, counts", [(5, 9, (22, 22)), (3, 9, (13, 13)), (5, 7, (22, 13))])
+def test_sides_are_clustered(rows, columns, counts):
+    mirrored = [column % 2 == 1 for column in range(columns)]
+    grid = cmim_array.placement(rows, columns, counts, mirrored)
+    unlike = sum(1 for row in range(rows) for column in range(columns - 1)
+                 if None not in (grid[row][column], grid[row][column + 1])
+                 and grid[row][column] != grid[row][column + 1])
+    unlike += sum(1 for row in range(rows - 1) for column in range(columns)
+                  if None not in (grid[row][column], grid[row + 1][column])
+                  and grid[row][column] != grid[row + 1][column])
+    neighbours = rows * (columns - 1) + (rows - 1) * columns
+    print(f"{rows} x {columns} for {counts}: {unlike} unlike neighbours of {neighbours}")
+    assert unlike <= neighbours / 3
+    assert centre_of(grid, 0) == pytest.approx(centre_of(grid, 1))
