@@ -26,7 +26,26 @@ Each unit is the kit's cmim PCell (`wintab.mimcap`). The top plate is led out on
 
 Units of the two groups are placed in pairs that mirror through the centre of the array, so each group's centroid lies on the centre. A group with an odd count takes the centre cell. When both groups are odd (C2, 13 and 13) the centre cell is an inner dummy and each group takes one triple of cells whose offsets from the centre add up to zero. Pairs are spread over the grid in proportion to the group counts.
 
-Every other column is drawn mirrored, so neighbouring units face top pad to top pad or bottom pad to bottom pad, and no unit's lead-out couples to its neighbour's bottom plate. Mirroring shifts the MIM within the pitch, so the generator swaps pairs between the groups until the mirrored columns are shared evenly. The drawn MIM centroids of both sides coincide exactly in every section array. In the default 22 and 13 array they are 0.09 µm apart, the best that those counts allow.
+Every other column is drawn mirrored, so neighbouring units face top pad to top pad or bottom pad to bottom pad, and no unit's lead-out couples to its neighbour's bottom plate. Mirroring shifts the MIM within the pitch, so the generator swaps pairs between the groups until the mirrored columns are shared evenly. 
+Last, pairs are swapped between the groups, only between columns of the same mirroring, as long as the number of unlike neighbours falls (a unit above another counts 3, side by side 2). The TopMetal1 plates of neighbouring units couple their top plates, and a checkerboard made nearly every neighbour a p and n pair. Each side now gathers in two opposite corners of the grid. Every pair still mirrors through the centre, so linear gradients still cancel, and the swaps keep each pair's mirrored shift. The drawn MIM centroids of both sides coincide exactly in every section array. In the default 22 and 13 array they are 0.09 µm apart, the best that those counts allow.
+
+```
+caparray_c1         caparray_c2
+BBBBBAAAA           BBBABBAAA
+BBBBBAAAA           AABB.BAAA
+AAAB.BAAA           AAAABBBBB
+AAAABBBBB
+AAAABBBBB
+```
+
+A is the p side, B the n side and the dot the inner dummy, without the ring.
+
+| placement of C1 | top_p to top_n | top_p to vss | cap_c1_error_pct at tt | cap_q_error_pct at tt | oa1_pm at fast |
+| --- | --- | --- | --- | --- | --- |
+| checkerboard | 32.5 fF | 66.9 fF | 1.480% | 0.008% | 49.0° |
+| clustered | 7.7 fF | 58.4 fF | 1.589% | 0.041% | 50.3° |
+
+Units of one side next to each other couple top plate to bottom plate, which adds to the side's capacitance, so the clustered arrays read about 0.1% higher against their kit units.
 
 ## Spacing
 
@@ -39,7 +58,7 @@ The kit's MIM spacing rule (MIM.b) is 0.60 µm, but two units of different nets 
 | column pitch | 12.015 µm | unit footprint 10.315 µm plus the gap |
 | row pitch | 9.44 µm | unit footprint 9.04 µm plus the gap |
 
-A gap of 0.30 µm where bottom pads face each other was also drawn. It brought bottom_p to bottom_n in C1 from 74 to 94 fF and left the top-plate figures as they were, so every column gap is 1.70 µm and the columns stay on one pitch.
+A gap of 0.30 µm where bottom pads face each other was also drawn. With the checkerboard placement it brought bottom_p to bottom_n in C1 from 74 to 94 fF and left the top-plate figures as they were, so every column gap is 1.70 µm and the columns stay on one pitch.
 
 ## Dummy ring
 
@@ -67,27 +86,28 @@ Each top plate sits on a summing node, and each bottom plate on the inner node o
 
 | array | Cb, p side | Cb, n side | C a side, schematic | longer time constant |
 | --- | --- | --- | --- | --- |
-| caparray_c1 | 237 fF | 239 fF | 2,055 fF | 11.5% |
-| caparray_c2 | 113 fF | 115 fF | 1,214 fF | 9.3% |
+| caparray_c1 | 138 fF | 140 fF | 2,055 fF | 6.8% |
+| caparray_c2 | 97 fF | 99 fF | 1,214 fF | 8.2% |
 
-Moving the lead between the summing node and the top plate was drawn and benched, so that the bottom plates face the op-amp outputs. The top plate's own wiring (67 fF to vss and 32.5 fF to the other top plate in C1, 140 fF for a differential signal) then lies on the inner node instead, and the bottom plate's loads the output directly. The phase margins got worse, so the lead stays on the output side.
+Moving the lead between the summing node and the top plate was drawn and benched with the checkerboard arrays, so that the bottom plates faced the op-amp outputs. The top plate's own wiring (67 fF to vss and 32.5 fF to the other top plate in C1 then, 140 fF for a differential signal) lay on the inner node instead, and the bottom plate's loaded the output directly. Both phase margins fell by about 2°, so the lead stays on the output side.
 
 | configuration, extracted cells | oa1_pm at fast | oa2_pm at fast_mos_slow_rc |
 | --- | --- | --- |
 | earlier arrays, lead on the output side (the pending list) | 46.2° | 54.2° |
-| new arrays, lead on the output side | 49.0° | 54.8° |
-| new arrays, lead on the summing-node side | 46.5° | 52.9° |
+| checkerboard arrays, lead on the output side | 49.0° | 54.8° |
+| checkerboard arrays, lead on the summing-node side | 46.5° | 52.9° |
+| clustered arrays, lead on the output side (as drawn) | 50.3° | 54.9° |
 
 The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration.
 
-The leads are centred on the schematic's pole Q by `wintab.design.filter`, and the schematic holds no plate capacitance. The model there gives a pole Q of 1.283 at tt with the drawn leads and 1.250 with the time constant 11.5% longer. To keep the schematic's time constant with the extracted plates, the leads must be shorter in proportion, R C / (C + Cb) with the schematic's C.
+The leads are centred on the schematic's pole Q by `wintab.design.filter`, and the schematic holds no plate capacitance. The model there gives a pole Q of 1.283 at tt with the drawn leads and 1.263 with the time constant 6.8% longer. To keep the schematic's time constant with the extracted plates, the leads must be shorter in proportion, R C / (C + Cb) with the schematic's C.
 
 | lead | drawn | sized with Cb | resistance at tt, drawn and sized |
 | --- | --- | --- | --- |
-| RL1p, RL1n | 1.90 µm | 1.68 µm | 279.8 and 251 Ω |
-| RL2p, RL2n | 3.41 µm | 3.10 µm | 474.4 and 434 Ω |
+| RL1p, RL1n | 1.90 µm | 1.76 µm | 279.8 and 261.9 Ω |
+| RL2p, RL2n | 3.41 µm | 3.13 µm | 474.4 and 438.5 Ω |
 
-The generator still draws 1.90 µm and 3.41 µm. The sized lengths hold only for the extracted section, and the same lengths on the schematic would raise its pole Q by about 2.5%, so they belong in the centring of `wintab.design.filter` together with the plate capacitance, and not in the generator alone.
+The generator still draws 1.90 µm and 3.41 µm. The sized lengths hold only for the extracted section, and the same lengths on the schematic would raise its pole Q by about 1.6%, so they belong in the centring of `wintab.design.filter` together with the plate capacitance, and not in the generator alone.
 
 ## Using the generator
 
@@ -122,11 +142,11 @@ Every figure is from `signoff sim signoff/biquad.toml caparray --corner NAME --s
 
 | figure (%) | limit | tt | slow | fast | slow_cold | fast_hot_low | slow_mos_fast_rc | fast_mos_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cap_c1_error_pct | 1 | 1.480 | 1.346 | 1.642 | 1.347 | 1.641 | 1.641 | 1.347 |
-| cap_c2_error_pct | 1 | 1.496 | 1.361 | 1.660 | 1.362 | 1.659 | 1.659 | 1.362 |
-| cap_q_error_pct | 0.5 | 0.0079 | 0.0072 | 0.0088 | 0.0072 | 0.0088 | 0.0088 | 0.0072 |
-| cap_c1_mismatch_pct | 0.5 | 0.051 | 0.047 | 0.057 | 0.047 | 0.057 | 0.057 | 0.047 |
-| cap_c2_mismatch_pct | 0.5 | 0.054 | 0.049 | 0.060 | 0.049 | 0.060 | 0.060 | 0.049 |
+| cap_c1_error_pct | 1 | 1.589 | 1.445 | 1.763 | 1.446 | 1.762 | 1.762 | 1.446 |
+| cap_c2_error_pct | 1 | 1.514 | 1.377 | 1.680 | 1.378 | 1.679 | 1.679 | 1.378 |
+| cap_q_error_pct | 0.5 | 0.041 | 0.038 | 0.046 | 0.038 | 0.046 | 0.046 | 0.038 |
+| cap_c1_mismatch_pct | 0.5 | 0.061 | 0.056 | 0.067 | 0.056 | 0.067 | 0.067 | 0.056 |
+| cap_c2_mismatch_pct | 0.5 | 0.070 | 0.064 | 0.077 | 0.064 | 0.077 | 0.077 | 0.064 |
 | cap_miller_oa1_error_pct | 2 | 1.181 | 1.075 | 1.311 | 1.075 | 1.310 | 1.310 | 1.075 |
 | cap_miller_oa2_error_pct | 2 | 1.151 | 1.047 | 1.278 | 1.048 | 1.277 | 1.277 | 1.048 |
 | cap_miller_oa1_mismatch_pct | | 0.129 | 0.117 | 0.143 | 0.117 | 0.142 | 0.142 | 0.117 |
@@ -140,18 +160,18 @@ The table gives the wiring capacitance that Magic extracts in each array between
 
 | pair | C1 before | C1 now | C2 before | C2 now | Miller OA1 before | Miller OA1 now | Miller OA2 before | Miller OA2 now |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| top_p to vss | 157.2 | 66.9 | 110.2 | 42.3 | 20.3 | 10.6 | 20.4 | 10.6 |
-| top_n to vss | 160.0 | 69.4 | 112.8 | 45.3 | 21.3 | 11.0 | 21.4 | 11.0 |
-| top_p to top_n | 150.6 | 32.5 | 98.0 | 10.7 | 19.9 | 5.0 | 19.9 | 4.8 |
-| bottom_p to vss | 168.9 | 81.2 | 116.6 | 53.2 | 27.1 | 15.6 | 27.3 | 15.7 |
-| bottom_n to vss | 171.9 | 83.4 | 119.3 | 55.5 | 28.1 | 15.4 | 28.3 | 15.6 |
-| bottom_p to bottom_n | 142.9 | 73.8 | 92.5 | 28.1 | 21.0 | 11.1 | 21.2 | 11.2 |
-| top_p to bottom_p | 31.5 | 29.3 | 18.9 | 17.5 | 6.4 | 5.6 | 6.3 | 5.5 |
-| top_n to bottom_n | 31.3 | 30.4 | 18.6 | 18.2 | 6.2 | 6.3 | 6.1 | 6.2 |
-| top_p to bottom_n | 4.0 | 7.5 | 2.1 | 3.5 | 1.3 | 2.2 | 1.3 | 2.2 |
-| top_n to bottom_p | 3.9 | 8.3 | 2.1 | 4.0 | 0.7 | 2.1 | 0.7 | 2.1 |
+| top_p to vss | 157.2 | 58.4 | 110.2 | 38.0 | 20.3 | 10.6 | 20.4 | 10.6 |
+| top_n to vss | 160.0 | 61.2 | 112.8 | 41.4 | 21.3 | 11.0 | 21.4 | 11.0 |
+| top_p to top_n | 150.6 | 7.7 | 98.0 | 7.5 | 19.9 | 5.0 | 19.9 | 4.8 |
+| bottom_p to vss | 168.9 | 79.3 | 116.6 | 52.2 | 27.1 | 15.6 | 27.3 | 15.7 |
+| bottom_n to vss | 171.9 | 81.4 | 119.3 | 54.4 | 28.1 | 15.4 | 28.3 | 15.6 |
+| bottom_p to bottom_n | 142.9 | 27.6 | 92.5 | 21.1 | 21.0 | 11.1 | 21.2 | 11.2 |
+| top_p to bottom_p | 31.5 | 31.4 | 18.9 | 17.5 | 6.4 | 5.6 | 6.3 | 5.5 |
+| top_n to bottom_n | 31.3 | 32.6 | 18.6 | 18.4 | 6.2 | 6.3 | 6.1 | 6.2 |
+| top_p to bottom_n | 4.0 | 3.6 | 2.1 | 2.6 | 1.3 | 2.2 | 1.3 | 2.2 |
+| top_n to bottom_p | 3.9 | 3.7 | 2.1 | 2.6 | 0.7 | 2.1 | 0.7 | 2.1 |
 
-Each top plate of C1 now carries about 0.13 pF of wiring for a differential signal (67 fF to vss plus twice the 32.5 fF to the other top plate), where the earlier drawing carried about 0.46 pF. Most of the remaining top_p to top_n coupling is between the TopMetal1 plates of neighbouring units of the two sides, which the common-centroid placement makes frequent.
+Each top plate of C1 now carries about 74 fF of wiring for a differential signal (58 fF to vss plus twice the 7.7 fF to the other top plate), where the earlier drawing carried about 0.46 pF. The Miller arrays are drawn by the same generator and took the same wiring, but their 2 × 4 grid gives the clustering no like columns to swap.
 
 ## Extraction of the perimeter
 
@@ -168,7 +188,7 @@ Magic extracts each MIM as a cap_cmim of its drawn w and l, which the kit model 
 
 The extracted excess follows the edges and not the area. The 2 × 2 plate holds four times the unit's area and reads 1.66 times its excess. The 4 × 1 plate keeps the unit's lead-out and adds 47.0 µm of top and bottom edge, and its excess rises by 0.795 fF, which is 0.0169 fF per µm of edge. That is the fringe from the edge of the TopMetal1 plate to the Metal5 rim around the MIM, 42% of the model's 40 aF/µm. The kit model was fitted on the device as the PCell draws it, so its perimeter term already holds this fringe, and the extraction counts it a second time. For one unit the double count is 0.0169 × 31.35 µm = 0.53 fF, or 0.57% of 93.39 fF (0.63% at fast). The 1 × 4 plate adds 47.0 µm of side edge and 1.877 fF, because the lead-out's Metal4 pad grows with the plate there.
 
-In the arrays the extracted wiring between each side's plates is 1.33 fF per unit in C1 (29.3 fF over 22 units) and 1.35 fF in C2. Without the double count the arrays would read about 0.9% high at tt and 1.0% at fast. The rest, about 0.8 fF per unit, is each unit's own lead-out (island, strip and pad) and the array wiring.
+In the arrays the extracted wiring between each side's plates is 1.43 fF per unit in C1 (31.4 fF over 22 units) and 1.35 fF in C2. Without the double count C1 would read 1.02% high at tt and 1.13% at fast, and C2 0.94% and 1.05%, so the arrays would still miss the 1% row at fast. The rest, about 0.8 to 0.9 fF per unit, is each unit's own lead-out (island, strip and pad), its neighbours of the same side and the array wiring.
 
 The two error rows therefore stay pending with a tool reason. The own check `wintab.checks.mim_plates` stands in for them. It traces each MIM plate of the drawn GDS to its top and bottom net, sums the plate area and perimeter of each side, does the same for the cap_cmim devices of the extracted netlist, and compares both with the unit count through the model's two terms. The worse side of the worse source is the figure, in % of N units, held to 1% by cap_c1_plates and cap_c2_plates. A missing or unreadable layout or netlist, a plate on no labelled net, a plate whose plates lie on two sides and a side with no plate all fail. You can run it alone:
 
