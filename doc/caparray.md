@@ -26,7 +26,8 @@ Each unit is the kit's cmim PCell (`wintab.mimcap`). The top plate is led out on
 
 Units of the two groups are placed in pairs that mirror through the centre of the array, so each group's centroid lies on the centre. A group with an odd count takes the centre cell. When both groups are odd (C2, 13 and 13) the centre cell is an inner dummy and each group takes one triple of cells whose offsets from the centre add up to zero. Pairs are spread over the grid in proportion to the group counts.
 
-Every other column is drawn mirrored, so neighbouring units face top pad to top pad or bottom pad to bottom pad, and no unit's lead-out couples to its neighbour's bottom plate. Mirroring shifts the MIM within the pitch, so the generator swaps pairs between the groups until the mirrored columns are shared evenly. 
+Every other column is drawn mirrored, so neighbouring units face top pad to top pad or bottom pad to bottom pad, and no unit's lead-out couples to its neighbour's bottom plate. Mirroring shifts the MIM within the pitch, so the generator swaps pairs between the groups until the mirrored columns are shared evenly.
+
 Last, pairs are swapped between the groups, only between columns of the same mirroring, as long as the number of unlike neighbours falls (a unit above another counts 3, side by side 2). The TopMetal1 plates of neighbouring units couple their top plates, and a checkerboard made nearly every neighbour a p and n pair. Each side now gathers in two opposite corners of the grid. Every pair still mirrors through the centre, so linear gradients still cancel, and the swaps keep each pair's mirrored shift. The drawn MIM centroids of both sides coincide exactly in every section array. In the default 22 and 13 array they are 0.09 µm apart, the best that those counts allow.
 
 ```
