@@ -3,7 +3,7 @@
 import dataclasses
 import math
 
-from wintab import floorplan, units
+from wintab import dense, units
 from wintab.devices import Mim, Mos, Resistor
 from wintab.primitives.mirror import Branch, Mirror
 
@@ -174,8 +174,7 @@ class Bias(units.Checked):
     # The capacitors sit over the mirrors, where their bottom plates on vdd and vss screen the rows
     def draw(self):
         parts = {part.name: part for part in self.devices()}
-        drawing, self.pins = floorplan.draw_rows(self.name, parts, self.floorplan(), self.ports,
-                                                 capacitors_over=True)
+        drawing, self.pins = dense.draw_rows(self.name, parts, self.floorplan(), self.ports)
         return drawing
 
 
