@@ -63,7 +63,7 @@ The inversion level of MPR sets how the Vsg/R current moves over the corners. On
 
 ## Layout
 
-The cell is 49.5 µm × 65.8 µm (3,255 µm²) and is drawn with `wintab.floorplan.draw_rows` in six bands, bottom to top:
+The cell is 49.5 µm × 48.4 µm (2,396 µm²) and is drawn with `wintab.dense.draw_rows` in six bands, bottom to top:
 
 | band | contents |
 | --- | --- |
@@ -74,15 +74,27 @@ The cell is 49.5 µm × 65.8 µm (3,255 µm²) and is drawn with `wintab.floorpl
 | 5 | RSU, R2, RS and RB |
 | 6 | PMOS mirror, MPR, MPA and MPB in one n-well ring on vdd |
 
-A routing channel of Metal3 tracks lies above each band, and Metal4 trunks join the channels. CSU and CC lie over bands 1 to 3, because MIM sits between Metal5 and TopMetal1 and leaves the devices and the Metal1 to Metal4 wiring free below it. Their bottom plates are on vdd and vss, so they screen the mirrors from the top plates. Each plate is brought down to a Metal4 pad beside the capacitor and taken up to the top channel, and the trunks keep clear of those pads. The n-well band is placed last because a well band at the top needs no gap above it.
+Each band's Metal3 tracks start 0.45 µm above the band's lower edge and run over its devices at the 0.48 µm track pitch. A band grows past its devices only where it has more nets than the devices' height holds, which happens in band 3 (0.8 µm sinks, six nets). The Metal2 stubs go up or down from each pin to its track. A track is kept at least 0.45 µm from every pin of its own net, so that no stub falls under the 0.144 µm² Metal2 minimum area, and it may pass over the pins of other nets. The next band starts 0.9 µm above the devices or 0.45 µm above the last track, whichever is higher, which is the clearance the one-track channel gave before. Metal4 trunks join the bands.
+
+CSU and CC lie over bands 1 to 4, because MIM sits between Metal5 and TopMetal1 and leaves the devices and the Metal1 to Metal4 wiring free below it. Their bottom plates are on vdd and vss, so they screen the rows from the top plates. Each plate is brought down to a Metal4 pad beside the capacitor and taken up to the tracks of band 6, and the trunks keep clear of those pads. The n-well band is placed last because a well band at the top needs no gap above it.
 
 A ptap ring surrounds the cell and an ntap ring surrounds the n-well, so every device lies within the 20 µm of LU.b. Check the layout with:
 
 ```
-signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef --out /tmp/bias-run
+signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef --out /tmp/bias2-run
 ```
 
-DRC, LVS, PEX and LEF pass on the cell, and the run prints `bias.area_um2=3255.1`. The `bias_area` row holds the cell to 2,500 µm², which it misses by 30%. The first drawing was 7,510 µm², with the capacitors in a band of their own and each PMOS group in its own band. The remaining area is set by the 39 rppd segments (about 300 µm of 0.5 µm wide strip at a 1.7 µm pitch) and by a routing channel above every band, so a further cut needs a denser routing scheme rather than another order of the bands.
+DRC, LVS, PEX and LEF pass on the cell and on the ten other cells of that run, and the run prints `bias.area_um2=2396.3`, against the 2,500 µm² of the `bias_area` row.
+
+### Area attempts
+
+| drawing | size (µm) | area (µm²) |
+| --- | --- | --- |
+| first drawing, capacitors in a band of their own, each PMOS group in its own band | not recorded | 7,510 |
+| first compact drawing, six bands with a routing channel above each, capacitors over the mirrors | 49.5 × 65.8 | 3,255 |
+| second compact drawing, the same six bands with the tracks over the devices | 49.5 × 48.4 | 2,396 |
+
+The first compact drawing kept a channel of tracks above every band, which took about a third of the height, and no order of the bands brought it much under 3,100 µm². The second drawing keeps the devices, the rppd strings and the order of the bands as they were and moves only the tracks, which saves 17.4 µm of height. The rppd strings keep their 0.5 µm width and 1.7 µm pitch, so no resistor changes value. Band 5 still has free room above RB, and bands 4 and 5 could be merged if the cell must shrink again.
 
 ## Testbench
 
@@ -116,23 +128,27 @@ The rows are binding at tt, slow and fast. `bias_ibp` is also binding at slow_co
 
 ## Results
 
-On the extracted cell, from `signoff sim signoff/biquad.toml bias_startup --corner NAME --samples 0 --out /tmp/bias-sim` at each corner. Where the two outputs of a kind differ, both are given. The start-up branch current was the same after both ramps at every corner.
+On the extracted cell, from `signoff sim signoff/biquad.toml bias_startup --corner NAME --samples 0 --out /tmp/bias2-sim` at each corner. Where the two outputs of a kind differ, both are given. The start-up branch current was the same after both ramps at every corner.
 
 | corner | ibp (µA) | ibo (µA) | vcm / vdd | settled after 1 µs ramp (µs) | settled after 100 µs ramp (µs) | start-up branch (nA) | bias supply (µA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 24.27, 24.28 | 25.75, 25.74 | 0.2819 | 1.01 | 95.11 | 3.2 | 61.7 |
-| slow | 24.87, 24.89 | 22.58 | 0.2819 | 1.05 | 94.96 | 6.1 | 57.8 |
-| fast | 25.60, 25.62 | 27.31 | 0.2820 | 0.89 | 94.91 | 2.9 | 66.5 |
-| slow_cold | 13.74, 13.75 | 26.60 | 0.2818 | 1.31 | 96.31 | 1.8 | 50.6 |
-| fast_hot_low | 35.40, 35.42 | 21.92 | 0.2822 | 0.92 | 93.81 | 30 | 69.1 |
-| slow_mos_fast_rc | 30.20, 30.22 | 28.93 | 0.2823 | 0.97 | 94.96 | 6.4 | 72.1 |
-| fast_mos_slow_rc | 21.08, 21.10 | 21.64 | 0.2816 | 1.06 | 94.96 | 2.3 | 53.7 |
+| tt | 24.31, 24.33 | 25.76 | 0.2817 | 1.01 | 95.11 | 3.7 | 61.8 |
+| slow | 24.92, 24.93 | 22.60, 22.59 | 0.2817 | 1.04 | 94.96 | 6.7 | 57.8 |
+| fast | 25.66, 25.69 | 27.33, 27.32 | 0.2818 | 0.90 | 94.91 | 3.4 | 66.6 |
+| slow_cold | 13.77, 13.78 | 26.62, 26.61 | 0.2816 | 1.31 | 96.31 | 2.2 | 50.7 |
+| fast_hot_low | 35.47, 35.50 | 21.94, 21.93 | 0.2820 | 0.92 | 93.81 | 30 | 69.2 |
+| slow_mos_fast_rc | 30.26, 30.28 | 28.95 | 0.2821 | 0.97 | 94.96 | 7.1 | 72.1 |
+| fast_mos_slow_rc | 21.13, 21.15 | 21.66, 21.65 | 0.2814 | 1.07 | 94.96 | 2.7 | 53.8 |
 
-Every row holds at tt, slow and fast. Over the seven corners `ibo` spans 21.64 to 28.93 µA, 1.34 times, against the 1.3 of the architecture's section Bias and references. The crossings fast_mos_slow_rc and fast_hot_low fall under 22 µA, and slow_mos_fast_rc rises over 28.6 µA. `ibp` spans 2.6 times, from 13.7 µA at slow_cold to 35.4 µA at fast_hot_low, which is what a constant gm asks for with rppd and mobility at their extremes. It misses the 20 µA of the `bias_ibp` row at slow_cold, which the next section examines.
+Every row holds at tt, slow and fast. Over the seven corners `ibo` spans 21.65 to 28.95 µA, 1.34 times, against the 1.3 of the architecture's section Bias and references. The crossings fast_mos_slow_rc and fast_hot_low fall under 22 µA, and slow_mos_fast_rc rises over 28.6 µA. `ibp` spans 2.6 times, from 13.8 µA at slow_cold to 35.5 µA at fast_hot_low, which is what a constant gm asks for with rppd and mobility at their extremes. It misses the 20 µA of the `bias_ibp` row at slow_cold, which the next section examines.
 
-At slow_mos_fast_rc the op-amps draw about 30 × 30.2 + 44 × 28.9 = 2.18 mA of mirrored current, and the bias adds 0.07 mA. The section's supply row is judged by its own op bench.
+At slow_mos_fast_rc the op-amps draw about 30 × 30.3 + 44 × 29.0 = 2.18 mA of mirrored current, and the bias adds 0.07 mA. The section's supply row is judged by its own op bench.
 
-The extracted `vcm / vdd` figures sit 0.6% to 0.8% above 7/25, against exactly 0.2800 on the schematic, so the difference comes with the extracted wiring.
+The extracted `vcm / vdd` figures sit 0.5% to 0.8% above 7/25, against exactly 0.2800 on the schematic, so the difference comes with the extracted wiring.
+
+The start-up branch figure of the extracted cell is mostly wiring, not leakage. The bench reads it across RSU from the node `vpb`, and in the extracted netlist that node lies on the wires that carry MP1's 12.5 µA, so a few ohms of Metal3 between it and RSU's terminal add about 0.2 mV. On the schematic the same figure is 0.20 nA at tt (`signoff sim signoff/biquad.toml bias_startup --schematic --corner tt --samples 0`).
+
+The first compact drawing was run the same way. Against it, `ibp` is 0.2% higher at every corner and `ibo` is within 0.1%, `vcm / vdd` is 0.0002 lower, the settling times agree within the 10 ns and 50 ns time steps of the two runs, and the start-up figure is 0.4 to 0.7 nA higher, because the tracks now reach `vpb` by another path. The bias supply is within 0.1 µA. At tt the first compact drawing was run again and gave its recorded figures exactly.
 
 ## Constant-gm current at slow_cold
 
