@@ -3,7 +3,7 @@
 import dataclasses
 import math
 
-from wintab import gmid, layout, units
+from wintab import floorplan, gmid, units
 from wintab.devices import Mim, Mos, Resistor
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibp", "ibo", "vdd", "vss"]
@@ -252,122 +252,9 @@ class OpAmp(units.Checked):
         ]
 
     def draw(self):
-        drawing = layout.Drawing(self.name)
         parts = {part.name: part for part in self.devices()}
-        plan = self.floorplan()
-        placed = [name for _, row in plan for name in row]
-        missing = [name for name, part in parts.items()
-                   if not isinstance(part, Mim) and name not in placed]
-        if missing or len(set(placed)) != len(placed):
-            raise RuntimeError(f"{self.name}: floor plan misses {missing} or repeats a unit")
-
-        router = layout.Router(drawing)
-        left = 3.4
-        y = 1.6
-        wells = []
-        ring_nets = []
-        well_of_channel = []
-        previous_well = None
-        for band, (well, row) in enumerate(plan):
-            if well != previous_well:
-                if previous_well is not None:
-                    wells[-1]["top"] = y + 0.6
-                    y += 0.6 + 2.6
-                if well is not None:
-                    wells.append({"net": well, "bottom": y, "channels": []})
-                    y += 1.2
-                else:
-                    y += 0.6
-            previous_well = well
-
-            # Units left to right
-            x = left
-            pins = []
-            top = y
-            for name in row:
-                pin_list, part_top = parts[name].draw(drawing, x, y + 0.4)
-                pins += pin_list
-                top = max(top, part_top)
-                x += parts[name].width() + layout.DEVICE_GAP
-            extra = []
-            if band == len(plan) - 1:
-                extra = [net for part in parts.values() if isinstance(part, Mim)
-                         for net in (part.top, part.bottom)]
-            channel_top, _ = router.channel(top, pins, extra)
-            if well is not None:
-                wells[-1]["channels"].append(band)
-                wells[-1]["right"] = max(wells[-1].get("right", 0), x)
-            well_of_channel.append(well)
-            y = channel_top
-        if previous_well is not None:
-            wells[-1]["top"] = y + 0.6
-            y += 0.6
-
-        # Capacitors over the top channel
-        mim_band = y + 1.0
-        x = left
-        mim_pins = []
-        for part in parts.values():
-            if not isinstance(part, Mim):
-                continue
-            pins = part.draw(drawing, x, mim_band)
-            for net, box in ((part.top, pins.top), (part.bottom, pins.bottom)):
-                mim_pins.append((net, box))
-            x = pins.footprint.right + 2.0
-        mim_top = max([drawing.bbox().top, y])
-
-        # Tap rings
-        content_right = self._row_extent(parts, plan, left)
-        for well in wells:
-            well["left"] = left - 1.6
-            well["right"] = content_right + 0.6
-            for band in well["channels"]:
-                router.channels[band]["pins"].append(layout.Pin(well["net"], well["left"] + 0.18, 0, "stack"))
-        ring_left = 0.6
-        for band, entry in enumerate(router.channels):
-            if "vss" in entry["tracks"]:
-                entry["pins"].append(layout.Pin("vss", ring_left + 0.18, 0, "stack"))
-
-        # Capacitor pins dropped into the top channel
-        top_channel = router.channels[-1]
-        for net, box in mim_pins:
-            if net not in top_channel["tracks"]:
-                raise RuntimeError(f"{self.name}: capacitor net {net} has no track in the top channel")
-            top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
-        trunks, spans = router.finish()
-
-        for well in wells:
-            drawing.box("NWell", well["left"] - 0.24, well["bottom"] - 0.24,
-                        well["right"] + 0.24, well["top"] + 0.24)
-            layout.ring(drawing, well["left"], well["bottom"], well["right"], well["top"], "ntap")
-        right = max(drawing.bbox().right, content_right) + 1.6
-        top = max(mim_top, drawing.bbox().top) + 1.0
-        layout.ring(drawing, ring_left, 0.6, right, top, "ptap")
-        drawing.box("prBoundary", 0, 0, right + 0.6, top + 0.6)
-
-        # Port labels on the first track of each port
-        self.pins = {}
-        for port in self.ports:
-            for index, entry in enumerate(router.channels):
-                if port in entry["tracks"]:
-                    track_y = entry["tracks"][port]
-                    xs = spans[(index, port)]
-                    box = (min(xs) - 0.1, track_y - 0.1, min(xs) + 0.1, track_y + 0.1)
-                    drawing.label("Metal3", port, *box)
-                    self.pins[port] = ("Metal3", box)
-                    break
-            else:
-                raise RuntimeError(f"{self.name}: port {port} has no track")
+        drawing, self.pins = floorplan.draw_rows(self.name, parts, self.floorplan(), self.ports)
         return drawing
-
-    def _row_extent(self, parts, plan, left):
-        extent = left
-        for _, row in plan:
-            x = left
-            for name in row:
-                x += parts[name].width() + layout.DEVICE_GAP
-            extent = max(extent, x - layout.DEVICE_GAP)
-        return extent
 
 
 def oa1(cm_break=False):
