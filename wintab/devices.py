@@ -19,6 +19,10 @@ class Mos:
     g: str
     s: str
     b: str
+    lead: float = 0.55
+
+    # The gate via needs the strip pitch clear of the stubs beside it to sit over a finger
+    LEAD_FREE_LENGTH = 0.44
 
     @property
     def finger(self):
@@ -31,13 +35,17 @@ class Mos:
 
     def width(self):
         cell_width = self.ng * (self.l + 0.38) + 0.3
-        return 0.55 + cell_width
+        return self.lead + cell_width
 
     def draw(self, drawing, x, y):
         """Place with the left end of the strap at x and the bottom of Activ at y."""
         params = {"w": f"{self.w:.4g}u", "l": f"{self.l:.4g}u", "ng": str(self.ng)}
+        if self.lead not in (0, 0.55):
+            raise ValueError(f"{self.name}: lead is {self.lead} um, not 0 or 0.55")
+        if self.lead == 0 and self.l < self.LEAD_FREE_LENGTH:
+            raise ValueError(f"{self.name}: a gate via over a finger needs L {self.LEAD_FREE_LENGTH} um or more")
         cell = drawing.pcell(self.kind, params)
-        origin = x + 0.55
+        origin = x + self.lead
         drawing.place(cell, origin, y)
         strips = sorted(drawing.shapes_of(cell, "Metal1"), key=lambda item: item.left)
         strips = _distinct(strips)
@@ -56,9 +64,16 @@ class Mos:
             drawing.via(1, center, top - 0.145)
             pins.append(Pin(net, center, top - 0.145))
 
-        # Gate strap with contacts and one via at its left end
-        left = x
-        contacts = [x + 0.15] + [origin + gate.center().x for gate in gates]
+        # Gate strap with contacts and one via at its left end, or over the middle finger
+        centers = [origin + gate.center().x for gate in gates]
+        if self.lead:
+            left = x
+            contacts = [x + 0.15] + centers
+            gate_x = x + 0.15
+        else:
+            left = origin + gates[0].left
+            contacts = centers
+            gate_x = tech.snap(centers[len(centers) // 2])
         right = max(origin + gates[-1].right, contacts[-1] + 0.16)
         drawing.box("GatPoly", left, top + 0.14, right, top + 0.44)
         for gate in gates:
@@ -66,8 +81,8 @@ class Mos:
         for center in contacts:
             drawing.box("Cont", center - 0.08, top + 0.21, center + 0.08, top + 0.37)
         drawing.box("Metal1", left + 0.005, top + 0.19, right, top + 0.42)
-        drawing.via(1, x + 0.15, top + 0.305)
-        pins.append(Pin(self.g, x + 0.15, top + 0.305))
+        drawing.via(1, gate_x, top + 0.305)
+        pins.append(Pin(self.g, gate_x, top + 0.305))
         return pins, top + 0.44
 
 

@@ -1,87 +1,152 @@
 # Rows of parts with channels, wells and rings
 
-from wintab import layout
+from wintab import layout, tech
 from wintab.devices import Mim
 
 LEFT = 3.4
 RING_LEFT = 0.6
+SEGMENT_GAP = 2.6
+
+# Row spacing around the well rings, in um from the ring's outer edge
+SPACING = {"foot": 1.2, "head": 0.6, "well_gap": 2.6, "none_gap": 2.6, "none_foot": 0.6, "after_none": 0.0,
+           "row": 0.0}
+
+# NW.b1 is 1.8 um between wells and NW.d 0.31 um to an NMOS, both with the ring's 0.24 um of NWell.
+# A strap ends 0.44 um above its NMOS, so a ring after one stands 0.4 um clear of the strap, and
+# rows of one well stand 0.1 um apart to keep their PCells' pSD 0.31 um apart (pSD.b).
+COMPACT = {"foot": 0.7, "head": 0.6, "well_gap": 2.3, "none_gap": 0.0, "none_foot": 0.6, "after_none": 0.4,
+           "row": 0.1}
 
 
-def draw_rows(name, parts, plan, ports):
+def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, capacitors=None,
+              compact=False):
     """Draw plan, a list of (well net or None, part names), bottom to top.
 
-    Capacitors go above the top channel. Returns the drawing and the port pins.
+    Parts in a row stand gap apart. An entry may also be a list of such pairs, segments that
+    share one row and channel side by side, each well segment in a ring of its own. With inside,
+    a row's channel starts at the foot of its parts, so its tracks run over them on Metal3.
+    Capacitors go above the top channel, or where capacitors places them (name: lower left of
+    the MIM) over a Metal4 plane on vss. With compact, rows stand as close to the rings as the
+    kit's well rules allow. Returns the drawing and the port pins.
     """
     drawing = layout.Drawing(name)
-    placed = [part for _, row in plan for part in row]
+    placed = [part for entry in plan for _, row in _segments(entry) for part in row]
     missing = [part for part, item in parts.items() if not isinstance(item, Mim) and part not in placed]
     unknown = [part for part in placed if part not in parts]
     if missing or unknown or len(set(placed)) != len(placed):
         raise RuntimeError(f"{name}: floor plan misses {missing}, names unknown {unknown} or repeats a part")
 
     router = layout.Router(drawing)
+    space = COMPACT if compact else SPACING
     y = 1.6
     wells = []
     previous_well = None
-    capacitors = [item for item in parts.values() if isinstance(item, Mim)]
-    for band, (well, row) in enumerate(plan):
+    previous_ringed = False
+    mims = [item for item in parts.values() if isinstance(item, Mim)]
+    for band, entry in enumerate(plan):
+        segments = _segments(entry)
+        split = isinstance(entry, list)
+        well = ("split", band) if split else entry[0]
+        ringed = any(net is not None for net, _ in segments)
+        if well == previous_well and band:
+            y += space["row"]
         if well != previous_well:
-            if previous_well is not None:
-                wells[-1]["top"] = y + 0.6
-                y += 0.6 + 2.6
-            if well is not None:
+            if previous_ringed:
+                if not isinstance(previous_well, tuple):
+                    wells[-1]["top"] = y + space["head"]
+                y += space["head"] + (space["well_gap"] if ringed else space["none_gap"])
+            elif ringed and band:
+                y += space["after_none"]
+            if split:
+                y += space["foot"] if ringed else space["none_foot"]
+            elif well is not None:
                 wells.append({"net": well, "bottom": y, "channels": []})
-                y += 1.2
+                y += space["foot"]
             else:
-                y += 0.6
+                y += space["none_foot"]
         previous_well = well
+        previous_ringed = ringed
 
         # Place the row left to right
-        x = LEFT
         pins = []
         top = y
-        for part in row:
-            pin_list, part_top = parts[part].draw(drawing, x, y + 0.4)
-            pins += pin_list
-            top = max(top, part_top)
-            x += parts[part].width() + layout.DEVICE_GAP
+        spans = segment_spans(parts, segments, gap)
+        for (segment_well, row), (x, _) in zip(segments, spans):
+            for part in row:
+                pin_list, part_top = parts[part].draw(drawing, x, y + 0.4)
+                pins += pin_list
+                top = max(top, part_top)
+                x += parts[part].width() + gap
         extra = []
-        if band == len(plan) - 1:
-            extra = [net for item in capacitors for net in (item.top, item.bottom)]
-        channel_top, _ = router.channel(top, pins, extra)
-        if well is not None:
-            wells[-1]["channels"].append(band)
-        y = channel_top
-    if previous_well is not None:
-        wells[-1]["top"] = y + 0.6
-        y += 0.6
+        if band == len(plan) - 1 and capacitors is None:
+            extra = [net for item in mims for net in (item.top, item.bottom)]
 
-    # Capacitors over the top channel
+        # Give a row under a placed capacitor a vss track for its plane
+        if capacitors is not None and "vss" not in [pin.net for pin in pins]:
+            if any(capacitors[item.name][1] < top and capacitors[item.name][1] + item.l > y
+                   for item in mims):
+                extra.append("vss")
+        channel_top, _ = router.channel(y if inside else top, pins, extra)
+        if split:
+            # Ring each well segment within this row alone
+            for (segment_well, _), (left, right) in zip(segments, spans):
+                if segment_well is not None:
+                    wells.append({"net": segment_well, "bottom": y - space["foot"],
+                                  "top": max(channel_top, top) + space["head"],
+                                  "left": left - 1.6, "right": right + 0.6, "channels": [band]})
+        elif well is not None:
+            wells[-1]["channels"].append(band)
+        y = max(channel_top, top)
+    if previous_ringed:
+        if not isinstance(previous_well, tuple):
+            wells[-1]["top"] = y + space["head"]
+        y += space["head"]
+
+    # Capacitors over the top channel, or where placed
     x = LEFT
     capacitor_pins = []
-    for item in capacitors:
-        pins = item.draw(drawing, x, y + 1.0)
+    footprints = []
+    for item in mims:
+        if capacitors is None:
+            pins = item.draw(drawing, x, y + 1.0)
+            x = pins.footprint.right + 2.0
+        else:
+            pins = item.draw(drawing, *capacitors[item.name])
+            _plane(drawing, router, pins, name)
+            footprints.append(pins.footprint)
         capacitor_pins += [(item.top, pins.top), (item.bottom, pins.bottom)]
-        x = pins.footprint.right + 2.0
+
+    # Keep trunks to the left of capacitors, which are placed against the right side
+    if footprints:
+        router.keep_out(min(box.left for box in footprints), min(box.bottom for box in footprints),
+                        float("inf"), max(box.top for box in footprints))
     capacitor_top = max(drawing.bbox().top, y)
 
     # Tie each well ring and the substrate ring into its channels
-    content_right = row_extent(parts, plan)
+    content_right = row_extent(parts, plan, gap)
     for well in wells:
-        well["left"] = LEFT - 1.6
-        well["right"] = content_right + 0.6
+        well.setdefault("left", LEFT - 1.6)
+        well.setdefault("right", content_right + 0.6)
         for band in well["channels"]:
             router.channels[band]["pins"].append(layout.Pin(well["net"], well["left"] + 0.18, 0, "stack"))
     for entry in router.channels:
         if "vss" in entry["tracks"]:
             entry["pins"].append(layout.Pin("vss", RING_LEFT + 0.18, 0, "stack"))
 
-    # Drop the capacitor pins into the top channel
-    top_channel = router.channels[-1]
+    # Drop the capacitor pins into the top channel, or the nearest one with their net
     for net, box in capacitor_pins:
-        if net not in top_channel["tracks"]:
-            raise RuntimeError(f"{name}: capacitor net {net} has no track in the top channel")
-        top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
+        if capacitors is None:
+            channel = router.channels[-1]
+            if net not in channel["tracks"]:
+                raise RuntimeError(f"{name}: capacitor net {net} has no track in the top channel")
+        else:
+            # A pad only lands on a track that it crosses, or its Metal4 would cross a plane
+            holding = [entry for entry in router.channels
+                       if box.bottom + 0.2 < entry["tracks"].get(net, -1.0) < box.top - 0.2]
+            if not holding:
+                raise RuntimeError(f"{name}: capacitor net {net} has no track under its pad")
+            channel = min(holding, key=lambda entry: abs(entry["tracks"][net] - box.center().y))
+        channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
     _, spans = router.finish()
 
     # Rings and boundary
@@ -110,11 +175,44 @@ def draw_rows(name, parts, plan, ports):
     return drawing, pins
 
 
-def row_extent(parts, plan):
+def row_extent(parts, plan, gap=layout.DEVICE_GAP):
     extent = LEFT
-    for _, row in plan:
-        x = LEFT
-        for part in row:
-            x += parts[part].width() + layout.DEVICE_GAP
-        extent = max(extent, x - layout.DEVICE_GAP)
+    for entry in plan:
+        extent = max(extent, segment_spans(parts, _segments(entry), gap)[-1][1])
     return extent
+
+
+def segment_spans(parts, segments, gap=layout.DEVICE_GAP):
+    """Left and right ends of the parts of each segment of one row, rings kept apart."""
+    spans = []
+    x = LEFT
+    previous = None
+    for index, (well, row) in enumerate(segments):
+        if index:
+            x += (0.6 if previous is not None else 0.0) + SEGMENT_GAP + (1.6 if well is not None else 0.0)
+        width = sum(parts[part].width() for part in row) + gap * (len(row) - 1)
+        spans.append((x, x + width))
+        x += width
+        previous = well
+    return spans
+
+
+def _segments(entry):
+    return entry if isinstance(entry, list) else [entry]
+
+
+def _plane(drawing, router, pins, name):
+    """A Metal4 plane on vss under a MIM, between its pads, tied down into a vss track."""
+    # M4.f asks 0.6 um beside a line over 5 um wide
+    spacing = 0.6
+    left = pins.bottom.right + spacing
+    right = pins.top.left - spacing
+    bottom, top = pins.footprint.bottom, pins.footprint.top
+    drawing.box("Metal4", left, bottom, right, top)
+    router.keep_out(pins.footprint.left, bottom, pins.footprint.right, top)
+    for entry in router.channels:
+        track = entry["tracks"].get("vss")
+        if track is not None and bottom + 0.2 < track < top - 0.2:
+            entry["pins"].append(layout.Pin("vss", tech.snap((left + right) / 2), track, "up"))
+            return
+    raise RuntimeError(f"{name}: no vss track under the plane at {bottom:.2f} to {top:.2f} um")

@@ -13,6 +13,8 @@ TRACK_PITCH = 0.48
 TRUNK_PITCH = 0.56
 CHANNEL_MARGIN = 0.45
 DEVICE_GAP = 1.0
+KEEPOUT_MARGIN = 0.35
+STUB_LEAST = 0.75
 
 
 @dataclasses.dataclass
@@ -20,7 +22,7 @@ class Pin:
     net: str
     x: float
     y: float
-    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track) or down (Metal4 from above)
+    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track), down (Metal4 from above) or up (Via3 alone)
 
 
 class Drawing:
@@ -85,6 +87,11 @@ class Router:
     def __init__(self, drawing):
         self.drawing = drawing
         self.channels = []
+        self.keepouts = []
+
+    def keep_out(self, left, bottom, right, top):
+        """Keep every trunk clear of a box that holds other Metal4."""
+        self.keepouts.append((left, bottom, right, top))
 
     def channel(self, bottom, pins, extra=()):
         nets = []
@@ -113,6 +120,8 @@ class Router:
                 track_y = entry["tracks"][pin.net]
                 if pin.kind == "stub":
                     low, high = sorted((pin.y, track_y))
+                    # Lengthen a short stub upward to the Metal2 minimum area
+                    high = max(high, low + STUB_LEAST - 0.29)
                     drawing.box("Metal2", pin.x - STUB / 2, low - 0.145,
                                 pin.x + STUB / 2, high + 0.145)
                     drawing.via(2, pin.x, track_y)
@@ -123,6 +132,8 @@ class Router:
                 elif pin.kind == "down":
                     drawing.box("Metal4", pin.x - STUB / 2, track_y - 0.145,
                                 pin.x + STUB / 2, pin.y)
+                    drawing.via(3, pin.x, track_y)
+                elif pin.kind == "up":
                     drawing.via(3, pin.x, track_y)
                 else:
                     raise ValueError(f"unknown pin kind {pin.kind}")
@@ -167,8 +178,12 @@ class Router:
             for step in range(2000):
                 offset = (step + 1) // 2 * 0.28 * (1 if step % 2 else -1)
                 x = round(wanted + offset, 3)
-                if all(abs(x - other) >= TRUNK_PITCH or top < low or bottom > high
-                       for other, bottom, top in occupied):
+                clear = all(abs(x - other) >= TRUNK_PITCH or top < low or bottom > high
+                            for other, bottom, top in occupied)
+                outside = all(x < left - KEEPOUT_MARGIN or x > right + KEEPOUT_MARGIN
+                              or top < low or bottom > high
+                              for left, bottom, right, top in self.keepouts)
+                if clear and outside:
                     break
             else:
                 raise RuntimeError(f"no room for the trunk of {net}")

@@ -3,8 +3,15 @@
 import dataclasses
 import math
 
-from wintab import floorplan, gmid, units
+from wintab import floorplan, gmid, tech, units
 from wintab.devices import Mim, Mos, Resistor
+
+ROW_GAP = 0.3
+MILLER_WIDTH = 9.0
+SHUNT_WIDTH = 3.5
+MIM_PADS = 2.2
+MIM_GAP = 2.0
+CAPACITOR_INSET = 1.0
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibp", "ibo", "vdd", "vss"]
 
@@ -192,17 +199,24 @@ class OpAmp(units.Checked):
         sense_squares = self.sense / 260.0
         sense_segments = max(1, round(sense_squares * sense_width / 10.0))
         sense_length = round(sense_squares * sense_width / sense_segments, 2)
-        miller_side = round((self.miller / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
-        shunt_side = round((self.sense_shunt / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
+
+        # Narrow MIMs of the plate area of a square, to stand beside the trunks over the rows
+        def plate(capacitance, width):
+            return width, round(capacitance / 1.5e-15 / width, 2)
+
+        miller_w, miller_l = plate(self.miller, MILLER_WIDTH)
+        shunt_w, shunt_l = plate(self.sense_shunt, SHUNT_WIDTH)
+
+        # The bottom plates face the vss plane, so they go on the low-impedance side
         return [
             Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outp", "za"),
             Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outn", "zb"),
             Resistor("RSa", sense_segments, sense_width, sense_length, "outp", "vs"),
             Resistor("RSb", sense_segments, sense_width, sense_length, "outn", "vs"),
-            Mim("CCa", miller_side, miller_side, "za", "xa"),
-            Mim("CCb", miller_side, miller_side, "zb", "xb"),
-            Mim("CSa", shunt_side, shunt_side, "outp", "vs"),
-            Mim("CSb", shunt_side, shunt_side, "outn", "vs"),
+            Mim("CCa", miller_w, miller_l, "xa", "za"),
+            Mim("CCb", miller_w, miller_l, "xb", "zb"),
+            Mim("CSa", shunt_w, shunt_l, "vs", "outp"),
+            Mim("CSb", shunt_w, shunt_l, "vs", "outn"),
         ]
 
     def spice(self):
@@ -252,8 +266,28 @@ class OpAmp(units.Checked):
         ]
 
     def draw(self):
-        parts = {part.name: part for part in self.devices()}
-        drawing, self.pins = floorplan.draw_rows(self.name, parts, self.floorplan(), self.ports)
+        parts = {}
+        for part in self.devices():
+            if isinstance(part, Mos) and part.l >= Mos.LEAD_FREE_LENGTH:
+                part = dataclasses.replace(part, lead=0)
+            parts[part.name] = part
+        plan = self.floorplan()
+
+        # Size the rows alone, then stand the capacitors over their upper right
+        rows = {name: part for name, part in parts.items() if not isinstance(part, Mim)}
+        bare, _ = floorplan.draw_rows(self.name, rows, plan, self.ports, gap=ROW_GAP, inside=True,
+                                      compact=True)
+        right = floorplan.row_extent(parts, plan, ROW_GAP) + CAPACITOR_INSET
+        top = bare.bbox().top - CAPACITOR_INSET
+        places = {}
+        x = right
+        for name in ("CCb", "CCa", "CSb", "CSa"):
+            x -= parts[name].w + MIM_PADS
+            places[name] = (tech.snap(x), tech.snap(top - parts[name].l))
+            x -= MIM_GAP
+
+        drawing, self.pins = floorplan.draw_rows(self.name, parts, plan, self.ports, gap=ROW_GAP,
+                                                 inside=True, capacitors=places, compact=True)
         return drawing
 
 
