@@ -24,7 +24,7 @@ def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, cap
 
     Parts in a row stand gap apart. An entry may also be a list of such pairs, segments that
     share one row and channel side by side, each well segment in a ring of its own. With inside,
-    a row's channel starts at the foot of its parts, so its tracks run over them on Metal3.
+    a row's channel lies under the top of its parts, so its tracks run over them on Metal3.
     Capacitors go above the top channel, or where capacitors places them (name: lower left of
     the MIM) over a Metal4 plane on vss. With compact, rows stand as close to the rings as the
     kit's well rules allow. Returns the drawing and the port pins.
@@ -86,7 +86,13 @@ def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, cap
             if any(capacitors[item.name][1] < top and capacitors[item.name][1] + item.l > y
                    for item in mims):
                 extra.append("vss")
-        channel_top, _ = router.channel(y if inside else top, pins, extra)
+        bottom = top
+        if inside:
+            # Hang the tracks just under the gate straps, so the stubs down to them stay short
+            nets = {pin.net for pin in pins} | set(extra)
+            height = 2 * layout.CHANNEL_MARGIN + (len(nets) - 1) * layout.TRACK_PITCH
+            bottom = max(y, top - 0.44 - height)
+        channel_top, _ = router.channel(bottom, pins, extra)
         if split:
             # Ring each well segment within this row alone
             for (segment_well, _), (left, right) in zip(segments, spans):

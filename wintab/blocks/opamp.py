@@ -65,11 +65,16 @@ class OpAmp(units.Checked):
     diode_units: int = units.field(units.COUNT, 1)
     diode_scale: float = units.field(DIODE_SCALE, 1.0)
 
+    # Layout: the pair's dummies keep at most this many fingers, and the CMFB pair may share the loads' row
+    pair_dummy_fingers: int = units.field(units.COUNT, 1000)
+    cmfb_beside_loads: bool = False
+
     # Passives
     miller: float = units.field(units.CAPACITANCE, 730e-15)
     nulling: float = units.field(units.RESISTANCE, 1226.0)
     sense: float = units.field(units.RESISTANCE, 59.6e3)
     sense_shunt: float = units.field(units.CAPACITANCE, 74.6e-15)
+    sense_segment: float = units.field(units.LENGTH, 10e-6)
     cm_break: bool = False
 
     @property
@@ -153,8 +158,11 @@ class OpAmp(units.Checked):
         for index in range(self.pair_units):
             mos(f"M1_{index + 1}", "pmos", self.pair_unit, "xa", "inp", "tail", "tail")
             mos(f"M2_{index + 1}", "pmos", self.pair_unit, "xb", "inn", "tail", "tail")
+        fingers = min(self.pair_dummy_fingers, self.pair_unit.ng)
+        dummy = dataclasses.replace(self.pair_unit, ng=fingers,
+                                    w=round(self.pair_unit.w / self.pair_unit.ng * fingers, 6))
         for index in range(4):
-            mos(f"MD1_{index + 1}", "pmos", self.pair_unit, "tail", "vdd", "tail", "tail")
+            mos(f"MD1_{index + 1}", "pmos", dummy, "tail", "vdd", "tail", "tail")
 
         # Loads and CMFB diodes
         for index in range(count["load"]):
@@ -197,7 +205,7 @@ class OpAmp(units.Checked):
         nulling_width = 1.0
         sense_width = 0.5
         sense_squares = self.sense / 260.0
-        sense_segments = max(1, round(sense_squares * sense_width / 10.0))
+        sense_segments = max(1, round(sense_squares * sense_width / (self.sense_segment * 1e6)))
         sense_length = round(sense_squares * sense_width / sense_segments, 2)
 
         # Narrow MIMs of the plate area of a square, to stand beside the trunks over the rows
@@ -254,9 +262,10 @@ class OpAmp(units.Checked):
             lower = [row_units + index + 1, row_units + index + 2]
             pair_top += [f"M1_{upper[0]}", f"M2_{upper[0]}", f"M2_{upper[1]}", f"M1_{upper[1]}"]
             pair_bottom += [f"M2_{lower[0]}", f"M1_{lower[0]}", f"M1_{lower[1]}", f"M2_{lower[1]}"]
-        return [
-            ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"]),
-            (None, ["MD3_1"] + loads[:2 * half] + diodes + loads[2 * half:] + ["MD3_2"]),
+        cmfb = ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"])
+        first_stage = (None, ["MD3_1"] + loads[:2 * half] + diodes + loads[2 * half:] + ["MD3_2"])
+        bottom = [[first_stage, cmfb]] if self.cmfb_beside_loads else [cmfb, first_stage]
+        return bottom + [
             (None, ["MD6_1"] + drivers + ["MD6_2"]),
             ("vdd", ["MD7_1"] + sources[:len(sources) // 2] + ["MB2"] + sources[len(sources) // 2:] + ["MD7_2"]),
             ("vdd", ["MD5_1"] + tails[:split] + ["MB1"] + cmfb_tails + tails[split:] + ["MD5_2"]),
@@ -302,4 +311,5 @@ def oa2(cm_break=False):
     return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=275e-6, driver_gm_id=15.1, pair_gm_id=24.0, pair_length=0.3e-6,
                  cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
-                 miller=540e-15, nulling=850.0)
+                 miller=540e-15, nulling=850.0, pair_dummy_fingers=2, cmfb_beside_loads=True,
+                 sense_segment=7e-6)
