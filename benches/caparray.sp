@@ -9,32 +9,16 @@ vt2p t2p 0 dc 0 ac 0
 vb2p b2p 0 dc 0 ac 0
 vt2n t2n 0 dc 0 ac 0
 vb2n b2n 0 dc 0 ac 0
-vtm1p tm1p 0 dc 0 ac 0
-vbm1p bm1p 0 dc 0 ac 0
-vtm1n tm1n 0 dc 0 ac 0
-vbm1n bm1n 0 dc 0 ac 0
-vtm2p tm2p 0 dc 0 ac 0
-vbm2p bm2p 0 dc 0 ac 0
-vtm2n tm2n 0 dc 0 ac 0
-vbm2n bm2n 0 dc 0 ac 0
 vgnd vss 0 0
 
 * arrays
 xc1 t1p b1p t1n b1n vss caparray_c1
 xc2 t2p b2p t2n b2n vss caparray_c2
-xm1 tm1p bm1p tm1n bm1n vss caparray_miller_oa1
-xm2 tm2p bm2p tm2n bm2n vss caparray_miller_oa2
 
-* one kit unit of each size, driven in both runs
+* one kit unit, driven in both runs
 xu tu bu cap_cmim w=7.835u l=7.84u
 vtu tu 0 dc 0 ac 1
 vbu bu 0 dc 0 ac 0
-xum1 tum1 bum1 cap_cmim w=9.345u l=9.345u
-vtum1 tum1 0 dc 0 ac 1
-vbum1 bum1 0 dc 0 ac 0
-xum2 tum2 bum2 cap_cmim w=9.43u l=9.435u
-vtum2 tum2 0 dc 0 ac 1
-vbum2 bum2 0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -45,52 +29,32 @@ set num_threads=1
 * p sides
 alter vt1p acmag = 1
 alter vt2p acmag = 1
-alter vtm1p acmag = 1
-alter vtm2p acmag = 1
 ac lin 1 10meg 10meg
 let w = 2*pi*10e6
 let cu = abs(imag(i(vbu)))/w
-let cum1 = abs(imag(i(vbum1)))/w
-let cum2 = abs(imag(i(vbum2)))/w
 let c1p = abs(imag(i(vb1p)))/w
 let c2p = abs(imag(i(vb2p)))/w
-let cm1p = abs(imag(i(vbm1p)))/w
-let cm2p = abs(imag(i(vbm2p)))/w
 
 * n sides
 alter vt1p acmag = 0
 alter vt2p acmag = 0
-alter vtm1p acmag = 0
-alter vtm2p acmag = 0
 alter vt1n acmag = 1
 alter vt2n acmag = 1
-alter vtm1n acmag = 1
-alter vtm2n acmag = 1
 ac lin 1 10meg 10meg
 let c1n = abs(imag(i(vb1n)))/ac1.w
 let c2n = abs(imag(i(vb2n)))/ac1.w
-let cm1n = abs(imag(i(vbm1n)))/ac1.w
-let cm2n = abs(imag(i(vbm2n)))/ac1.w
 
 * errors of each side against its unit count, the worse side taken
 let e1p = abs(ac1.c1p/(22*ac1.cu) - 1)
 let e1n = abs(c1n/(22*ac1.cu) - 1)
 let e2p = abs(ac1.c2p/(13*ac1.cu) - 1)
 let e2n = abs(c2n/(13*ac1.cu) - 1)
-let em1p = abs(ac1.cm1p/(4*ac1.cum1) - 1)
-let em1n = abs(cm1n/(4*ac1.cum1) - 1)
-let em2p = abs(ac1.cm2p/(4*ac1.cum2) - 1)
-let em2n = abs(cm2n/(4*ac1.cum2) - 1)
 let cap_c1_error_pct = 50*(e1p + e1n + abs(e1p - e1n))
 let cap_c2_error_pct = 50*(e2p + e2n + abs(e2p - e2n))
-let cap_miller_oa1_error_pct = 50*(em1p + em1n + abs(em1p - em1n))
-let cap_miller_oa2_error_pct = 50*(em2p + em2n + abs(em2p - em2n))
 
 * p to n mismatch
 let cap_c1_mismatch_pct = abs(ac1.c1p/c1n - 1)*100
 let cap_c2_mismatch_pct = abs(ac1.c2p/c2n - 1)*100
-let cap_miller_oa1_mismatch_pct = abs(ac1.cm1p/cm1n - 1)*100
-let cap_miller_oa2_mismatch_pct = abs(ac1.cm2p/cm2n - 1)*100
 
 * Q error from the C1 to C2 ratio of each side against 22 to 13, the worse side taken
 let qp = abs(sqrt((ac1.c1p/ac1.c2p)/(22/13)) - 1)
@@ -103,11 +67,9 @@ let c1p_ff = ac1.c1p*1e15
 let c1n_ff = c1n*1e15
 let c2p_ff = ac1.c2p*1e15
 let c2n_ff = c2n*1e15
-let miller_oa1_p_ff = ac1.cm1p*1e15
-let miller_oa2_p_ff = ac1.cm2p*1e15
-print unit_ff c1p_ff c1n_ff c2p_ff c2n_ff miller_oa1_p_ff miller_oa2_p_ff
-print cap_c1_error_pct cap_c2_error_pct cap_miller_oa1_error_pct cap_miller_oa2_error_pct
-print cap_c1_mismatch_pct cap_c2_mismatch_pct cap_miller_oa1_mismatch_pct cap_miller_oa2_mismatch_pct
+print unit_ff c1p_ff c1n_ff c2p_ff c2n_ff
+print cap_c1_error_pct cap_c2_error_pct
+print cap_c1_mismatch_pct cap_c2_mismatch_pct
 print cap_q_error_pct
 .endc
 .end

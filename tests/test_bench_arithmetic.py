@@ -43,9 +43,7 @@ def mirror(error):
 
 # Kit MIM units at tt from the model, 1.5 fF/um2 and 40 aF/um of perimeter
 UNITS = {"caparray_c1": (22, 1.5 * 7.835 * 7.84 + 0.08 * (7.835 + 7.84)),
-         "caparray_c2": (13, 1.5 * 7.835 * 7.84 + 0.08 * (7.835 + 7.84)),
-         "caparray_miller_oa1": (4, 1.5 * 9.345 * 9.345 + 0.08 * (9.345 + 9.345)),
-         "caparray_miller_oa2": (4, 1.5 * 9.43 * 9.435 + 0.08 * (9.43 + 9.435))}
+         "caparray_c2": (13, 1.5 * 7.835 * 7.84 + 0.08 * (7.835 + 7.84))}
 
 
 def capacitor_array(name, positive, negative):
@@ -139,10 +137,8 @@ def worse_side_pct(positive, negative):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("variant, sides", [
-    ("p_worse", {"caparray_c1": (0.011, -0.008), "caparray_c2": (-0.004, 0.002),
-                 "caparray_miller_oa1": (0.015, 0.0), "caparray_miller_oa2": (0.0, -0.012)}),
-    ("n_worse", {"caparray_c1": (-0.008, 0.011), "caparray_c2": (0.002, -0.004),
-                 "caparray_miller_oa1": (0.0, 0.015), "caparray_miller_oa2": (-0.012, 0.0)})])
+    ("p_worse", {"caparray_c1": (0.011, -0.008), "caparray_c2": (-0.004, 0.002)}),
+    ("n_worse", {"caparray_c1": (-0.008, 0.011), "caparray_c2": (0.002, -0.004)})])
 def test_capacitor_arrays_take_the_worse_side(tmp_path, variant, sides):
     write_cells(variant, sides=sides)
     values = simulate_all(CONFIG, ["caparray"], tmp_path, defines=[f"variant={variant}"])
@@ -150,8 +146,6 @@ def test_capacitor_arrays_take_the_worse_side(tmp_path, variant, sides):
     assert values["cap_unit"][0] == pytest.approx(UNITS["caparray_c1"][1], rel=1e-6)
     assert values["cap_c1"][0] == pytest.approx(worse_side_pct(*sides["caparray_c1"]), abs=1e-4)
     assert values["cap_c2"][0] == pytest.approx(worse_side_pct(*sides["caparray_c2"]), abs=1e-4)
-    assert values["cap_m1"][0] == pytest.approx(1.5, abs=1e-4)
-    assert values["cap_m2"][0] == pytest.approx(1.2, abs=1e-4)
     q = [abs(((1 + c1) / (1 + c2)) ** 0.5 - 1) for c1, c2 in zip(sides["caparray_c1"], sides["caparray_c2"])]
     assert values["cap_q"][0] == pytest.approx(100 * max(q), abs=1e-4)
     positive, negative = sides["caparray_c1"]

@@ -1,4 +1,4 @@
-# Integrating and Miller capacitor arrays
+# Integrating capacitor arrays
 
 import re
 from pathlib import Path
@@ -11,13 +11,12 @@ from wintab.primitives.cmim_array import CmimArrayError, kit_coefficients, model
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = ["top_p", "bottom_p", "top_n", "bottom_n", "vss"]
-EXPECTED = {"caparray_c1": (22, 93.4e-15, True), "caparray_c2": (13, 93.4e-15, True),
-            "caparray_miller_oa1": (4, 132.5e-15, False), "caparray_miller_oa2": (4, 135e-15, False)}
+EXPECTED = {"caparray_c1": (22, 93.4e-15, True), "caparray_c2": (13, 93.4e-15, True)}
 
 
 @pytest.fixture(scope="module")
 def cells():
-    built = [caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
+    built = [caparray.c1(), caparray.c2()]
     for cell in built:
         cell.draw()
         print(f"{cell.name}: {cell.array.w} x {cell.array.l} um units, "
@@ -60,12 +59,6 @@ def test_unit_counts_and_values(cells):
         assert drawn == pytest.approx(unit, rel=5e-4)
 
 
-def test_miller_totals_by_hand(cells):
-    # 4 x (1.5 fF/um2 x 9.345 um x 9.345 um + 0.04 fF/um x 4 x 9.345 um) = 529.95 fF, against 530 fF
-    assert (cells[2].array.w, cells[2].array.l) == (9.345, 9.345)
-    assert 4 * (1.5 * 9.345 ** 2 + 0.04 * 4 * 9.345) == pytest.approx(529.955, abs=1e-3)
-
-
 def test_sides_share_one_centroid(cells):
     for cell in cells:
         grid = cell.array.full_grid()
@@ -90,7 +83,7 @@ def test_bench_units_match_the_cells(cells):
     for cell in cells:
         assert f"cap_cmim w={cell.array.w:g}u l={cell.array.l:g}u" in deck, cell.name
         assert re.search(rf"^x\w+ \w+ \w+ \w+ \w+ vss {cell.name}$", deck, re.M), cell.name
-    for count in (22, 13, 4):
+    for count in (22, 13):
         assert f"({count}*" in deck
     assert "(22/13)" in deck
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from wintab import layout
+from wintab import floorplan, layout
 from wintab.devices import Mos, Resistor
 
 
@@ -57,3 +57,92 @@ def test_track_without_pins_fails():
     router.channel(5.0, [], extra=["a"])
     with pytest.raises(RuntimeError, match="no pins"):
         router.finish()
+
+
+def test_gate_via_over_the_middle_finger():
+    print("drawing a three-finger PMOS without a lead")
+    drawing = layout.Drawing("lead")
+    device = Mos("M1", "pmos", 3.0, 0.5, 3, "d", "g", "s", "vdd", lead=0)
+    pins, _ = device.draw(drawing, 0.0, 0.0)
+    strips = sorted(pin.x for pin in pins if pin.net in ("s", "d"))
+    gate = [pin.x for pin in pins if pin.net == "g"]
+    assert len(gate) == 1 and strips[1] < gate[0] < strips[2]
+    assert device.width() == pytest.approx(Mos("M1", "pmos", 3.0, 0.5, 3, "d", "g", "s", "vdd").width() - 0.55)
+
+
+@pytest.mark.parametrize("length, fails", [(0.43, True), (0.44, False)])
+def test_gate_via_over_a_finger_needs_a_long_gate(length, fails):
+    drawing = layout.Drawing("short")
+    device = Mos("M1", "nmos", 2.0, length, 2, "d", "g", "s", "vss", lead=0)
+    if fails:
+        with pytest.raises(ValueError, match="L 0.44"):
+            device.draw(drawing, 0.0, 0.0)
+    else:
+        device.draw(drawing, 0.0, 0.0)
+
+
+def test_odd_lead_fails():
+    with pytest.raises(ValueError, match="lead"):
+        Mos("M1", "nmos", 2.0, 0.5, 2, "d", "g", "s", "vss", lead=0.3).draw(layout.Drawing("odd"), 0.0, 0.0)
+
+
+@pytest.mark.parametrize("wanted", [4.9, 5.1])
+def test_trunk_stays_out_of_a_keepout(wanted):
+    drawing = layout.Drawing("keepout")
+    router = layout.Router(drawing)
+    router.keep_out(3.0, -5.0, 7.0, 20.0)
+    for bottom in (0.0, 10.0):
+        router.channel(bottom, [layout.Pin("a", wanted, bottom - 1.0)])
+    trunks, _ = router.finish()
+    print(f"pins at {wanted} um, trunk at {trunks['a']} um")
+    assert trunks["a"] < 3.0 - layout.KEEPOUT_MARGIN or trunks["a"] > 7.0 + layout.KEEPOUT_MARGIN
+
+
+def test_keepout_below_the_trunk_is_ignored():
+    drawing = layout.Drawing("below")
+    router = layout.Router(drawing)
+    router.keep_out(3.0, -20.0, 7.0, -10.0)
+    for bottom in (0.0, 10.0):
+        router.channel(bottom, [layout.Pin("a", 5.0, bottom - 1.0)])
+    trunks, _ = router.finish()
+    assert trunks["a"] == pytest.approx(5.0)
+
+
+def test_up_pin_is_a_lone_via3():
+    drawing = layout.Drawing("up")
+    router = layout.Router(drawing)
+    router.channel(0.0, [layout.Pin("a", 1.0, -1.0), layout.Pin("a", 3.0, 0.0, "up")])
+    router.finish()
+    vias = drawing.shapes_of(drawing.cell, "Via3")
+    assert len(vias) == 1 and vias[0].center().x == pytest.approx(3.0)
+    assert not drawing.shapes_of(drawing.cell, "Metal4")
+
+
+def test_short_stub_reaches_the_metal2_area():
+    drawing = layout.Drawing("stub")
+    router = layout.Router(drawing)
+    _, tracks = router.channel(0.0, [layout.Pin("a", 1.0, 0.5)])
+    router.finish()
+    stubs = drawing.shapes_of(drawing.cell, "Metal2")
+    assert tracks["a"] == pytest.approx(0.45)
+    assert stubs[0].width() * stubs[0].height() >= 0.144
+
+
+def test_segments_keep_the_ring_gap():
+    parts = {name: Mos(name, "nmos", 1.0, 0.5, 1, "d", "g", "s", "vss", lead=0) for name in "abcd"}
+    width = parts["a"].width()
+    spans = floorplan.segment_spans(parts, [(None, ["a", "b"]), ("w", ["c"]), (None, ["d"])], gap=0.3)
+    assert spans[0] == pytest.approx((floorplan.LEFT, floorplan.LEFT + 2 * width + 0.3))
+    assert spans[1][0] - spans[0][1] == pytest.approx(floorplan.SEGMENT_GAP + 1.6)
+    assert spans[2][0] - spans[1][1] == pytest.approx(0.6 + floorplan.SEGMENT_GAP)
+    assert floorplan.rows([(None, ["a"]), [(None, ["b"]), ("w", ["c"])]]) == [
+        (None, ["a"]), (None, ["b"]), ("w", ["c"])]
+
+
+def test_capacitor_away_from_the_rows_fails():
+    from wintab.devices import Mim
+    parts = {"M1": Mos("M1", "nmos", 1.0, 0.5, 1, "d", "g", "vss", "vss", lead=0),
+             "C1": Mim("C1", 5.0, 5.0, "d", "g")}
+    with pytest.raises(RuntimeError, match="no vss track under the plane"):
+        floorplan.draw_rows("far", parts, [(None, ["M1"])], ["d"], gap=0.3, inside=True,
+                            capacitors={"C1": (20.0, 30.0)}, compact=True)

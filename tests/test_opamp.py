@@ -2,10 +2,13 @@
 
 import re
 
+import klayout.db as db
 import pytest
 
-from wintab import units
+from wintab import floorplan, tech, units
 from wintab.blocks import opamp
+
+AREA_BUDGET = 4500.0
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +40,7 @@ def test_current_ratios(cells):
 
 def test_every_unit_placed_once(cells):
     for cell in cells:
-        placed = [name for _, row in cell.floorplan() for name in row]
+        placed = [name for _, row in floorplan.rows(cell.floorplan()) for name in row]
         assert len(placed) == len(set(placed))
         names = {part.name for part in cell.devices() if not isinstance(part, opamp.Mim)}
         assert names == set(placed)
@@ -45,7 +48,7 @@ def test_every_unit_placed_once(cells):
 
 def test_pair_is_common_centroid(cells):
     for cell in cells:
-        rows = [row for well, row in cell.floorplan() if well == "tail"]
+        rows = [row for well, row in floorplan.rows(cell.floorplan()) if well == "tail"]
         centroids = {}
         for row_index, row in enumerate(rows):
             for column, name in enumerate(row):
@@ -60,7 +63,7 @@ def test_pair_is_common_centroid(cells):
 
 def test_rows_end_in_dummies(cells):
     for cell in cells:
-        for well, row in cell.floorplan():
+        for well, row in floorplan.rows(cell.floorplan()):
             if row[0].startswith("R"):
                 continue
             assert row[0].startswith("MD") and row[-1].startswith("MD"), row
@@ -68,7 +71,8 @@ def test_rows_end_in_dummies(cells):
 
 @pytest.mark.parametrize("field, value", [
     ("first_stage_current", 0.09e-6), ("output_current", 10.1e-3), ("pair_length", "0.12u"),
-    ("miller", "garbled"), ("output_current", None)])
+    ("miller", "garbled"), ("output_current", None), ("pair_dummy_fingers", 0),
+    ("pair_dummy_fingers", 1001), ("sense_segment", 0.12e-6)])
 def test_bad_fields_raise(field, value):
     with pytest.raises(units.QuantityError, match=field):
         opamp.OpAmp(**{field: value})
@@ -102,3 +106,70 @@ def test_unscaled_diodes_equal_loads():
 def test_bad_diode_fields_raise(field, value):
     with pytest.raises(units.QuantityError, match=field):
         opamp.OpAmp(**{field: value})
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    built = {}
+    for make in (opamp.oa1, opamp.oa2):
+        for cm_break in (False, True):
+            cell = make(cm_break=cm_break)
+            built[cell.name] = (cell, cell.draw())
+            box = built[cell.name][1].bbox()
+            print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um, "
+                  f"{box.width() * box.height():.0f} um2", flush=True)
+    return built
+
+
+def region(drawing, layer):
+    number = tech.LAYERS[layer] if isinstance(layer, str) else layer
+    return db.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(*number)))
+
+
+def test_area_within_budget(drawn):
+    for name, (cell, drawing) in drawn.items():
+        box = drawing.bbox()
+        assert box.width() * box.height() <= AREA_BUDGET, name
+
+
+def test_every_port_labelled_on_metal3(drawn):
+    for name, (cell, drawing) in drawn.items():
+        assert sorted(cell.pins) == sorted(cell.ports), name
+        assert all(layer == "Metal3" for layer, _ in cell.pins.values()), name
+
+
+def test_capacitors_stand_over_the_rows_on_a_plane(drawn):
+    for name, (cell, drawing) in drawn.items():
+        mims = list(region(drawing, (36, 0)).merged().each())
+        assert len(mims) == 4, name
+        devices = region(drawing, "Activ").bbox()
+        metal4 = region(drawing, "Metal4").merged()
+        for mim in mims:
+            box = mim.bbox()
+            assert devices.contains(box.center()), name
+            inner = db.Region(box.enlarged(-800, -800))
+            assert (inner - metal4).is_empty(), f"{name}: MIM at {box} is not over its plane"
+
+
+def test_one_nwell_for_each_well_net(drawn):
+    for name, (cell, drawing) in drawn.items():
+        wells = list(region(drawing, "NWell").merged().each())
+        assert len(wells) == 3, f"{name}: {len(wells)} n-wells"
+
+
+def test_pair_dummies_keep_their_fingers():
+    first, second = opamp.oa1(), opamp.oa2()
+    for cell, fingers in ((first, first.pair_unit.ng), (second, 2)):
+        dummies = [part for part in cell.devices() if part.name.startswith("MD1_")]
+        assert [part.ng for part in dummies] == [fingers] * 4
+        for part in dummies:
+            assert part.w / part.ng == pytest.approx(cell.pair_unit.w / cell.pair_unit.ng, abs=1e-6)
+
+
+def test_sense_string_keeps_its_squares():
+    for cell in (opamp.oa1(), opamp.oa2()):
+        sense = [part for part in cell.devices() if part.name == "RSa"][0]
+        squares = sense.segments * sense.l / sense.w
+        print(f"{cell.name}: RSa {sense.segments} segments of {sense.l} um, {squares:.1f} squares")
+        assert squares * 260.0 == pytest.approx(cell.sense, rel=2e-3)
+        assert sense.l <= cell.sense_segment * 1e6 * 1.5

@@ -27,7 +27,7 @@ CELL_DIRECTIONS = {
 def cells():
     return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
             bias.bias(), mirror.default(), bank.Bank(), rppd_array.RppdArray(),
-            CmimArray(), caparray.c1(), caparray.c2(), caparray.miller_oa1(), caparray.miller_oa2()]
+            CmimArray(), caparray.c1(), caparray.c2()]
 
 
 # Cells with a schematic and no layout yet

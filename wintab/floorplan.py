@@ -30,7 +30,7 @@ def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, cap
     kit's well rules allow. Returns the drawing and the port pins.
     """
     drawing = layout.Drawing(name)
-    placed = [part for entry in plan for _, row in _segments(entry) for part in row]
+    placed = [part for entry in plan for _, row in segments_of(entry) for part in row]
     missing = [part for part, item in parts.items() if not isinstance(item, Mim) and part not in placed]
     unknown = [part for part in placed if part not in parts]
     if missing or unknown or len(set(placed)) != len(placed):
@@ -44,7 +44,7 @@ def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, cap
     previous_ringed = False
     mims = [item for item in parts.values() if isinstance(item, Mim)]
     for band, entry in enumerate(plan):
-        segments = _segments(entry)
+        segments = segments_of(entry)
         split = isinstance(entry, list)
         well = ("split", band) if split else entry[0]
         ringed = any(net is not None for net, _ in segments)
@@ -184,7 +184,7 @@ def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, cap
 def row_extent(parts, plan, gap=layout.DEVICE_GAP):
     extent = LEFT
     for entry in plan:
-        extent = max(extent, segment_spans(parts, _segments(entry), gap)[-1][1])
+        extent = max(extent, segment_spans(parts, segments_of(entry), gap)[-1][1])
     return extent
 
 
@@ -203,8 +203,14 @@ def segment_spans(parts, segments, gap=layout.DEVICE_GAP):
     return spans
 
 
-def _segments(entry):
+def segments_of(entry):
+    """The (well, part names) segments of one plan entry."""
     return entry if isinstance(entry, list) else [entry]
+
+
+def rows(plan):
+    """Every (well, part names) segment of a plan, bottom to top and left to right."""
+    return [segment for entry in plan for segment in segments_of(entry)]
 
 
 def _plane(drawing, router, pins, name):

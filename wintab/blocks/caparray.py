@@ -1,4 +1,4 @@
-# Integrating and Miller capacitor arrays
+# Integrating capacitor arrays
 
 import dataclasses
 
@@ -45,13 +45,3 @@ def c1():
 def c2():
     return CapArray(name="caparray_c2", unit=93.4e-15, units_per_side=13, rows=3, columns=9)
 
-
-# The op-amps' matching matters little here, so these arrays go without a dummy ring
-def miller_oa1():
-    return CapArray(name="caparray_miller_oa1", unit=132.5e-15, units_per_side=4, rows=2, columns=4,
-                    dummies=False)
-
-
-def miller_oa2():
-    return CapArray(name="caparray_miller_oa2", unit=135e-15, units_per_side=4, rows=2, columns=4,
-                    dummies=False)

@@ -55,12 +55,6 @@ name = "caparray_c1"
 [[cell]]
 name = "caparray_c2"
 
-[[cell]]
-name = "caparray_miller_oa1"
-
-[[cell]]
-name = "caparray_miller_oa2"
-
 [spice]
 init = ["set num_threads=1"]
 
@@ -184,22 +178,6 @@ reason = "ideal cells do not follow the corners"
 [[spec]]
 name = "cap_c2"
 figure = "caparray.cap_c2_error_pct"
-max = 1e9
-stretch = true
-corners = ["tt"]
-reason = "ideal cells do not follow the corners"
-
-[[spec]]
-name = "cap_m1"
-figure = "caparray.cap_miller_oa1_error_pct"
-max = 1e9
-stretch = true
-corners = ["tt"]
-reason = "ideal cells do not follow the corners"
-
-[[spec]]
-name = "cap_m2"
-figure = "caparray.cap_miller_oa2_error_pct"
 max = 1e9
 stretch = true
 corners = ["tt"]
