@@ -5,6 +5,7 @@ import math
 
 from wintab import floorplan, gmid, tech, units
 from wintab.devices import Mim, Mos, Resistor
+from wintab.primitives.cmim_array import kit_coefficients, model_capacitance
 
 ROW_GAP = 0.3
 MILLER_WIDTH = 9.0
@@ -208,9 +209,15 @@ class OpAmp(units.Checked):
         sense_segments = max(1, round(sense_squares * sense_width / (self.sense_segment * 1e6)))
         sense_length = round(sense_squares * sense_width / sense_segments, 2)
 
-        # Narrow MIMs of the plate area of a square, to stand beside the trunks over the rows
+        # Narrow MIMs of the kit-model capacitance of the square that the plate area alone gives,
+        # so the longer edge adds nothing, to stand beside the trunks over the rows
+        coefficients = kit_coefficients()
+
         def plate(capacitance, width):
-            return width, round(capacitance / 1.5e-15 / width, 2)
+            side = round((capacitance / 1.5e-15) ** 0.5, 2)
+            area, perimeter = coefficients
+            target = model_capacitance(side, side, coefficients)
+            return width, tech.snap((target - 2 * perimeter * width) / (area * width + 2 * perimeter))
 
         miller_w, miller_l = plate(self.miller, MILLER_WIDTH)
         shunt_w, shunt_l = plate(self.sense_shunt, SHUNT_WIDTH)

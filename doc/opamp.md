@@ -35,12 +35,36 @@ Every transistor is a unit device sized by gm/ID at the typical corner from the 
 | --- | --- | --- |
 | Miller capacitor CC | 530 fF | 540 fF |
 | nulling resistor RZ | 660 Ω | 850 Ω |
-| CMFB sense resistor RS | 59.6 kΩ (11 segments) | 59.6 kΩ |
+| CMFB sense resistor RS | 59.6 kΩ (11 segments) | 59.6 kΩ (16 segments) |
 | CMFB shunt capacitor CS | 74.6 fF | 74.6 fF |
 
 The CMFB diodes are load units narrowed to 0.91 of their width, so that the CMFB pair balances with the outputs at vcm (see Common-mode accuracy below). The bias units are drawn with two fingers of 9.78 µm, which keeps the row of twelve tails, four CMFB tails and MB1 narrower than the row of output sources. The CMFB pair is drawn with fingers of 1.92 µm, because with fingers of 4.8 µm the second-stage drivers above it end up more than 20 µm from the substrate ring (LU.b).
 
 Note that the input pair is 0.3 µm long, where the architecture's op-amp table asks for 0.5 µm or more. At 0.5 µm the pair's gate capacitance on the summing node held the gain-bandwidth product at f0 below about 595 MHz on the schematic, with the fast corner's phase margin under 55°. At 0.3 µm the noise target that the longer pair stood for is still met (see below), and the input offset grows by about 30% for the smaller gate area.
+
+## Layout
+
+Each op-amp is drawn by `wintab.floorplan.draw_rows`, the row-and-channel generator that the bias cell also uses. The units stand in rows, bottom to top: the CMFB pair, the first-stage loads with the CMFB diodes, the second-stage drivers, the output sources, the tails with the bias diodes, the two rows of the input pair, and the nulling and sense resistors. In OA2 the CMFB pair shares the loads' row, in an n-well ring of its own to the right of the loads. Each well has its own ntap ring, and the cell has one ptap ring, which keeps every device within the 20 µm of LU.b.
+
+| cell | before | after |
+| --- | --- | --- |
+| `opamp_oa1`, `opamp_oa1_cmb` | 88.47 × 121.21 µm, 10,723 µm² | 60.42 × 72.84 µm, 4,401 µm² |
+| `opamp_oa2`, `opamp_oa2_cmb` | 95.69 × 121.15 µm, 11,593 µm² | 65.94 × 67.87 µm, 4,475 µm² |
+| `caparray_miller_oa1` | 2,100 µm² | removed, the capacitors are inside OA1 |
+| `caparray_miller_oa2` | 2,123 µm² | removed, the capacitors are inside OA2 |
+
+The areas are the figures `opamp_oa1.area_um2` and `opamp_oa2.area_um2` of `signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef`, which the rows `oa1_area` and `oa2_area` hold to 4,500 µm².
+
+The cell is compact for four reasons:
+
+1. The Metal3 tracks of each row run over the top of the row's own devices, just under the gate straps, and not in a channel between the rows. The stubs down to the tracks are then no longer than the channel is tall. With the tracks at the foot of the rows, the stubs of the input pair ran along the whole 9.4 µm finger, which added 24 fF from each first-stage output to the tail and took 0.6 to 0.9° of OA1's phase margin.
+2. The units stand 0.3 µm apart, and units of L 0.5 µm or more take their gate via over a middle finger rather than on a 0.55 µm lead. The rows stand as close to the rings as NW.b1, NW.d and pSD.b allow, with 2.3 µm between rings of different wells.
+3. The Miller capacitors CC and the CMFB shunt capacitors CS stand over the upper right of the rows, each on a Metal4 plane on vss that stops 0.6 µm short of its pads (M4.f). MIM lies between Metal5 and TopMetal1, and the kit's deck has no rule against devices under it. The trunks are kept to the left of the capacitors over their height, so no Metal4 of another net runs under a plate. The capacitors are rectangles of the former squares' plate area (CC 9 µm wide, CS 3.5 µm wide), so that all four stand in one row with room for the trunks beside them.
+4. OA2's pair rows would otherwise be 68 µm long. Its pair dummies are two fingers of the unit's finger (18.94 µm), and its sense strings are 16 segments of 7.16 µm instead of 11 of 10.42 µm, the same squares.
+
+Because each bottom plate faces its plane, the bottom plates go on the low-impedance side. CC's top plate is on the first-stage output (xa, xb) and its bottom plate on the nulling resistor's node (za, zb), and CS's top plate is on the sense node and its bottom plate on the output. The plane adds about 27 fF from za to vss, which makes a pole above 8 GHz with RZ.
+
+The Miller capacitors are part of the op-amp cells, so the former arrays `caparray_miller_oa1` and `caparray_miller_oa2`, their rows `cap_miller_oa1_error_pct` and `cap_miller_oa2_error_pct` and their lines in `benches/caparray.sp` were removed. The Miller capacitance reaches the rows through the loop benches, on the extracted op-amp.
 
 ## Benches
 
