@@ -311,7 +311,7 @@ def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=250e-6, driver_gm_id=15.2, pair_gm_id=22.0, pair_length=0.3e-6,
                  cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
-                 miller=530e-15, nulling=660.0)
+                 miller=530e-15, nulling=680.0)
 
 
 def oa2(cm_break=False):
