@@ -34,7 +34,7 @@ Every transistor is a unit device sized by gm/ID at the typical corner from the 
 | passive | OA1 | OA2 |
 | --- | --- | --- |
 | Miller capacitor CC | 530 fF | 540 fF |
-| nulling resistor RZ | 660 Ω | 850 Ω |
+| nulling resistor RZ | 680 Ω | 850 Ω |
 | CMFB sense resistor RS | 59.6 kΩ (11 segments) | 59.6 kΩ (16 segments) |
 | CMFB shunt capacitor CS | 74.6 fF | 74.6 fF |
 
@@ -64,7 +64,38 @@ The cell is compact for four reasons:
 
 Because each bottom plate faces its plane, the bottom plates go on the low-impedance side. CC's top plate is on the first-stage output (xa, xb) and its bottom plate on the nulling resistor's node (za, zb), and CS's top plate is on the sense node and its bottom plate on the output. The plane adds about 27 fF from za to vss, which makes a pole above 8 GHz with RZ.
 
-The Miller capacitors are part of the op-amp cells, so the former arrays `caparray_miller_oa1` and `caparray_miller_oa2`, their rows `cap_miller_oa1_error_pct` and `cap_miller_oa2_error_pct` and their lines in `benches/caparray.sp` were removed. The Miller capacitance reaches the rows through the loop benches, on the extracted op-amp.
+The Miller capacitors stand over the op-amps rather than in a compact array of their own, because there they take no area at all, where the arrays' budget was 1,800 µm² for both. The op-amp also keeps its ports, and the first-stage outputs and nulling nodes stay inside the cell instead of running to an array beside it. The former arrays `caparray_miller_oa1` and `caparray_miller_oa2`, their rows `cap_miller_oa1_error_pct` and `cap_miller_oa2_error_pct` and their lines in `benches/caparray.sp` were therefore removed. The Miller capacitance reaches the rows through the loop benches, on the extracted op-amp.
+
+### Margins before and after the redraw
+
+Every own row was run on the extracted cells of both drawings, with the same `benches/branches.inc` (the section's C1 and C2 arrays behind the centred leads), with `signoff sim signoff/biquad.toml BENCH --corner NAME --samples 0` after `make views`. Before is the former drawing with RZ 660 Ω for OA1, and after is the compact drawing with RZ 680 Ω. Each cell gives the figure before and after the redraw.
+
+| figure | tt | slow | fast | slow_cold | fast_mos_slow_rc |
+| --- | --- | --- | --- | --- | --- |
+| OA1 dc_gain_db | 44.14, 44.25 | 40.36, 40.49 | 45.61, 45.73 | 45.86, 45.95 | 46.79, 46.90 |
+| OA2 dc_gain_db | 44.47, 44.58 | 40.32, 40.48 | 46.01, 46.12 | 46.27, 46.38 | 47.22, 47.33 |
+| OA1 gbw_mhz | 597.2, 597.19 | 407.96, 408.36 | 818.04, 817.45 | 661.51, 662.50 | 713.92, 713.72 |
+| OA2 gbw_mhz | 606.0, 610.51 | 408.93, 412.32 | 837.84, 843.69 | 689.75, 695.69 | 742.89, 746.85 |
+| OA1 pm_deg | 49.72, 50.12 | 53.67, 54.12 | 46.24, 46.62 | 50.43, 50.52 | 49.71, 49.75 |
+| OA2 pm_deg | 57.42, 57.60 | 61.76, 61.87 | 54.49, 54.69 | 54.94, 54.87 | 54.18, 54.12 |
+| OA1 cm_pm_deg | 50.67, 52.47 | 55.01, 56.62 | 46.99, 48.85 | 54.76, 57.12 | 56.02, 58.06 |
+| OA2 cm_pm_deg | 51.49, 62.20 | 56.24, 64.29 | 47.72, 60.20 | 55.92, 66.30 | 56.01, 68.37 |
+| OA1 vn_nv | 5.695, 5.687 | 7.148, 7.139 | 4.613, 4.606 | 4.872, 4.862 | 4.613, 4.606 |
+| OA2 vn_nv | 5.142, 5.138 | 6.517, 6.511 | 4.131, 4.127 | 4.343, 4.334 | 4.131, 4.127 |
+| OA1 out_cm_mv | 4.32, 2.82 | -1.26, -1.98 | 5.38, 3.66 | 1.45, 0.93 | 5.39, 3.67 |
+| OA2 out_cm_mv | 3.70, 3.13 | -2.41, -1.54 | 4.94, 4.08 | 0.32, 1.07 | 4.96, 4.09 |
+| OA1 idd_ua | 951.9, 959.3 | 942.4, 949.2 | 969.6, 978.0 | 917.8, 927.4 | 969.6, 978.0 |
+| OA2 idd_ua | 1004.1, 1010.4 | 994.4, 1000.3 | 1022.6, 1029.5 | 969.8, 978.9 | 1022.6, 1029.5 |
+
+Most margins grow. OA2's common-mode margin grows by 8 to 12°. OA2 differs from OA1 in its two-finger pair dummies, which put far less gate capacitance on the tail, and in its CMFB pair beside the loads, and the two were not run apart. Three figures move the wrong way:
+
+- OA2's differential margin is 0.07° smaller at slow_cold and 0.06° smaller at fast_mos_slow_rc. OA2's RZ is at the optimum for these two crossings, and 830 Ω and 870 Ω both read less at one of them, so it stays at 850 Ω.
+- OA1's output common mode moves about 1.5 mV down at every corner, which is 0.7 mV closer to the -10 mV limit at slow and further from the +10 mV limit at tt and fast. Each op-amp also draws 6 to 10 µA more. Both are probably the tails' row, which is 23 µm shorter and reads closer to its ratio, the same shift that Common-mode accuracy records for the bias units of two fingers.
+- OA1's gain-bandwidth product reads the same as before to the last printed digit.
+
+With RZ at 660 Ω the compact OA1 read 0.16° less at slow_cold and 0.17° less at fast_mos_slow_rc than the former drawing. At 680 Ω every OA1 margin is at least the former figure, and OA1's differential margin grows by 0.04 to 0.45°. The compact drawing puts 9.2 fF between OA1's first-stage output and its output (xa to outp in the extracted netlist at fast, 4.5 fF before), a path beside CC and RZ, and the larger RZ gives back the lead that this path takes.
+
+Each narrow MIM is sized to the kit-model capacitance of the square that it replaces (CC 9 × 39.21 µm for OA1 and 9 × 39.92 µm for OA2, CS 3.5 × 14.145 µm), because its longer edge would otherwise add 0.7 fF of perimeter capacitance to CC and take 0.7 MHz from OA1's gain-bandwidth product.
 
 ## Benches
 
@@ -86,16 +117,17 @@ gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because t
 
 ## Results
 
-Every figure below is on the extracted cells of the sizes above, with the section's arrays behind its centred leads (1.90 µm and 3.41 µm) in the loop benches, from the sign-off run of `bash .ci/run` (`signoff run signoff/biquad.toml`, build/signoff/biquad/spec/values.csv). The phase-margin rows also run at slow_cold and fast_mos_slow_rc, where that run reads 50.4° and 49.7° for OA1 and 54.9° and 54.2° for OA2.
+Every figure below is on the extracted cells of the compact drawing, with the section's arrays behind its centred leads (1.90 µm and 3.41 µm) in the loop benches, from `signoff sim signoff/biquad.toml BENCH --corner NAME --samples 0` after `make views`. The phase-margin rows also run at slow_cold and fast_mos_slow_rc, where OA1 reads 50.5° and 49.7° and OA2 54.9° and 54.1°. Layout above compares every figure with the former drawing.
 
 | figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain_db | 50 or more | 44.1 | 40.4 | 45.6 | 44.5 | 40.3 | 46.0 |
-| gbw_mhz | 600 or more at tt | 597.2 | | | 606.0 | | |
-| pm_deg | 55 or more | 49.7 | 53.7 | 46.2 | 57.4 | 61.8 | 54.5 |
-| cm_pm_deg | 45 or more | 50.7 | 55.0 | 47.0 | 51.5 | 56.2 | 47.7 |
-| vn_nv | 7.5 or less | 5.70 | 7.15 | 4.61 | 5.14 | 6.52 | 4.13 |
-| out_cm_mv | -10 to 10 | 4.3 | -1.3 | 5.4 | 3.7 | -2.4 | 4.9 |
+| dc_gain_db | 50 or more | 44.2 | 40.5 | 45.7 | 44.6 | 40.5 | 46.1 |
+| gbw_mhz | 600 or more at tt | 597.2 | | | 610.5 | | |
+| pm_deg | 55 or more | 50.1 | 54.1 | 46.6 | 57.6 | 61.9 | 54.7 |
+| cm_pm_deg | 45 or more | 52.5 | 56.6 | 48.9 | 62.2 | 64.3 | 60.2 |
+| vn_nv | 7.5 or less | 5.69 | 7.14 | 4.61 | 5.14 | 6.51 | 4.13 |
+| out_cm_mv | -10 to 10 | 2.8 | -2.0 | 3.7 | 3.1 | -1.5 | 4.1 |
+| area_um2 | 4,500 or less | 4,401 | | | 4,475 | | |
 
 Since the loop benches took the section's leads and arrays, OA1's phase margin is missed at every corner, OA2's at fast, slow_cold and fast_mos_slow_rc, and OA1's gain-bandwidth product at tt. These rows stand on the pending list with their worst figures, and Leads and arrays of the section, below, gives the cause.
 
@@ -114,14 +146,14 @@ The supply current of each op-amp is the loop bench's idd_ua less its two 25 µA
 
 | supply current (µA) | tt | slow | fast |
 | --- | --- | --- | --- |
-| OA1 | 902 | 892 | 920 |
-| OA2 | 954 | 944 | 973 |
+| OA1 | 909 | 899 | 928 |
+| OA2 | 960 | 950 | 980 |
 
-The two together draw 1.86 mA at tt, against the architecture's 1.7 mA for the op-amps. The output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product, and each CMFB takes 100 µA (50 µA in the plan) for the common-mode accuracy. Each op-amp draws 52 to 58 µA more than with the former 50 µA CMFB, which is the added CMFB tail and a few µA more in the tails of the narrower bias row.
+The two together draw 1.87 mA at tt, against the architecture's 1.7 mA for the op-amps. The output stages run at 250 and 275 µA a side (200 and 300 µA in the plan) to reach the gain-bandwidth product, and each CMFB takes 100 µA (50 µA in the plan) for the common-mode accuracy. Each op-amp draws 52 to 58 µA more than with the former 50 µA CMFB, which is the added CMFB tail and a few µA more in the tails of the narrower bias row.
 
 ## Phase margin
 
-The differential margin was short at two crossings, OA2 at slow_cold and fast_mos_slow_rc, and OA1 was at the limit at fast_mos_slow_rc. The nulling zero moves with rppd and MIM while the second-stage gm moves with the MOS corner, so a large RZ places too much lead at slow RC and fast MOS, where the loop crosses highest (about 490 MHz for OA1 and 420 MHz for OA2). A small RZ costs common-mode margin, because the CMFB loop closes through the same Miller path, and on OA1 it also costs differential margin at fast, where rppd is low. RZ was therefore set between the two, at 660 Ω for OA1 and 850 Ω for OA2, with the Miller capacitors and output stages left as they were.
+The differential margin was short at two crossings, OA2 at slow_cold and fast_mos_slow_rc, and OA1 was at the limit at fast_mos_slow_rc. The nulling zero moves with rppd and MIM while the second-stage gm moves with the MOS corner, so a large RZ places too much lead at slow RC and fast MOS, where the loop crosses highest (about 490 MHz for OA1 and 420 MHz for OA2). A small RZ costs common-mode margin, because the CMFB loop closes through the same Miller path, and on OA1 it also costs differential margin at fast, where rppd is low. RZ was therefore set between the two, at 660 Ω for OA1 and 850 Ω for OA2, with the Miller capacitors and output stages left as they were. With the compact drawing OA1's RZ is 680 Ω (see Layout).
 
 The schematic reads up to 6° more margin than the extracted cell (OA2 at fast_mos_slow_rc, 58.5° against 52.3° at 1025 Ω), and its best RZ is higher, so every value was settled on the extracted cells. Each figure below is from `signoff sim signoff/biquad.toml BENCH --corner NAME` on the extracted cells after `make views`, except where the schematic is named. The loop bench gives gbw_mhz and pm_deg, and the cmloop bench cm_pm_deg.
 
@@ -245,7 +277,7 @@ The series resistor lowers the diodes' drains toward the loads' drains, but the 
 
 ## Crossings
 
-The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. The margins are from the loop benches with the section's arrays behind the former leads of 1.96 µm and 3.51 µm (the centred leads are 0.06 and 0.10 µm shorter, which moved the margins at the row corners by 0.2° at most), and the other figures did not change with them (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
+The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. The margins are from the loop benches with the section's arrays behind the former leads of 1.96 µm and 3.51 µm (the centred leads are 0.06 and 0.10 µm shorter, which moved the margins at the row corners by 0.2° at most), and the other figures did not change with them (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows. This table was run on the former drawing. fast_hot_low and slow_mos_fast_rc were not run again on the compact drawing, and its figures at slow_cold and fast_mos_slow_rc are in Layout above.
 
 | crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA1 out_cm_mv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua | OA2 out_cm_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -279,21 +311,21 @@ Note that the `.ic` values are parameters (`{force*vdd}`), which ngspice 45 eval
 
 ### Results
 
-All figures are on the extracted cells. The rows tt, slow and fast are from `signoff sim signoff/biquad.toml loop_recovery --corner NAME`, the crossings from the same command, and the 100 µs ramps with `--corner NAME --at tramp=100u`. The 1 µs rows are with the section's leads and arrays, and the two 100 µs rows are from the former bench, with single MIM devices behind leads of 0.74 µm and 1.44 µm, which read within 0.005 µs of the rows here at every 1 µs corner. The 100 µs ramp is not a row and is not run in CI. The bandpass and lowpass columns give each pair's common-mode error at the stop time, which is the same after the release and after the ramp.
+All figures are on the extracted cells. The 1 µs rows are from `signoff sim signoff/biquad.toml loop_recovery --corner NAME --samples 0` on the compact drawing, with the section's leads and arrays, and the 100 µs ramps from `--corner NAME --at tramp=100u` on the former drawing and the former bench, with single MIM devices behind leads of 0.74 µm and 1.44 µm, which read within 0.005 µs of the rows here at every 1 µs corner. The 100 µs ramp is not a row and is not run in CI. The bandpass and lowpass columns give each pair's common-mode error at the stop time, which is the same after the release and after the ramp.
 
 | corner | tramp | settle_force_us | settle_ramp_us | settle_us | recover_force_us | recover_ramp_us | bandpass cm (mV) | lowpass cm (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 µs | 0.013 | 0.670 | 0.670 | 0.012 | 0.685 | 4.4 | 3.8 |
-| slow | 1 µs | 0.020 | 0.843 | 0.843 | 0.020 | 0.833 | -1.3 | -2.4 |
-| fast | 1 µs | 0.013 | 0.539 | 0.539 | 0.014 | 0.554 | 5.5 | 5.0 |
-| slow_cold | 1 µs | 0.019 | 0.849 | 0.849 | 0.019 | 0.854 | 1.5 | 0.4 |
-| fast_hot_low | 1 µs | 0.021 | 0.700 | 0.700 | 0.022 | 0.660 | -7.7 | -7.6 |
-| slow_mos_fast_rc | 1 µs | 0.021 | 0.844 | 0.844 | 0.021 | 0.834 | -1.3 | -2.4 |
-| fast_mos_slow_rc | 1 µs | 0.015 | 0.536 | 0.536 | 0.017 | 0.551 | 5.5 | 5.0 |
+| tt | 1 µs | 0.014 | 0.652 | 0.652 | 0.015 | 0.662 | 2.9 | 3.2 |
+| slow | 1 µs | 0.020 | 0.819 | 0.819 | 0.020 | 0.809 | -2.0 | -1.6 |
+| fast | 1 µs | 0.013 | 0.521 | 0.521 | 0.013 | 0.531 | 3.7 | 4.1 |
+| slow_cold | 1 µs | 0.019 | 0.822 | 0.822 | 0.019 | 0.827 | 1.0 | 1.1 |
+| fast_hot_low | 1 µs | 0.021 | 0.680 | 0.680 | 0.022 | 0.630 | -9.1 | -7.8 |
+| slow_mos_fast_rc | 1 µs | 0.020 | 0.817 | 0.817 | 0.020 | 0.807 | -2.0 | -1.6 |
+| fast_mos_slow_rc | 1 µs | 0.017 | 0.521 | 0.521 | 0.018 | 0.536 | 3.7 | 4.1 |
 | tt | 100 µs | 0.012 | 67.2 | 67.2 | 0.012 | 68.6 | 4.4 | 3.8 |
 | slow_cold | 100 µs | 0.018 | 85.2 | 85.2 | 0.018 | 85.3 | 1.5 | 0.4 |
 
-The loop does not latch at any corner, and the row `loop_settle_us` is met at tt, slow and fast. On the schematic (`signoff sim signoff/biquad.toml loop_recovery --schematic --corner NAME`) settle_us reads 0.624, 0.776 and 0.506 µs at tt, slow and fast with the section's leads and arrays, against 0.625, 0.774 and 0.503 µs with the former bench. Released from VDD, every output is within 20 mV of vcm within 22 ns, and after a 1 µs ramp within 0.85 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps, and it lies within 7.7 mV of vcm. Under the 100 µs ramp the outputs settle once the supply passes about 0.81 V (tt) and 0.92 V (slow_cold).
+The loop does not latch at any corner, and the row `loop_settle_us` is met at tt, slow and fast. On the schematic (`signoff sim signoff/biquad.toml loop_recovery --schematic --corner NAME`) settle_us reads 0.624, 0.776 and 0.506 µs at tt, slow and fast with the section's leads and arrays, against 0.625, 0.774 and 0.503 µs with the former bench. Released from VDD, every output is within 20 mV of vcm within 22 ns, and after a 1 µs ramp within 0.83 µs of the start of the ramp. The end state after the ramp equals the one after the release at every corner, including both 100 µs ramps, and it lies within 9.1 mV of vcm. On the former drawing settle_us read 0.670, 0.843, 0.539, 0.849, 0.700, 0.844 and 0.536 µs in the order of the table, and the end state lay within 7.7 mV of vcm. Under the 100 µs ramp the outputs settle once the supply passes about 0.81 V (tt) and 0.92 V (slow_cold).
 
 With the former CMFB both pairs settled 16 to 53 mV below vcm, and `settle_us` read the 8 µs stop time at tt, slow and three of the crossings, although the outputs reached their end state just as fast.
 
