@@ -68,6 +68,8 @@ The Miller capacitors stand over the op-amps rather than in a compact array of t
 
 ### Margins before and after the redraw
 
+The redraw changed the schematic only in OA1's RZ, OA2's pair dummies and sense segments, and the shapes of the MIMs. The schematic figures in the sections below were not run again after it.
+
 Every own row was run on the extracted cells of both drawings, with the same `benches/branches.inc` (the section's C1 and C2 arrays behind the centred leads), with `signoff sim signoff/biquad.toml BENCH --corner NAME --samples 0` after `make views`. Before is the former drawing with RZ 660 Ω for OA1, and after is the compact drawing with RZ 680 Ω. Each cell gives the figure before and after the redraw.
 
 | figure | tt | slow | fast | slow_cold | fast_mos_slow_rc |
@@ -224,7 +226,7 @@ A larger nulling resistor recovers part of the loss. Each figure below is OA1's,
 | extracted | 800 Ω | 51.57 / 47.81 / 51.64 / 50.76 | 48.95 | 596.9 |
 | extracted | 1000 Ω | 53.33 / 49.23 / 51.63 / 50.43 | 51.40 | 596.9 |
 
-On the schematic 860 Ω would meet every OA1 row, but the extracted cells, which the rows are signed off on, stay 3.4° or more short of 55° at fast and at the crossings for every RZ up to 1000 Ω, and RZ does not move the gain-bandwidth product. RZ was therefore left at 660 Ω. The rows oa1_pm, oa2_pm and oa1_gbw stand on the pending list with their figures. Winning the margin back needs a larger change than a compensation value, such as less wiring capacitance in the arrays or a faster second stage.
+On the schematic 860 Ω would meet every OA1 row, but the extracted cells, which the rows are signed off on, stay 3.4° or more short of 55° at fast and at the crossings for every RZ up to 1000 Ω, and RZ does not move the gain-bandwidth product. RZ was therefore left at 660 Ω, and it is 680 Ω since the compact drawing (see Layout). The rows oa1_pm, oa2_pm and oa1_gbw stand on the pending list with their figures. Winning the margin back needs a larger change than a compensation value, such as less wiring capacitance in the arrays or a faster second stage.
 
 ## Common-mode accuracy
 
