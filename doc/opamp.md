@@ -59,7 +59,7 @@ The cell is compact for four reasons:
 
 1. The Metal3 tracks of each row run over the top of the row's own devices, just under the gate straps, and not in a channel between the rows. The stubs down to the tracks are then no longer than the channel is tall. With the tracks at the foot of the rows, the stubs of the input pair ran along the whole 9.4 µm finger, which added 24 fF from each first-stage output to the tail and took 0.6 to 0.9° of OA1's phase margin.
 2. The units stand 0.3 µm apart, and units of L 0.5 µm or more take their gate via over a middle finger rather than on a 0.55 µm lead. The rows stand as close to the rings as NW.b1, NW.d and pSD.b allow, with 2.3 µm between rings of different wells.
-3. The Miller capacitors CC and the CMFB shunt capacitors CS stand over the upper right of the rows, each on a Metal4 plane on vss that stops 0.6 µm short of its pads (M4.f). MIM lies between Metal5 and TopMetal1, and the kit's deck has no rule against devices under it. The trunks are kept to the left of the capacitors over their height, so no Metal4 of another net runs under a plate. The capacitors are rectangles of the former squares' plate area (CC 9 µm wide, CS 3.5 µm wide), so that all four stand in one row with room for the trunks beside them.
+3. The Miller capacitors CC and the CMFB shunt capacitors CS stand over the upper right of the rows, each on a Metal4 plane on vss that stops 0.6 µm short of its pads (M4.f). MIM lies between Metal5 and TopMetal1, and the kit's deck has no rule against devices under it. The trunks are kept to the left of the capacitors over their height, so no Metal4 of another net runs under a plate. The capacitors are narrow rectangles (CC 9 µm wide, CS 3.5 µm wide), so that all four stand in one row with room for the trunks beside them. Each is sized to the kit-model capacitance of the square that it replaces (CC 9 × 39.21 µm for OA1 and 9 × 39.92 µm for OA2, CS 3.5 × 14.145 µm), because its longer edge would otherwise add 0.7 fF of perimeter capacitance to CC and take 0.7 MHz from OA1's gain-bandwidth product.
 4. OA2's pair rows would otherwise be 68 µm long. Its pair dummies are two fingers of the unit's finger (18.94 µm), and its sense strings are 16 segments of 7.16 µm instead of 11 of 10.42 µm, the same squares.
 
 Because each bottom plate faces its plane, the bottom plates go on the low-impedance side. CC's top plate is on the first-stage output (xa, xb) and its bottom plate on the nulling resistor's node (za, zb), and CS's top plate is on the sense node and its bottom plate on the output. The plane adds about 27 fF from za to vss, which makes a pole above 8 GHz with RZ.
@@ -91,13 +91,11 @@ Every own row was run on the extracted cells of both drawings, with the same `be
 
 Most margins grow. OA2's common-mode margin grows by 8 to 12°. OA2 differs from OA1 in its two-finger pair dummies, which put far less gate capacitance on the tail, and in its CMFB pair beside the loads, and the two were not run apart. Three figures move the wrong way:
 
-- OA2's differential margin is 0.07° smaller at slow_cold and 0.06° smaller at fast_mos_slow_rc. OA2's RZ is at the optimum for these two crossings, and 830 Ω and 870 Ω both read less at one of them, so it stays at 850 Ω.
+- OA2's differential margin is 0.07° smaller at slow_cold and 0.06° smaller at fast_mos_slow_rc. Neither 830 Ω nor 870 Ω restores both (54.77° and 54.05° at 830 Ω, 54.90° and 54.17° at 870 Ω), so RZ stays at 850 Ω. Note that Magic's RC extraction is not repeatable to this level: two extractions of the same OA2 layout read 54.88° and 54.87° at slow_cold and 54.17° and 54.12° at fast_mos_slow_rc.
 - OA1's output common mode moves about 1.5 mV down at every corner, which is 0.7 mV closer to the -10 mV limit at slow and further from the +10 mV limit at tt and fast. Each op-amp also draws 6 to 10 µA more. Both are probably the tails' row, which is 23 µm shorter and reads closer to its ratio, the same shift that Common-mode accuracy records for the bias units of two fingers.
-- OA1's gain-bandwidth product reads the same as before to the last printed digit.
+- OA1's gain-bandwidth product is 0.01 MHz lower (597.19 against 597.2 MHz).
 
 With RZ at 660 Ω the compact OA1 read 0.16° less at slow_cold and 0.17° less at fast_mos_slow_rc than the former drawing. At 680 Ω every OA1 margin is at least the former figure, and OA1's differential margin grows by 0.04 to 0.45°. The compact drawing puts 9.2 fF between OA1's first-stage output and its output (xa to outp in the extracted netlist at fast, 4.5 fF before), a path beside CC and RZ, and the larger RZ gives back the lead that this path takes.
-
-Each narrow MIM is sized to the kit-model capacitance of the square that it replaces (CC 9 × 39.21 µm for OA1 and 9 × 39.92 µm for OA2, CS 3.5 × 14.145 µm), because its longer edge would otherwise add 0.7 fF of perimeter capacitance to CC and take 0.7 MHz from OA1's gain-bandwidth product.
 
 ## Benches
 
