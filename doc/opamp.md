@@ -277,16 +277,16 @@ The series resistor lowers the diodes' drains toward the loads' drains, but the 
 
 ## Crossings
 
-The four crossings of the operating range were run on the extracted cells with `signoff sim signoff/biquad.toml BENCH --corner NAME` for each of the six benches, on the sizes above. The margins are from the loop benches with the section's arrays behind the former leads of 1.96 µm and 3.51 µm (the centred leads are 0.06 and 0.10 µm shorter, which moved the margins at the row corners by 0.2° at most), and the other figures did not change with them (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows. This table was run on the former drawing. fast_hot_low and slow_mos_fast_rc were not run again on the compact drawing, and its figures at slow_cold and fast_mos_slow_rc are in Layout above.
+The four crossings of the operating range were run on the extracted cells of the compact drawing with `signoff sim signoff/biquad.toml BENCH --corner NAME --samples 0` for each of the six benches, with the section's arrays behind the centred leads in the loop benches (vn_nv is from the noise benches, which hold neither). slow_cold and fast_mos_slow_rc are also corners of the four phase-margin rows.
 
 | crossing | OA1 dc_gain_db | OA1 pm_deg | OA1 cm_pm_deg | OA1 vn_nv | OA1 idd_ua | OA1 out_cm_mv | OA2 dc_gain_db | OA2 pm_deg | OA2 cm_pm_deg | OA2 vn_nv | OA2 idd_ua | OA2 out_cm_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 45.9 | 50.3 | 54.8 | 4.87 | 918 | 1.5 | 46.3 | 54.8 | 56.0 | 4.34 | 970 | 0.3 |
-| fast_hot_low | 34.0 | 54.5 | 56.8 | 6.84 | 963 | -7.2 | 34.3 | 66.6 | 57.5 | 6.27 | 1016 | -7.3 |
-| slow_mos_fast_rc | 39.2 | 51.4 | 48.0 | 7.15 | 942 | -1.3 | 39.1 | 63.5 | 49.4 | 6.52 | 994 | -2.4 |
-| fast_mos_slow_rc | 46.8 | 49.6 | 56.1 | 4.61 | 970 | 5.4 | 47.2 | 54.1 | 56.1 | 4.13 | 1023 | 5.0 |
+| slow_cold | 45.9 | 50.5 | 57.1 | 4.86 | 927 | 0.9 | 46.4 | 54.9 | 66.3 | 4.33 | 979 | 1.1 |
+| fast_hot_low | 34.3 | 55.0 | 57.2 | 6.83 | 969 | -8.7 | 34.6 | 66.8 | 63.9 | 6.27 | 1021 | -7.4 |
+| slow_mos_fast_rc | 39.3 | 52.0 | 49.3 | 7.14 | 949 | -2.0 | 39.3 | 63.8 | 57.6 | 6.51 | 1000 | -1.5 |
+| fast_mos_slow_rc | 46.9 | 49.7 | 58.1 | 4.61 | 978 | 3.7 | 47.3 | 54.1 | 68.4 | 4.13 | 1030 | 4.1 |
 
-idd_ua here is the loop bench's figure with its two 25 µA references. Every output common mode and every common-mode margin meets its target at every crossing. The differential margin is short of 55° for OA1 at every crossing (49.6° at worst, at fast_mos_slow_rc) and for OA2 at slow_cold and fast_mos_slow_rc (54.1°). The least common-mode margin is OA1's 48.0° at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-7.3 mV), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.0 dB), where the first-stage loads leave saturation.
+idd_ua here is the loop bench's figure with its two 25 µA references. Every output common mode and every common-mode margin meets its target at every crossing. The differential margin is short of 55° for OA1 at three crossings (49.7° at worst, at fast_mos_slow_rc, and 55.0° at fast_hot_low) and for OA2 at slow_cold and fast_mos_slow_rc (54.1°). The least common-mode margin is OA1's 49.3° at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-8.7 mV for OA1), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.3 dB), where the first-stage loads leave saturation. On the former drawing the same runs read 34.0 dB, 54.5° and -7.2 mV for OA1 at fast_hot_low, and 51.4° and 48.0° for OA1's margins at slow_mos_fast_rc.
 
 ## Start-up and recovery
 
