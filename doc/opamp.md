@@ -286,7 +286,7 @@ The four crossings of the operating range were run on the extracted cells of the
 | slow_mos_fast_rc | 39.3 | 52.0 | 49.3 | 7.14 | 949 | -2.0 | 39.3 | 63.8 | 57.6 | 6.51 | 1000 | -1.5 |
 | fast_mos_slow_rc | 46.9 | 49.7 | 58.1 | 4.61 | 978 | 3.7 | 47.3 | 54.1 | 68.4 | 4.13 | 1030 | 4.1 |
 
-idd_ua here is the loop bench's figure with its two 25 µA references. Every output common mode and every common-mode margin meets its target at every crossing. The differential margin is short of 55° for OA1 at three crossings (49.7° at worst, at fast_mos_slow_rc, and 55.0° at fast_hot_low) and for OA2 at slow_cold and fast_mos_slow_rc (54.1°). The least common-mode margin is OA1's 49.3° at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-8.7 mV for OA1), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.3 dB), where the first-stage loads leave saturation. On the former drawing the same runs read 34.0 dB, 54.5° and -7.2 mV for OA1 at fast_hot_low, and 51.4° and 48.0° for OA1's margins at slow_mos_fast_rc.
+idd_ua here is the loop bench's figure with its two 25 µA references. Every output common mode and every common-mode margin meets its target at every crossing. The differential margin is short of 55° for OA1 at slow_cold, slow_mos_fast_rc and fast_mos_slow_rc (49.7° at worst, at fast_mos_slow_rc), and for OA2 at slow_cold and fast_mos_slow_rc (54.1°). OA1 holds 55.0° at fast_hot_low. The least common-mode margin is OA1's 49.3° at slow_mos_fast_rc. The output common mode is lowest at fast_hot_low (-8.7 mV for OA1), where the second stage's gate, and with it the loads' drains, sits lowest (0.28 V on the schematic). The DC gain is also lowest there (34.3 dB), where the first-stage loads leave saturation. On the former drawing, with the former leads of 1.96 µm and 3.51 µm in the loop benches, the same benches read 34.0 dB, 54.5° and -7.2 mV for OA1 at fast_hot_low, and 51.4° and 48.0° for OA1's margins at slow_mos_fast_rc.
 
 ## Start-up and recovery
 
