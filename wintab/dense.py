@@ -113,7 +113,7 @@ def draw_rows(name, parts, plan, ports):
     for net, box in capacitor_pins:
         if net not in top_channel["tracks"]:
             raise RuntimeError(f"{name}: capacitor net {net} has no track in the top row")
-        top_channel["pins"].append(layout.Pin(net, box.center().x, box.top, "up"))
+        top_channel["pins"].append(layout.Pin(net, box.center().x, box.top, "rise"))
     _, spans = router.finish()
 
     # Rings and boundary

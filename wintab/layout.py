@@ -13,6 +13,8 @@ TRACK_PITCH = 0.48
 TRUNK_PITCH = 0.56
 CHANNEL_MARGIN = 0.45
 DEVICE_GAP = 1.0
+KEEPOUT_MARGIN = 0.35
+STUB_LEAST = 0.75
 
 
 @dataclasses.dataclass
@@ -20,7 +22,8 @@ class Pin:
     net: str
     x: float
     y: float
-    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track), down or up (Metal4 from above or below)
+    kind: str = "stub"  # stub, stack (Via1 and Via2 on the track), down (Metal4 from above), up (Via3 alone)
+    # or rise (Metal4 from below)
 
 
 class Drawing:
@@ -85,7 +88,12 @@ class Router:
     def __init__(self, drawing):
         self.drawing = drawing
         self.channels = []
+        self.keepouts = []
         self.blocked = []
+
+    def keep_out(self, left, bottom, right, top):
+        """Keep every trunk clear of a box that holds other Metal4."""
+        self.keepouts.append((left, bottom, right, top))
 
     def channel(self, bottom, pins, extra=()):
         nets = []
@@ -114,6 +122,8 @@ class Router:
                 track_y = entry["tracks"][pin.net]
                 if pin.kind == "stub":
                     low, high = sorted((pin.y, track_y))
+                    # Lengthen a short stub upward to the Metal2 minimum area
+                    high = max(high, low + STUB_LEAST - 0.29)
                     drawing.box("Metal2", pin.x - STUB / 2, low - 0.145,
                                 pin.x + STUB / 2, high + 0.145)
                     drawing.via(2, pin.x, track_y)
@@ -126,6 +136,8 @@ class Router:
                                 pin.x + STUB / 2, pin.y)
                     drawing.via(3, pin.x, track_y)
                 elif pin.kind == "up":
+                    drawing.via(3, pin.x, track_y)
+                elif pin.kind == "rise":
                     drawing.box("Metal4", pin.x - STUB / 2, pin.y,
                                 pin.x + STUB / 2, track_y + 0.145)
                     drawing.via(3, pin.x, track_y)
@@ -158,7 +170,7 @@ class Router:
             for pin in entry["pins"]:
                 if pin.kind == "down":
                     occupied.append((pin.x, entry["tracks"][pin.net] - 0.2, pin.y + 0.2))
-                elif pin.kind == "up":
+                elif pin.kind == "rise":
                     occupied.append((pin.x, pin.y - 0.2, entry["tracks"][pin.net] + 0.2))
         multi = [net for net, channels in where.items() if len(channels) > 1]
         height = {net: max(where[net]) - min(where[net]) for net in multi}
@@ -174,8 +186,12 @@ class Router:
             for step in range(2000):
                 offset = (step + 1) // 2 * 0.28 * (1 if step % 2 else -1)
                 x = round(wanted + offset, 3)
-                if all(abs(x - other) >= TRUNK_PITCH or top < low or bottom > high
-                       for other, bottom, top in occupied):
+                clear = all(abs(x - other) >= TRUNK_PITCH or top < low or bottom > high
+                            for other, bottom, top in occupied)
+                outside = all(x < left - KEEPOUT_MARGIN or x > right + KEEPOUT_MARGIN
+                              or top < low or bottom > high
+                              for left, bottom, right, top in self.keepouts)
+                if clear and outside:
                     break
             else:
                 raise RuntimeError(f"no room for the trunk of {net}")

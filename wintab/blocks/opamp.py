@@ -3,8 +3,16 @@
 import dataclasses
 import math
 
-from wintab import gmid, layout, units
+from wintab import floorplan, gmid, tech, units
 from wintab.devices import Mim, Mos, Resistor
+from wintab.primitives.cmim_array import kit_coefficients, model_capacitance
+
+ROW_GAP = 0.3
+MILLER_WIDTH = 9.0
+SHUNT_WIDTH = 3.5
+MIM_PADS = 2.2
+MIM_GAP = 2.0
+CAPACITOR_INSET = 1.0
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibp", "ibo", "vdd", "vss"]
 
@@ -58,11 +66,16 @@ class OpAmp(units.Checked):
     diode_units: int = units.field(units.COUNT, 1)
     diode_scale: float = units.field(DIODE_SCALE, 1.0)
 
+    # Layout: the pair's dummies keep at most this many fingers, and the CMFB pair may share the loads' row
+    pair_dummy_fingers: int = units.field(units.COUNT, 1000)
+    cmfb_beside_loads: bool = False
+
     # Passives
     miller: float = units.field(units.CAPACITANCE, 730e-15)
     nulling: float = units.field(units.RESISTANCE, 1226.0)
     sense: float = units.field(units.RESISTANCE, 59.6e3)
     sense_shunt: float = units.field(units.CAPACITANCE, 74.6e-15)
+    sense_segment: float = units.field(units.LENGTH, 10e-6)
     cm_break: bool = False
 
     @property
@@ -146,8 +159,11 @@ class OpAmp(units.Checked):
         for index in range(self.pair_units):
             mos(f"M1_{index + 1}", "pmos", self.pair_unit, "xa", "inp", "tail", "tail")
             mos(f"M2_{index + 1}", "pmos", self.pair_unit, "xb", "inn", "tail", "tail")
+        fingers = min(self.pair_dummy_fingers, self.pair_unit.ng)
+        dummy = dataclasses.replace(self.pair_unit, ng=fingers,
+                                    w=round(self.pair_unit.w / self.pair_unit.ng * fingers, 6))
         for index in range(4):
-            mos(f"MD1_{index + 1}", "pmos", self.pair_unit, "tail", "vdd", "tail", "tail")
+            mos(f"MD1_{index + 1}", "pmos", dummy, "tail", "vdd", "tail", "tail")
 
         # Loads and CMFB diodes
         for index in range(count["load"]):
@@ -190,19 +206,32 @@ class OpAmp(units.Checked):
         nulling_width = 1.0
         sense_width = 0.5
         sense_squares = self.sense / 260.0
-        sense_segments = max(1, round(sense_squares * sense_width / 10.0))
+        sense_segments = max(1, round(sense_squares * sense_width / (self.sense_segment * 1e6)))
         sense_length = round(sense_squares * sense_width / sense_segments, 2)
-        miller_side = round((self.miller / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
-        shunt_side = round((self.sense_shunt / 1.5e-15) ** 0.5 * 1e-6 * 1e6, 2)
+
+        # Narrow MIMs of the kit-model capacitance of the square that the plate area alone gives,
+        # so the longer edge adds nothing, to stand beside the trunks over the rows
+        coefficients = kit_coefficients()
+
+        def plate(capacitance, width):
+            side = round((capacitance / 1.5e-15) ** 0.5, 2)
+            area, perimeter = coefficients
+            target = model_capacitance(side, side, coefficients)
+            return width, tech.snap((target - 2 * perimeter * width) / (area * width + 2 * perimeter))
+
+        miller_w, miller_l = plate(self.miller, MILLER_WIDTH)
+        shunt_w, shunt_l = plate(self.sense_shunt, SHUNT_WIDTH)
+
+        # The bottom plates face the vss plane, so they go on the low-impedance side
         return [
             Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outp", "za"),
             Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outn", "zb"),
             Resistor("RSa", sense_segments, sense_width, sense_length, "outp", "vs"),
             Resistor("RSb", sense_segments, sense_width, sense_length, "outn", "vs"),
-            Mim("CCa", miller_side, miller_side, "za", "xa"),
-            Mim("CCb", miller_side, miller_side, "zb", "xb"),
-            Mim("CSa", shunt_side, shunt_side, "outp", "vs"),
-            Mim("CSb", shunt_side, shunt_side, "outn", "vs"),
+            Mim("CCa", miller_w, miller_l, "xa", "za"),
+            Mim("CCb", miller_w, miller_l, "xb", "zb"),
+            Mim("CSa", shunt_w, shunt_l, "vs", "outp"),
+            Mim("CSb", shunt_w, shunt_l, "vs", "outn"),
         ]
 
     def spice(self):
@@ -240,9 +269,10 @@ class OpAmp(units.Checked):
             lower = [row_units + index + 1, row_units + index + 2]
             pair_top += [f"M1_{upper[0]}", f"M2_{upper[0]}", f"M2_{upper[1]}", f"M1_{upper[1]}"]
             pair_bottom += [f"M2_{lower[0]}", f"M1_{lower[0]}", f"M1_{lower[1]}", f"M2_{lower[1]}"]
-        return [
-            ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"]),
-            (None, ["MD3_1"] + loads[:2 * half] + diodes + loads[2 * half:] + ["MD3_2"]),
+        cmfb = ("ctail", ["MD8_1", "M8_1", "M9_1", "M9_2", "M8_2", "MD8_2"])
+        first_stage = (None, ["MD3_1"] + loads[:2 * half] + diodes + loads[2 * half:] + ["MD3_2"])
+        bottom = [[first_stage, cmfb]] if self.cmfb_beside_loads else [cmfb, first_stage]
+        return bottom + [
             (None, ["MD6_1"] + drivers + ["MD6_2"]),
             ("vdd", ["MD7_1"] + sources[:len(sources) // 2] + ["MB2"] + sources[len(sources) // 2:] + ["MD7_2"]),
             ("vdd", ["MD5_1"] + tails[:split] + ["MB1"] + cmfb_tails + tails[split:] + ["MD5_2"]),
@@ -252,133 +282,41 @@ class OpAmp(units.Checked):
         ]
 
     def draw(self):
-        drawing = layout.Drawing(self.name)
-        parts = {part.name: part for part in self.devices()}
+        parts = {}
+        for part in self.devices():
+            if isinstance(part, Mos) and part.l >= Mos.LEAD_FREE_LENGTH:
+                part = dataclasses.replace(part, lead=0)
+            parts[part.name] = part
         plan = self.floorplan()
-        placed = [name for _, row in plan for name in row]
-        missing = [name for name, part in parts.items()
-                   if not isinstance(part, Mim) and name not in placed]
-        if missing or len(set(placed)) != len(placed):
-            raise RuntimeError(f"{self.name}: floor plan misses {missing} or repeats a unit")
 
-        router = layout.Router(drawing)
-        left = 3.4
-        y = 1.6
-        wells = []
-        ring_nets = []
-        well_of_channel = []
-        previous_well = None
-        for band, (well, row) in enumerate(plan):
-            if well != previous_well:
-                if previous_well is not None:
-                    wells[-1]["top"] = y + 0.6
-                    y += 0.6 + 2.6
-                if well is not None:
-                    wells.append({"net": well, "bottom": y, "channels": []})
-                    y += 1.2
-                else:
-                    y += 0.6
-            previous_well = well
+        # Size the rows alone, then stand the capacitors over their upper right
+        rows = {name: part for name, part in parts.items() if not isinstance(part, Mim)}
+        bare, _ = floorplan.draw_rows(self.name, rows, plan, self.ports, gap=ROW_GAP, inside=True,
+                                      compact=True)
+        right = floorplan.row_extent(parts, plan, ROW_GAP) + CAPACITOR_INSET
+        top = bare.bbox().top - CAPACITOR_INSET
+        places = {}
+        x = right
+        for name in ("CCb", "CCa", "CSb", "CSa"):
+            x -= parts[name].w + MIM_PADS
+            places[name] = (tech.snap(x), tech.snap(top - parts[name].l))
+            x -= MIM_GAP
 
-            # Units left to right
-            x = left
-            pins = []
-            top = y
-            for name in row:
-                pin_list, part_top = parts[name].draw(drawing, x, y + 0.4)
-                pins += pin_list
-                top = max(top, part_top)
-                x += parts[name].width() + layout.DEVICE_GAP
-            extra = []
-            if band == len(plan) - 1:
-                extra = [net for part in parts.values() if isinstance(part, Mim)
-                         for net in (part.top, part.bottom)]
-            channel_top, _ = router.channel(top, pins, extra)
-            if well is not None:
-                wells[-1]["channels"].append(band)
-                wells[-1]["right"] = max(wells[-1].get("right", 0), x)
-            well_of_channel.append(well)
-            y = channel_top
-        if previous_well is not None:
-            wells[-1]["top"] = y + 0.6
-            y += 0.6
-
-        # Capacitors over the top channel
-        mim_band = y + 1.0
-        x = left
-        mim_pins = []
-        for part in parts.values():
-            if not isinstance(part, Mim):
-                continue
-            pins = part.draw(drawing, x, mim_band)
-            for net, box in ((part.top, pins.top), (part.bottom, pins.bottom)):
-                mim_pins.append((net, box))
-            x = pins.footprint.right + 2.0
-        mim_top = max([drawing.bbox().top, y])
-
-        # Tap rings
-        content_right = self._row_extent(parts, plan, left)
-        for well in wells:
-            well["left"] = left - 1.6
-            well["right"] = content_right + 0.6
-            for band in well["channels"]:
-                router.channels[band]["pins"].append(layout.Pin(well["net"], well["left"] + 0.18, 0, "stack"))
-        ring_left = 0.6
-        for band, entry in enumerate(router.channels):
-            if "vss" in entry["tracks"]:
-                entry["pins"].append(layout.Pin("vss", ring_left + 0.18, 0, "stack"))
-
-        # Capacitor pins dropped into the top channel
-        top_channel = router.channels[-1]
-        for net, box in mim_pins:
-            if net not in top_channel["tracks"]:
-                raise RuntimeError(f"{self.name}: capacitor net {net} has no track in the top channel")
-            top_channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
-        trunks, spans = router.finish()
-
-        for well in wells:
-            drawing.box("NWell", well["left"] - 0.24, well["bottom"] - 0.24,
-                        well["right"] + 0.24, well["top"] + 0.24)
-            layout.ring(drawing, well["left"], well["bottom"], well["right"], well["top"], "ntap")
-        right = max(drawing.bbox().right, content_right) + 1.6
-        top = max(mim_top, drawing.bbox().top) + 1.0
-        layout.ring(drawing, ring_left, 0.6, right, top, "ptap")
-        drawing.box("prBoundary", 0, 0, right + 0.6, top + 0.6)
-
-        # Port labels on the first track of each port
-        self.pins = {}
-        for port in self.ports:
-            for index, entry in enumerate(router.channels):
-                if port in entry["tracks"]:
-                    track_y = entry["tracks"][port]
-                    xs = spans[(index, port)]
-                    box = (min(xs) - 0.1, track_y - 0.1, min(xs) + 0.1, track_y + 0.1)
-                    drawing.label("Metal3", port, *box)
-                    self.pins[port] = ("Metal3", box)
-                    break
-            else:
-                raise RuntimeError(f"{self.name}: port {port} has no track")
+        drawing, self.pins = floorplan.draw_rows(self.name, parts, plan, self.ports, gap=ROW_GAP,
+                                                 inside=True, capacitors=places, compact=True)
         return drawing
-
-    def _row_extent(self, parts, plan, left):
-        extent = left
-        for _, row in plan:
-            x = left
-            for name in row:
-                x += parts[name].width() + layout.DEVICE_GAP
-            extent = max(extent, x - layout.DEVICE_GAP)
-        return extent
 
 
 def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=250e-6, driver_gm_id=15.2, pair_gm_id=22.0, pair_length=0.3e-6,
                  cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
-                 miller=530e-15, nulling=660.0)
+                 miller=530e-15, nulling=680.0)
 
 
 def oa2(cm_break=False):
     return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=275e-6, driver_gm_id=15.1, pair_gm_id=24.0, pair_length=0.3e-6,
                  cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
-                 miller=540e-15, nulling=850.0)
+                 miller=540e-15, nulling=850.0, pair_dummy_fingers=2, cmfb_beside_loads=True,
+                 sense_segment=7e-6)
