@@ -189,12 +189,85 @@ def write_netlists():
 def test_generator_takes_the_centred_leads():
     from wintab.blocks import biquad
     section = biquad.Biquad()
-    lengths, (low, high) = design.centred_leads(design.drawn_ladder())
-    print(f"centred leads {lengths[0]:.3f} and {lengths[1]:.3f} um leave {low:.4f} and {high:.4f} to the Q limits")
+    ladder = design.drawn_ladder()
+    centred = design.centred_by_slope(ladder)
+    lengths = design.plate_sized(ladder, centred)
+    print(f"centred leads {centred[0]:.3f} and {centred[1]:.3f} um on the schematic, "
+          f"drawn {lengths[0]:.3f} and {lengths[1]:.3f} um with the plate capacitance")
     assert section.lead1_length * 1e6 == pytest.approx(lengths[0], abs=0.03)
     assert section.lead2_length * 1e6 == pytest.approx(lengths[1], abs=0.05)
     assert design.LEAD_LENGTHS == (round(section.lead1_length * 1e6, 3), round(section.lead2_length * 1e6, 3))
-    assert low == pytest.approx(high, abs=1e-4)
+
+
+def slope_tables(ladder):
+    """Two tables 0.02 apart in Q around a centre of 1.30, at leads whose time constants differ."""
+    long_leads, short_leads = (2.0, 3.6), (1.6, 2.9)
+    return ((long_leads, {"tt": (1.26, 1.30)}), (short_leads, {"tt": (1.30, 1.34)}))
+
+
+def test_slope_centring_by_hand(ladder):
+    print("tables needing +0.02 and -0.02 put the lead half way in time constant")
+    first, second = slope_tables(ladder)
+    lengths = design.centred_by_slope(ladder, first, second)
+    middle = (design.lead_time_constant(ladder, first[0]) + design.lead_time_constant(ladder, second[0])) / 2
+    assert design.lead_time_constant(ladder, lengths) == pytest.approx(middle, rel=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_slope_centring_in_both_orders(ladder, swap):
+    first, second = slope_tables(ladder)
+    lengths = design.centred_by_slope(ladder, *((second, first) if swap else (first, second)))
+    assert lengths == pytest.approx(design.centred_by_slope(ladder, first, second))
+
+
+@pytest.mark.parametrize("change, match", [
+    ("same", "no slope"), ("rising", "rises with the lead"), ("empty", "no measured")])
+def test_bad_slope_tables_raise(ladder, change, match):
+    first, second = slope_tables(ladder)
+    if change == "same":
+        second = (second[0], first[1])
+    elif change == "rising":
+        second = (second[0], {"tt": (1.22, 1.26)})
+    else:
+        second = (second[0], {})
+    with pytest.raises(design.FilterError, match=match):
+        design.centred_by_slope(ladder, first, second)
+
+
+def test_plate_sizing_by_hand(ladder):
+    print("a 1.9 um lead on C1 with 140 fF of bottom plate: 279.8 Ohm times 2.056/2.196 pF at tt")
+    device = ladder._corner("tt")
+    lengths = design.plate_sized(ladder, (1.9, 3.41), (140e-15, 99e-15))
+    assert device.unit_resistance(design.LEAD_WIDTH, 1.9) == pytest.approx(279.8, abs=0.2)
+    assert device.unit_resistance(design.LEAD_WIDTH, lengths[0]) == pytest.approx(261.9, abs=0.2)
+    assert lengths[0] < 1.9 and lengths[1] < 3.41
+
+
+def test_plate_sizing_keeps_the_time_constant(ladder):
+    print("no plate keeps the lead, a plate of a third of C takes a quarter off its resistance")
+    device = ladder._corner("tt")
+    assert design.plate_sized(ladder, (1.9, 3.41), (0.0, 0.0)) == pytest.approx((1.9, 3.41))
+    c1 = design.C1_UNITS * device.mim
+    c2 = design.C2_UNITS * device.mim
+    long_lead = (20.0, 30.0)
+    sized = design.plate_sized(ladder, long_lead, (c1 / 3, c2 / 3))
+    for before, after in zip(long_lead, sized):
+        assert device.unit_resistance(design.LEAD_WIDTH, after) == pytest.approx(
+            device.unit_resistance(design.LEAD_WIDTH, before) * 0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("plates, match", [
+    ((-1e-15, 99e-15), "not between"), ((140e-15, "99f"), "not between"), ((140e-15,), "two plate"),
+    ((140e-15, 1.3e-12), "not between"), ((140e-15, 1.2149e-12), "not between"),
+    ((140e-15, True), "not between")])
+def test_bad_plate_capacitance_raises(ladder, plates, match):
+    with pytest.raises(design.FilterError, match=match):
+        design.plate_sized(ladder, (1.9, 3.41), plates)
+
+
+def test_no_lead_short_enough_raises(ladder):
+    with pytest.raises(design.FilterError, match="short enough"):
+        design.plate_sized(ladder, (0.1, 0.1), (2.0e-12, 1.2e-12))
 
 
 def test_measured_leads_are_the_generator_leads():

@@ -65,14 +65,21 @@ OPAMP_CORNERS = {
 # In the section each op-amp sees more load and more summing-node capacitance than in its own
 # network. Both were fitted to f-3dB and the pole Q of all eight codes in the section's ac bench
 # at tt on the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt
-# --samples 0`), within 0.35% each. The op-amp figures come from benches fed by ideal 25 uA
-# references, so the model does not follow the section's bias at the crossings.
-LOADING = 0.91
+# --samples 0`), the pole Q within 0.1% and f-3dB within 0.7%. The op-amp figures come from
+# benches fed by ideal 25 uA references, so the model does not follow the section's bias at the
+# crossings.
+LOADING = 0.94
 SUMMING = (2.1e-12, 1.4e-12)
 
 # Phase lead: rppd of 2 um width in series with C1 and C2, the same time constant on both
 LEAD_WIDTH = 2.0
-LEAD_LENGTHS = (1.9, 3.41)
+LEAD_LENGTHS = (1.7, 3.03)
+
+# Bottom-plate wiring capacitance of C1 and C2 for a differential signal, worse side, from the
+# extracted arrays (`signoff extract signoff/biquad.toml caparray_c1 caparray_c2`). The bottom
+# plate sits on the lead's inner node, where Cb lengthens the lead's time constant from RL C to
+# RL (C + Cb), so the drawn leads are shorter than the schematic's centred ones in proportion.
+PLATE_CAPACITANCE = (140e-15, 99e-15)
 
 # Limits of the q row
 Q_MIN = 1.17
@@ -80,15 +87,28 @@ Q_MAX = 1.43
 
 # Pole Q of the section's schematic with leads of SCHEMATIC_LEADS, least and greatest over the
 # eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`
-SCHEMATIC_LEADS = (1.9, 3.41)
+SCHEMATIC_LEADS = (1.7, 3.03)
 SCHEMATIC_POLE_Q = {
-    "tt": (1.2795, 1.2864),
-    "slow": (1.2998, 1.3213),
-    "fast": (1.2557, 1.2756),
-    "slow_cold": (1.2932, 1.2976),
-    "fast_hot_low": (1.2686, 1.2964),
-    "slow_mos_fast_rc": (1.3453, 1.3903),
-    "fast_mos_slow_rc": (1.2097, 1.2404),
+    "tt": (1.2986, 1.3093),
+    "slow": (1.3127, 1.3454),
+    "fast": (1.2783, 1.2865),
+    "slow_cold": (1.3113, 1.3232),
+    "fast_hot_low": (1.2789, 1.3194),
+    "slow_mos_fast_rc": (1.3588, 1.4208),
+    "fast_mos_slow_rc": (1.2337, 1.2533),
+}
+
+
+# The same with the leads before, which gives the centring its measured slope
+EARLIER_LEADS = (1.9, 3.41)
+EARLIER_POLE_Q = {
+    "tt": (1.2703, 1.2761),
+    "slow": (1.2890, 1.3088),
+    "fast": (1.2466, 1.2633),
+    "slow_cold": (1.2842, 1.2880),
+    "fast_hot_low": (1.2580, 1.2871),
+    "slow_mos_fast_rc": (1.3339, 1.3807),
+    "fast_mos_slow_rc": (1.2017, 1.2309),
 }
 
 
@@ -554,6 +574,24 @@ def lead_lengths_for(ladder, tau, corner="tt"):
     return length(tau / (C1_UNITS * device.mim)), length(tau / (C2_UNITS * device.mim))
 
 
+def plate_sized(ladder, lengths, plates=PLATE_CAPACITANCE, corner="tt"):
+    """Lead lengths in um that give, with the bottom-plate capacitance, the time constants that
+    lengths give without it."""
+    device = ladder._corner(corner)
+    if len(lengths) != 2 or len(plates) != 2:
+        raise FilterError(f"expected two leads and two plate capacitances, got {lengths!r} and {plates!r}")
+    sized = []
+    for length, plate, units in zip(lengths, plates, (C1_UNITS, C2_UNITS)):
+        capacitance = units * device.mim
+        if isinstance(plate, bool) or not isinstance(plate, (int, float)) or not 0 <= plate < capacitance:
+            raise FilterError(f"plate capacitance {plate!r} is not between 0 and the array's {capacitance:.4g} F")
+        resistance = device.unit_resistance(LEAD_WIDTH, length) * capacitance / (capacitance + plate)
+        sized.append((resistance - device.head / LEAD_WIDTH) * (LEAD_WIDTH + WIDTH_OFFSET) / device.sheet)
+    if min(sized) <= 0:
+        raise FilterError(f"no lead is short enough for plates of {plates!r}")
+    return tuple(sized)
+
+
 def pole_q_at(ladder, tau, corner="tt", code=3):
     """The model's pole Q with both leads at a time constant."""
     trial = dataclasses.replace(ladder, leads=lead_lengths_for(ladder, tau, corner))
@@ -603,6 +641,26 @@ def centred_leads(ladder, measured=None, leads=None, limits=(Q_MIN, Q_MAX), corn
             high = middle
     lengths = lead_lengths_for(ladder, math.sqrt(low * high), corner)
     return lengths, (least + shift - low_limit, high_limit - greatest - shift)
+
+
+def centred_by_slope(ladder, first=None, second=None, limits=(Q_MIN, Q_MAX), corner="tt"):
+    """Lead lengths in um that leave equal margins to both Q limits, interpolated in the lead's
+    time constant between two measured tables, each given as (leads, table)."""
+    first = (SCHEMATIC_LEADS, SCHEMATIC_POLE_Q) if first is None else first
+    second = (EARLIER_LEADS, EARLIER_POLE_Q) if second is None else second
+    low_limit, high_limit = limits
+    points = []
+    for leads, table in (first, second):
+        (least, _), (greatest, _) = q_extremes(table)
+        points.append((lead_time_constant(ladder, leads, corner),
+                       ((high_limit - greatest) - (least - low_limit)) / 2))
+    (tau_a, shift_a), (tau_b, shift_b) = points
+    if tau_a == tau_b or shift_a == shift_b:
+        raise FilterError("the two tables give no slope of the pole Q against the lead")
+    # A longer lead lowers Q, so the shift that centres it grows with the lead
+    if (shift_b - shift_a) / (tau_b - tau_a) < 0:
+        raise FilterError("the pole Q rises with the lead in the two tables")
+    return lead_lengths_for(ladder, tau_a - shift_a * (tau_b - tau_a) / (shift_b - shift_a), corner)
 
 
 def main():
