@@ -22,10 +22,13 @@ vinn inn drive dc 0 ac 0.5 180 sin(0 {-amplitude/2} 1meg)
 
 xdut inp inn lpp lpn bpp bpn b0 b1 b2 vcm vdd vss biquad
 
-* start every operating point with the signal nodes at vcm, which takes about 435 Newton
-* iterations down to 40 with the same solution
+* Start every operating point with the signal nodes at vcm and the bias near its solution.
+* Without it each operating point falls back to gmin stepping, with or without mismatch.
 .nodeset v(vcm)={0.28*vdd} v(bpp)={0.28*vdd} v(bpn)={0.28*vdd} v(lpp)={0.28*vdd} v(lpn)={0.28*vdd}
 + v(xdut.s1p)={0.28*vdd} v(xdut.s1n)={0.28*vdd} v(xdut.s2p)={0.28*vdd} v(xdut.s2n)={0.28*vdd}
++ v(xdut.ibp1)={vdd-0.47} v(xdut.ibp2)={vdd-0.47} v(xdut.ibo1)={vdd-0.53} v(xdut.ibo2)={vdd-0.53}
++ v(xdut.xbias.tail)={vdd-0.11} v(xdut.xbias.pref)={vdd-0.51} v(xdut.xbias.sense)={vdd-0.51}
++ v(xdut.xbias.vpb)={vdd-0.62} v(xdut.xbias.vnb)=0.3
 
 * next section's R1 bank and wiring, returned to its own source at the vcm level
 vload load 0 {0.28*vdd}

@@ -42,12 +42,25 @@ rtop vdd vcm 100k noisy=0
 rbottom vcm vss 38.9k noisy=0
 iload vdd vss {load}
 
-* summing nodes at vcm, which the benches' .nodeset names
+* summing nodes, bias lines and bias nodes, which the benches' .nodeset names
 rs1p s1p vcm 1k noisy=0
 rs1n s1n vcm 1k noisy=0
 rs2p s2p vcm 1k noisy=0
 rs2n s2n vcm 1k noisy=0
+ribp1 ibp1 vss 1k noisy=0
+ribp2 ibp2 vss 1k noisy=0
+ribo1 ibo1 vss 1k noisy=0
+ribo2 ibo2 vss 1k noisy=0
+xbias vss biasnodes
 .ends biquad
+
+.subckt biasnodes vss
+rtail tail vss 1k noisy=0
+rpref pref vss 1k noisy=0
+rsense sense vss 1k noisy=0
+rvpb vpb vss 1k noisy=0
+rvnb vnb vss 1k noisy=0
+.ends biasnodes
 """
 
 

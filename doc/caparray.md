@@ -1,6 +1,6 @@
 # Capacitor arrays
 
-The section's capacitors are built from identical cap_cmim units in common-centroid arrays. Each integrating capacitor is one array that holds its positive and negative side as two groups of units, so the p and n sides share a centroid and C1 and C2 share one unit. Q depends on C1/C2 alone, and an error common to both arrays cancels in it. The op-amps' Miller capacitors get small arrays of their own unit. The phase lead is a resistor in series with each integrating capacitor and needs no capacitor of its own.
+The section's capacitors are built from identical cap_cmim units in common-centroid arrays. Each integrating capacitor is one array that holds its positive and negative side as two groups of units, so the p and n sides share a centroid and C1 and C2 share one unit. Q depends on C1/C2 alone, and an error common to both arrays cancels in it. The op-amps' Miller capacitors are drawn inside the op-amps, over their devices (see the op-amp document). The phase lead is a resistor in series with each integrating capacitor and needs no capacitor of its own.
 
 All arrays come from one generator, the cap_cmim unit array primitive (`wintab.primitives.cmim_array`, cell `cmim_array`). The section's cells are sizes of it in `wintab.blocks.caparray`.
 
@@ -8,8 +8,6 @@ All arrays come from one generator, the cap_cmim unit array primitive (`wintab.p
 | --- | --- | --- | --- | --- | --- | --- |
 | caparray_c1 | 7.835 × 7.84 µm, 93.39 fF | 22 | 5 × 9 in 7 × 11 | 2.0547 pF | 126.1 × 57.3 | 7,222 |
 | caparray_c2 | 7.835 × 7.84 µm, 93.39 fF | 13 | 3 × 9 in 5 × 11 | 1.2141 pF | 126.1 × 38.4 | 4,841 |
-| caparray_miller_oa1 | 9.345 × 9.345 µm, 132.49 fF | 4 | 2 × 4, no ring | 529.95 fF | 58.9 × 24.0 | 1,415 |
-| caparray_miller_oa2 | 9.43 × 9.435 µm, 134.97 fF | 4 | 2 × 4, no ring | 539.87 fF | 59.3 × 24.2 | 1,434 |
 | cmim_array (default) | 7.835 × 7.84 µm, 93.39 fF | 22 and 13 | 5 × 7 in 7 × 9 | 2.0547 and 1.2141 pF | 102.0 × 57.3 | 5,845 |
 
 C1 and C2 take 12,063 µm² together, within the 12,500 µm² that the area budget gives them. The rows cap_c1_area (7,400 µm²) and cap_c2_area (5,100 µm²) hold each cell to its share. The areas are the figures of `signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef`.
@@ -63,7 +61,7 @@ A gap of 0.30 µm where bottom pads face each other was also drawn. With the che
 
 ## Dummy ring
 
-The integrating arrays carry one ring of dummies with both plates on vss. The ring's dummies are 2.38 µm strips of MIM at the unit's spacing, which give the outer units the same neighbours as the inner ones at a fraction of a full unit's area. At 2.38 µm the PCell's TopMetal1 and the lead strip form one rectangle, and a narrower strip leaves a TopMetal1 notch under 1.64 µm. The Miller arrays have no ring, because the op-amps are not sensitive to a small error in Cc.
+The integrating arrays carry one ring of dummies with both plates on vss. The ring's dummies are 2.38 µm strips of MIM at the unit's spacing, which give the outer units the same neighbours as the inner ones at a fraction of a full unit's area. At 2.38 µm the PCell's TopMetal1 and the lead strip form one rectangle, and a narrower strip leaves a TopMetal1 notch under 1.64 µm.
 
 ## Wiring
 
@@ -101,14 +99,14 @@ Moving the lead between the summing node and the top plate was drawn and benched
 
 The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration.
 
-The leads are centred on the schematic's pole Q by `wintab.design.filter`, and the schematic holds no plate capacitance. The model there gives a pole Q of 1.283 at tt with the drawn leads and 1.263 with the time constant 6.8% longer. To keep the schematic's time constant with the extracted plates, the leads must be shorter in proportion, R C / (C + Cb) with the schematic's C.
+The section's schematic holds no plate capacitance, so the leads are sized with it. `wintab.design.filter` centres the leads on the schematic's measured pole Q (`centred_by_slope`, from the tables at two lead lengths) and then shortens each lead to R C / (C + Cb), with Cb of the worse side from the table above (`plate_sized`, `PLATE_CAPACITANCE` of 140 fF and 99 fF). The extracted section then sees the centred time constant.
 
-| lead | drawn | sized with Cb | resistance at tt, drawn and sized |
+| lead | centred on the schematic | drawn, sized with Cb | resistance at tt, centred and drawn |
 | --- | --- | --- | --- |
-| RL1p, RL1n | 1.90 µm | 1.76 µm | 279.8 and 261.9 Ω |
-| RL2p, RL2n | 3.41 µm | 3.13 µm | 474.4 and 438.5 Ω |
+| RL1p, RL1n | 1.85 µm | 1.70 µm | 273.5 and 254.0 Ω |
+| RL2p, RL2n | 3.32 µm | 3.03 µm | 462.9 and 425.4 Ω |
 
-The generator still draws 1.90 µm and 3.41 µm. The sized lengths hold only for the extracted section, and the same lengths on the schematic would raise its pole Q by about 1.6%, so they belong in the centring of `wintab.design.filter` together with the plate capacitance, and not in the generator alone.
+On the schematic alone the drawn leads therefore read a pole Q about 0.03 higher than the centred ones (see the section document, section Results on the schematic). Moving the lead between the summing node and the top plate instead was measured and rejected, as above.
 
 ## Using the generator
 
@@ -122,7 +120,7 @@ drawing = c2.draw()        # klayout drawing; c2.pins holds the port shapes
 CmimArray(unit=93.4e-15, group_a=22, group_b=13, rows=5, columns=7)
 ```
 
-The grid must hold exactly the units, plus the centre cell when no group is odd. Two odd groups need an odd number of rows and of columns, at least 3 × 5. Every field is checked, and a value out of range, unreadable or missing raises `QuantityError`. A grid that cannot hold the groups raises `CmimArrayError`. `make views` writes all five cells under `build/`.
+The grid must hold exactly the units, plus the centre cell when no group is odd. Two odd groups need an odd number of rows and of columns, at least 3 × 5. Every field is checked, and a value out of range, unreadable or missing raises `QuantityError`. A grid that cannot hold the groups raises `CmimArrayError`. `make views` writes all three cells under `build/`.
 
 ## Verification
 
@@ -133,7 +131,6 @@ The grid must hold exactly the units, plus the centre cell when no group is odd.
 | cap_c1_error_pct, cap_c2_error_pct | worse side against N kit units | 1% | Q goes as sqrt(C1/C2), so 1% on each keeps the Q error within the 1% worst-case budget for the capacitor ratio even with opposite signs |
 | cap_q_error_pct | sqrt((C1/C2)/(22/13)) - 1, worse side | 0.5% | the typical Q budget for the capacitor ratio |
 | cap_c1_mismatch_pct, cap_c2_mismatch_pct | p side against n side | 0.5% | the cmim_ratio row of the primitive |
-| cap_miller_oa1_error_pct, cap_miller_oa2_error_pct | worse side against 4 own kit units | 2% | GBW goes as 1/Cc, and 2% on Cc moves the excess-phase Q error by about 0.5% |
 | cap_c1_plates, cap_c2_plates | drawn MIM of the worse side through the model's terms, against N units | 1% | stands in for the two error rows (see Extraction of the perimeter) |
 | cap_c1_area, cap_c2_area | cell area | 7,400 and 5,100 µm² | the 12,500 µm² budget for C1 and C2 |
 
@@ -148,16 +145,12 @@ Every figure is from `signoff sim signoff/biquad.toml caparray --corner NAME --s
 | cap_q_error_pct | 0.5 | 0.041 | 0.038 | 0.046 | 0.038 | 0.046 | 0.046 | 0.038 |
 | cap_c1_mismatch_pct | 0.5 | 0.061 | 0.056 | 0.067 | 0.056 | 0.067 | 0.067 | 0.056 |
 | cap_c2_mismatch_pct | 0.5 | 0.070 | 0.064 | 0.077 | 0.064 | 0.077 | 0.077 | 0.064 |
-| cap_miller_oa1_error_pct | 2 | 1.181 | 1.075 | 1.311 | 1.075 | 1.310 | 1.310 | 1.075 |
-| cap_miller_oa2_error_pct | 2 | 1.151 | 1.047 | 1.278 | 1.048 | 1.277 | 1.277 | 1.048 |
-| cap_miller_oa1_mismatch_pct | | 0.129 | 0.117 | 0.143 | 0.117 | 0.142 | 0.142 | 0.117 |
-| cap_miller_oa2_mismatch_pct | | 0.126 | 0.115 | 0.139 | 0.115 | 0.139 | 0.139 | 0.115 |
 
 cap_c1_plates and cap_c2_plates read 0 at every corner (`signoff sim signoff/biquad.toml mim_plates_c1` and `mim_plates_c2`). cap_c1_error_pct and cap_c2_error_pct are not met and stand in the pending list with a tool reason. The earlier drawing read 1.535% and 1.556% at tt.
 
 ## Plate capacitance
 
-The table gives the wiring capacitance that Magic extracts in each array between its ports, in fF, from `signoff extract signoff/biquad.toml caparray_c1 caparray_c2 caparray_miller_oa1 caparray_miller_oa2`. The previous drawing's figures are given for comparison. Every pair over 1 fF is listed.
+The table gives the wiring capacitance that Magic extracts in each array between its ports, in fF, from `signoff extract signoff/biquad.toml caparray_c1 caparray_c2 caparray_miller_oa1 caparray_miller_oa2`, run before the Miller arrays moved into the op-amps. The previous drawing's figures are given for comparison. Every pair over 1 fF is listed.
 
 | pair | C1 before | C1 now | C2 before | C2 now | Miller OA1 before | Miller OA1 now | Miller OA2 before | Miller OA2 now |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -172,7 +165,7 @@ The table gives the wiring capacitance that Magic extracts in each array between
 | top_p to bottom_n | 4.0 | 3.6 | 2.1 | 2.6 | 1.3 | 2.2 | 1.3 | 2.2 |
 | top_n to bottom_p | 3.9 | 3.7 | 2.1 | 2.6 | 0.7 | 2.1 | 0.7 | 2.1 |
 
-Each top plate of C1 now carries about 74 fF of wiring for a differential signal (58 fF to vss plus twice the 7.7 fF to the other top plate), where the earlier drawing carried about 0.46 pF. The Miller arrays are drawn by the same generator and took the same wiring, but their 2 × 4 grid gives the clustering no like columns to swap.
+Each top plate of C1 now carries about 74 fF of wiring for a differential signal (58 fF to vss plus twice the 7.7 fF to the other top plate), where the earlier drawing carried about 0.46 pF. The Miller arrays of that run were drawn by the same generator, and their 2 × 4 grid gave the clustering no like columns to swap.
 
 ## Extraction of the perimeter
 

@@ -1,10 +1,11 @@
 # Section
 
-The section is a fully differential active-RC Thomas biquad. OA1 is the lossy integrator: it sums the input through R1, its own output through Rq and the crossed lowpass output through R3 on its summing node, and integrates on C1. Its output is the bandpass pair. OA2 integrates the bandpass pair through R2 on C2, and its output is the lowpass pair. Every resistor is one copy of the bank, so the tuning code moves all eight together and leaves Q and the DC gain alone. `wintab.blocks.biquad` writes the netlist from the cells, and the section has no layout yet.
+The section is a fully differential active-RC Thomas biquad. OA1 is the lossy integrator: it sums the input through R1, its own output through Rq and the crossed lowpass output through R3 on its summing node, and integrates on C1. Its output is the bandpass pair. OA2 integrates the bandpass pair through R2 on C2, and its output is the lowpass pair. Every resistor is one copy of the bank, and one decoder drives the eight banks' switch gates, so the tuning code moves all eight together and leaves Q and the DC gain alone. `wintab.blocks.biquad` writes the netlist from the cells, and the section has no layout yet.
 
 | instance | cell | connection |
 | --- | --- | --- |
 | Xbias | bias | ibp1, ibo1 to OA1, ibp2, ibo2 to OA2, vcm |
+| Xdec | decoder | b0, b1, b2 to the gate lines g0 to g7 of every bank |
 | Xoa1 | opamp_oa1 | summing nodes s1p, s1n, outputs bpp, bpn |
 | Xoa2 | opamp_oa2 | summing nodes s2p, s2n, outputs lpp, lpn |
 | XR1p, XR1n | bank | inp, inn to s1p, s1n |
@@ -12,7 +13,7 @@ The section is a fully differential active-RC Thomas biquad. OA1 is the lossy in
 | XR3p, XR3n | bank | lpn, lpp to s1p, s1n (crossed) |
 | XR2p, XR2n | bank | bpp, bpn to s2p, s2n |
 | XC1, XC2 | caparray_c1, caparray_c2 | top plates on the summing nodes, bottom plates on the lead resistors |
-| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.90 µm long) and C2 (3.41 µm) |
+| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.70 µm long) and C2 (3.03 µm) |
 
 ## Ports
 
@@ -29,9 +30,13 @@ With the ports as built the lowpass response from (inp - inn) to (lpp - lpn) is 
 
 ## Phase lead
 
-Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant (0.57 ns at tt). The pole Q still spreads over the corners, because the op-amps' excess phase does, so the leads are set for equal margins to both limits of the q row over tt, slow, fast and the four crossings. `wintab.design.filter.centred_leads` takes the least and the greatest pole Q measured on the schematic at every corner (the module's table `SCHEMATIC_POLE_Q`, with the leads it was measured at), shifts them all by what the model gives at tt for a change of the lead, and returns the leads that balance the two margins. From the first table, measured with 1.96 and 3.51 µm leads, it asked for 1.89 and 3.39 µm. The table measured with those asked for 1.90 and 3.41 µm, and the table measured with 1.90 and 3.41 µm returns the same leads within 0.01 µm, with 0.040 to each limit. `tests/test_filter.py` holds the generator's lengths to the centring and checks that the table was measured with the generator's leads.
+Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant. The pole Q still spreads over the corners, because the op-amps' excess phase does, so the leads are set for equal margins to both limits of the q row over tt, slow, fast and the four crossings.
 
-The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.91 for the section's heavier load, and puts 2.1 pF and 1.4 pF on the two summing nodes. Those numbers were fitted to f-3dB and the pole Q of all eight codes at tt (`signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0`), which the model then meets within 0.35%. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span (`pytest tests/test_filter.py`).
+The leads are set in two steps by `wintab.design.filter`. `centred_by_slope` takes the least and the greatest pole Q measured on the schematic at every corner with two pairs of leads (the module's tables `SCHEMATIC_POLE_Q` and `EARLIER_POLE_Q`) and interpolates in the lead's time constant to the lead that balances the two margins. With the dense banks and arrays the tables at 1.90/3.41 µm (margins 0.032 low and 0.049 high) and at 1.70/3.03 µm (0.064 and 0.009) give 1.85 and 3.32 µm. `plate_sized` then shortens each lead by C / (C + Cb), where Cb is the bottom-plate wiring capacitance of the extracted array on the lead's inner node (140 fF for C1 and 99 fF for C2, see the capacitor array document, section In the section). The drawn leads are 1.70 and 3.03 µm. On the schematic, which holds no plate capacitance, they read a pole Q about 0.03 higher than the centred leads would, so the schematic's margins are 0.064 to the lower limit and 0.009 to the upper one, and the extracted section is expected near 0.036 to each. `tests/test_filter.py` holds the generator's lengths to both steps and checks that `SCHEMATIC_POLE_Q` was measured with the generator's leads.
+
+An earlier centring used the model's sensitivity to the lead at tt instead of a measured slope. Between the two tables the measured pole Q moved about 0.18 per µm of the C1 lead (0.032 at the lower end and 0.040 at the upper end for 0.20 µm), where the model at tt gives 0.14, so the slope is now taken from the two measured tables.
+
+The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.94 for the section's heavier load, and puts 2.1 pF and 1.4 pF on the two summing nodes. Those numbers were fitted to f-3dB and the pole Q of all eight codes at tt with the dense banks and the drawn leads (`signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0`), which the model then meets within 0.1% in pole Q and 0.7% in f-3dB. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span (`pytest tests/test_filter.py`).
 
 The model does not know the bias cell, whose first-stage current falls to 0.55 times at slow_cold and rises 1.24 times at slow_mos_fast_rc, because the op-amp benches feed ideal 25 µA references. It therefore reads the pole Q within 0.01 at tt, slow and fast, and 0.03 to 0.17 off at the crossings. That is the reason that the centring shifts measured values rather than the model's own.
 
@@ -49,13 +54,24 @@ Each bench drives the input from a source that follows the section's vcm pin, an
 
 The codes are stepped by `alter` on the three code sources inside one run, so a mismatch sample keeps its draw at every code.
 
-Q is the Q of the dominant pole pair. The ac bench writes each code's complex lowpass response with `wrdata`, and its post script (`python3 -m wintab.measure.polefit`) fits the response from 100 kHz to twice f-3dB to a rational function by Sanathanan-Koerner iteration on the relative error. It takes the lowest order, from one zero and three poles up to three zeros and five poles, that leaves less than 0.1% rms, and prints q and f0_mhz of the complex pole pair nearest the origin for each code. On the section every code needs two zeros and four poles. One zero and three poles leave 0.7 to 1.6% rms there and read Q about 0.012 low, which is why the order steps up. A response with no complex pair, a fit that leaves more than 0.1% at every order, and a missing or garbled data file print no q and fail the run. The bench also prints, for the record, q90 (the gain where the phase has moved 90 degrees from 100 kHz, over the gain at 100 kHz) and peak_db.
+Every deck sets the nine signal nodes (vcm, bpp, bpn, lpp, lpn and the four summing nodes), the four bias lines and five nodes inside the bias cell near their solution with `.nodeset`, so each operating point starts close to it. Without it every operating point falls back to gmin stepping.
 
-As a second method, a fit of the magnitude alone (`wintab.measure.polefit.magnitude_pole_q`) reads 1.3214 on the section at slow, code 0, where the complex fit reads 1.3213, a difference of 0.01%. The fit of one zero and three poles reads 1.3096 there, and the 90 degree reading 1.3907 (`pytest tests/test_polefit.py`, on the response committed as `tests/cases/section_slow_code0.dat`).
+## Simulation size and time
 
-The thd bench drives 400 mVppd at 1 MHz, lets one period settle and takes the harmonics up to the ninth from the next period. Its floor from the time step is near -80 dBc, far below the -50 dBc row.
+The table gives the ac bench at slow on the schematic, one run of eight codes. Each figure is from ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml ac --schematic --corner slow --samples 0 --out DIR` wrote (`DIR/spec/ac/slow/run.sp`), run with `ngspice -b` in that folder and `SPICE_USERINIT_DIR=DIR/spice`. The wall time is that of the ngspice run alone. The last two rows were run with the other simulations of this work on the machine, so their times are high by up to about a third.
 
-`tests/test_section_benches.py` runs all five decks with `signoff sim --schematic` on an ideal lowpass of known f0, Q, cubic distortion, input noise, supply feedthrough and current, and holds every figure against its closed form. It also checks the window at 4.8% and 5.2% from 40 MHz at both ends of the codes, the Q reading with the outputs swapped, and that a response with no -3 dB point in the sweep gives no figure.
+| section | .nodeset | circuit equations | Newton iterations, eight operating points | analysis time | wall time |
+| --- | --- | --- | --- | --- | --- |
+| 65-unit banks with a decoder each | none | 6,619 | 3,469 | 26.5 s | 29.6 s |
+| the same | signal nodes | 6,619 | 320 | 8.3 s | 11.9 s |
+| ten-segment banks and one shared decoder | signal nodes | 2,256 | 320 | 2.3 s | 3.6 s |
+| the same with the compact bias and op-amps | none | 2,316 | 4,187 | | 24.9 s |
+| the same | signal nodes | 2,316 | 6,492 | | 31.1 s |
+| the same | signal nodes and bias | 2,316 | 552 | 6.1 s | 8.7 s |
+
+The .nodeset leaves every printed figure unchanged (f-3dB and the 90 degree reading agree to seven digits at every code). The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail, and with that change no operating point of the section converged by Newton's method from the signal nodes alone. The same deck with the former bias subcircuit swapped in took 416 iterations. Setting the bias lines and the amplifier's nodes as well brought it back to 552.
+
+A mismatch sample behaved the same way. The first sample of the tuning row at slow at 1.08 V, run alone as above, took 9,130 iterations and 43.8 s with the signal nodes set, 7,249 iterations without the .nodeset, and 427 iterations and 7.9 s with the bias nodes set, with the same figures. Before that was found, the 40 samples at slow took 9 min 35 s of wall time and 1,118 s of processor time on two cores (`signoff sim signoff/biquad.toml ac --schematic --corner slow --at vdd=1.08 -j 2`).
 
 ## Results on the schematic
 
