@@ -101,7 +101,7 @@ With RZ at 660 Ω the compact OA1 read 0.16° less at slow_cold and 0.17° less 
 
 Each op-amp is measured in its own feedback network, the integrator it sits in, with kit rppd and MIM devices so the network follows the corners. OA1's summing node carries R1, R3 and Rq of 3.2 kΩ, C1 behind its lead resistor and 0.25 pF for the switch junctions and wiring, and its output also drives R2. OA2's summing node carries R2, C2 behind its lead resistor and 0.1 pF, and its output drives R3 and the bench load of 3.2 kΩ to vcm and 0.2 pF.
 
-C1 and C2 and their leads are the section's own. Each is the array cell (`caparray_c1`, 22 units a side, and `caparray_c2`, 13 units) with its top plates on the summing nodes and its bottom plates behind rppd leads 2 µm wide, 1.90 µm long for C1 (280 Ω at tt) and 3.41 µm for C2 (474 Ω). The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` writes from the defaults of `Biquad`, the same lines as in the section's netlist. signoff reads the include into each run's deck and supplies the arrays like the op-amps, extracted unless `--schematic` is given. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
+C1 and C2 and their leads are the section's own. Each is the array cell (`caparray_c1`, 22 units a side, and `caparray_c2`, 13 units) with its top plates on the summing nodes and its bottom plates behind rppd leads 2 µm wide, 1.70 µm long for C1 (254 Ω at tt) and 3.03 µm for C2 (425 Ω). The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` writes from the defaults of `Biquad`, the same lines as in the section's netlist. signoff reads the include into each run's deck and supplies the arrays like the op-amps, extracted unless `--schematic` is given. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
 
 The banks are each one rppd resistor of 1 µm by 12.18 µm (3.20 kΩ at tt), within 2% of a bank at code 3 (51 units and the switch, 3.13 kΩ at tt on the schematic, from the device corners of `wintab.design.filter`).
 
@@ -117,19 +117,19 @@ gbw_mhz is read as |A(f0)| f0 rather than as the unity-gain frequency, because t
 
 ## Results
 
-Every figure below is on the extracted cells of the compact drawing, with the section's arrays behind its centred leads (1.90 µm and 3.41 µm) in the loop benches, from `signoff sim signoff/biquad.toml BENCH --corner NAME --samples 0` after `make views`. The phase-margin rows also run at slow_cold and fast_mos_slow_rc, where OA1 reads 50.5° and 49.7° and OA2 54.9° and 54.1°. Layout above compares every figure with the former drawing.
+Every figure below is on the extracted cells of the compact drawing, with the dense C1 and C2 arrays behind the section's leads of 1.70 µm and 3.03 µm in the loop benches, from the sign-off run `signoff run signoff/biquad.toml -j 4`. The phase-margin rows also run at slow_cold and fast_mos_slow_rc, where OA1 reads 53.7° and 52.4° and OA2 55.7° and 54.7°, and the common-mode rows, where OA1 reads 58.3° and 59.4° and OA2 66.6° and 68.8°.
 
 | figure | target | OA1 tt | OA1 slow | OA1 fast | OA2 tt | OA2 slow | OA2 fast |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | dc_gain_db | 50 or more | 44.2 | 40.5 | 45.7 | 44.6 | 40.5 | 46.1 |
-| gbw_mhz | 600 or more at tt | 597.2 | | | 610.5 | | |
-| pm_deg | 55 or more | 50.1 | 54.1 | 46.6 | 57.6 | 61.9 | 54.7 |
-| cm_pm_deg | 45 or more | 52.5 | 56.6 | 48.9 | 62.2 | 64.3 | 60.2 |
+| gbw_mhz | 600 or more at tt | 603.5 | | | 613.6 | | |
+| pm_deg | 55 or more | 55.1 | 59.9 | 50.7 | 60.0 | 64.8 | 56.6 |
+| cm_pm_deg | 45 or more | 53.7 | 57.8 | 50.0 | 62.6 | 64.6 | 60.6 |
 | vn_nv | 7.5 or less | 5.69 | 7.14 | 4.61 | 5.14 | 6.51 | 4.13 |
 | out_cm_mv | -10 to 10 | 2.8 | -2.0 | 3.7 | 3.1 | -1.5 | 4.1 |
 | area_um2 | 4,500 or less | 4,401 | | | 4,475 | | |
 
-Since the loop benches took the section's leads and arrays, OA1's phase margin is missed at every corner, OA2's at fast, slow_cold and fast_mos_slow_rc, and OA1's gain-bandwidth product at tt. These rows stand on the pending list with their worst figures, and Leads and arrays of the section, below, gives the cause.
+The dense arrays carry about 74 fF of wiring on each summing node where the former arrays carried 0.46 pF, and the shorter leads add phase lead. Against the same op-amps with the former arrays and leads of 1.90 µm and 3.41 µm, OA1's phase margin rose by 2.6° to 5.8° and its gain-bandwidth product at tt from 597.2 to 603.5 MHz, so the gbw row is met. OA1's phase margin is still missed at fast (50.7°), slow_cold and fast_mos_slow_rc, and OA2's at fast_mos_slow_rc (54.70°). These rows stand on the pending list with their worst figures.
 
 The DC-gain rows are binding and missed at every corner, and they stand on the pending list with their worst figures. The second stage drives about 1.6 kΩ of network per side, so its loaded gain is near 5, and at the slow corner the first-stage loads sit only about 60 mV above saturation, because their drains are at the second stage's gate voltage (0.39 V). These attempts were recorded on the schematic, and each has its own short record, which the two rows name as out of reach:
 
@@ -179,7 +179,7 @@ Every row of this table was run with the former 50 µA CMFB, and with the former
 
 ## Leads and arrays of the section
 
-The loop benches formerly held C1 and C2 as single MIM devices of the same value (36.93 µm and 28.4 µm square) behind leads of 0.74 µm and 1.44 µm (131 Ω and 221 Ω at tt), while the section used 1.96 µm and 3.51 µm and its own arrays. The section columns of the table were run with those leads, before the leads were centred on the pole Q at 1.90 µm and 3.41 µm, which the Results table above holds. The benches now take both from the section's generator (see Benches above). The table compares the two benches at each corner of the op-amp rows. The schematic columns are from `signoff sim signoff/biquad.toml oa1_loop oa2_loop oa1_cmloop oa2_cmloop --schematic --corner NAME`, and the extracted columns from the same command without `--schematic`, after `make views`. The middle extracted column holds the arrays behind the former leads, from a `benches/branches.inc` written with lead lengths of 0.74 µm and 1.44 µm for that run only.
+The loop benches formerly held C1 and C2 as single MIM devices of the same value (36.93 µm and 28.4 µm square) behind leads of 0.74 µm and 1.44 µm (131 Ω and 221 Ω at tt), while the section used 1.96 µm and 3.51 µm and its own arrays. The section columns of the table were run with those leads, before the leads were centred on the pole Q at 1.90 µm and 3.41 µm. The Results table above now holds the dense arrays and the leads of 1.70 µm and 3.03 µm. The benches now take both from the section's generator (see Benches above). The table compares the two benches at each corner of the op-amp rows. The schematic columns are from `signoff sim signoff/biquad.toml oa1_loop oa2_loop oa1_cmloop oa2_cmloop --schematic --corner NAME`, and the extracted columns from the same command without `--schematic`, after `make views`. The middle extracted column holds the arrays behind the former leads, from a `benches/branches.inc` written with lead lengths of 0.74 µm and 1.44 µm for that run only.
 
 | row | corner | schematic, former | schematic, section | extracted, former | extracted, arrays and former leads | extracted, section |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ The loop benches formerly held C1 and C2 as single MIM devices of the same value
 
 dc_gain_db and out_cm_mv did not move by more than 0.01 at any corner. On the schematic the arrays read the same as the single MIM devices (OA1's pm_deg 60.20° against 60.22° at tt with the former leads), and the longer leads take 2.5 to 4.6° of differential margin. The lead and the summing node's capacitance form a pole in the feedback factor, which the longer lead moves down toward the crossover. On the schematic only oa1_pm misses, at fast.
 
-The extracted arrays cost more than the leads. The extracted `caparray_c1` puts 157 fF from each top plate to vss and 151 fF between the two top plates, which counts twice in the differential loop, so each of OA1's summing nodes carries about 0.46 pF more than on the schematic. Its bottom plates carry 170 fF to vss and 143 fF to each other. `caparray_c2` adds about 0.31 pF to each of OA2's summing nodes in the same way (110 fF and 98 fF). These are the extracted netlists in the runs' `cells.spice`. The arrays alone take 3.1 to 7.8° from OA1 and up to 3.5° from OA2, and 8 MHz of OA1's gain-bandwidth product at tt.
+The extracted arrays cost more than the leads. The former extracted `caparray_c1` put 157 fF from each top plate to vss and 151 fF between the two top plates, which counts twice in the differential loop, so each of OA1's summing nodes carries about 0.46 pF more than on the schematic. Its bottom plates carry 170 fF to vss and 143 fF to each other. `caparray_c2` adds about 0.31 pF to each of OA2's summing nodes in the same way (110 fF and 98 fF). These are the extracted netlists in the runs' `cells.spice`. The arrays alone take 3.1 to 7.8° from OA1 and up to 3.5° from OA2, and 8 MHz of OA1's gain-bandwidth product at tt.
 
 A larger nulling resistor recovers part of the loss. Each figure below is OA1's, from the same commands with RZ changed in `wintab.blocks.opamp.oa1` and the cells rebuilt, and RZ was then set back to 660 Ω.
 

@@ -69,46 +69,55 @@ The table gives the ac bench at slow on the schematic, one run of eight codes. E
 | the same | signal nodes | 2,316 | 6,492 | | 31.1 s |
 | the same | signal nodes and bias | 2,316 | 552 | 6.1 s | 8.7 s |
 
-The .nodeset leaves every printed figure unchanged (f-3dB and the 90 degree reading agree to seven digits at every code). The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail, and with that change no operating point of the section converged by Newton's method from the signal nodes alone. The same deck with the former bias subcircuit swapped in took 416 iterations. Setting the bias lines and the amplifier's nodes as well brought it back to 552.
+The .nodeset leaves every printed figure unchanged (f-3dB and the 90 degree reading agree to seven digits at every code). The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail, and with that change no operating point of the section converged by Newton's method from the signal nodes alone. The same deck with the former bias subcircuit swapped in took 416 iterations. Setting the bias lines and the amplifier's nodes as well brought it back to 552. The values are those of slow, and the fix holds only there. The op bench's deck alone at code 3 (`.op` only, the same method) shows it.
+
+| corner | no .nodeset | signal nodes | signal nodes and bias |
+| --- | --- | --- | --- |
+| tt | 586 | 1,122 | 1,186 |
+| slow | 470 | 827 | 69 |
+| fast | 648 | 573 | 595 |
+| fast at 1.08 V | 2,933 | 2,940 | 2,936 |
+
+At every other corner each operating point still ends in gmin or source stepping, so the section's bias start-up needs a better starting point than fixed offsets from vdd. That is left to the bench time work on the extracted section.
 
 A mismatch sample behaved the same way. The first sample of the tuning row at slow at 1.08 V, run alone as above, took 9,130 iterations and 43.8 s with the signal nodes set, 7,249 iterations without the .nodeset, and 427 iterations and 7.9 s with the bias nodes set, with the same figures. Before that was found, the 40 samples at slow took 9 min 35 s of wall time and 1,118 s of processor time on two cores (`signoff sim signoff/biquad.toml ac --schematic --corner slow --at vdd=1.08 -j 2`).
 
 ## Results on the schematic
 
-The figures are from the section with the leads of 1.90 µm and 3.41 µm. The tuning and psrr rows are from `signoff run signoff/biquad.toml -j 5` (46 min 41 s of wall time and 225 min of processor time, with other simulations running beside it), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The other rows are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` and `signoff sim signoff/biquad.toml thd noise op --schematic --corner NAME --samples 0`.
+The figures are from the section with the ten-segment banks, the shared decoder, the compact op-amps and bias, and the leads of 1.70 µm and 3.03 µm. The tuning, psrr and op-amp rows are from `signoff run signoff/biquad.toml -j 4` (30 min 26 s of wall time and 118 min of processor time, with other simulations on the machine), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The other figures are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` and `signoff sim signoff/biquad.toml op thd noise --schematic --corner NAME --samples 0 -j 2`.
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | tuning_yield | 0.95 or more | | 1.00 (40 samples at 1.08 V) | 1.00 (40 samples at 1.08 V) |
-| q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.280 to 1.286 | 1.300 to 1.321 | 1.256 to 1.276 |
-| supply_current (mA) | 3 or less | 2.078 | 1.929 | 2.245 |
-| thd (dBc) | -50 or less | -82.4 | -76.7 | -82.6 |
-| noise (nV/rtHz), worst code | 40 or less | 29.1 | 35.4 | 24.3 |
-| psrr (dB), worst of 20 samples | 40 or more (stretch) | 60.7 | | |
+| q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.299 to 1.309 | 1.313 to 1.345 | 1.278 to 1.287 |
+| supply_current (mA) | 3 or less | 2.078 | 1.928 | 2.244 |
+| thd (dBc) | -50 or less | -82.2 | -76.7 | -82.7 |
+| noise (nV/rtHz), worst code | 40 or less | 28.9 | 35.6 | 23.8 |
+| psrr (dB), worst of 20 samples | 40 or more (stretch) | 60.4 | | |
 | loop_out_cm (mV), code 3 | -90 to 60 | 5.5 | 0.0 | 6.3 |
 
-The table below gives both Q readings at every corner and crossing, lowest to highest of the eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`. The pole Q spans 1.210 to 1.390 over all seven, which leaves 0.040 to each limit. The 90 degree reading would put slow_mos_fast_rc past the 1.43 limit at its upper codes, but it reads the peak's rising side there, not the pole pair.
+The table below gives both Q readings at every corner and crossing, lowest to highest of the eight codes. The pole Q spans 1.234 to 1.421 over all seven, which leaves 0.064 to the lower limit and 0.009 to the upper one on the schematic. The leads are drawn short on purpose, by the share of the extracted bottom-plate capacitance (see Phase lead), and with the leads that the centring gives for the schematic alone (1.85 µm and 3.32 µm) the margins would be about 0.036 each. The 90 degree reading would put slow_mos_fast_rc past the 1.43 limit at its upper codes, but it reads the peak's rising side there, not the pole pair.
 
-| corner | f-3dB, code 0 to code 7 (MHz) | 90 degree reading | pole Q | pole Q with the former leads (1.96 and 3.51 µm) |
+| corner | f-3dB, code 0 to code 7 (MHz) | 90 degree reading | pole Q | pole Q with leads of 1.90 and 3.41 µm |
 | --- | --- | --- | --- | --- |
-| tt | 48.84 to 32.29 | 1.306 to 1.325 | 1.280 to 1.286 | 1.271 to 1.280 |
-| slow | 41.10 to 27.16 | 1.334 to 1.391 | 1.300 to 1.321 | 1.293 to 1.311 |
-| fast | 57.93 to 38.30 | 1.280 to 1.290 | 1.256 to 1.276 | 1.247 to 1.270 |
-| slow_cold | 40.03 to 26.54 | 1.312 to 1.329 | 1.293 to 1.298 | 1.285 to 1.291 |
-| fast_hot_low | 55.00 to 36.72 | 1.330 to 1.398 | 1.269 to 1.296 | 1.263 to 1.288 |
-| slow_mos_fast_rc | 57.84 to 37.98 | 1.397 to 1.485 | 1.345 to 1.390 | 1.339 to 1.380 |
-| fast_mos_slow_rc | 41.35 to 27.49 | 1.214 to 1.238 | 1.210 to 1.240 | 1.201 to 1.234 |
+| tt | 50.27 to 33.20 | 1.323 to 1.358 | 1.299 to 1.309 | 1.270 to 1.276 |
+| slow | 40.51 to 26.77 | 1.349 to 1.416 | 1.313 to 1.345 | 1.289 to 1.309 |
+| fast | 62.08 to 40.98 | 1.302 to 1.319 | 1.278 to 1.287 | 1.247 to 1.263 |
+| slow_cold | 40.96 to 27.14 | 1.329 to 1.361 | 1.311 to 1.323 | 1.284 to 1.288 |
+| fast_hot_low | 56.36 to 37.61 | 1.342 to 1.424 | 1.279 to 1.319 | 1.258 to 1.287 |
+| slow_mos_fast_rc | 59.22 to 38.89 | 1.413 to 1.519 | 1.359 to 1.421 | 1.334 to 1.381 |
+| fast_mos_slow_rc | 42.41 to 28.16 | 1.242 to 1.254 | 1.234 to 1.253 | 1.202 to 1.231 |
 
-The least pole Q is at fast_mos_slow_rc, code 0, and the greatest at slow_mos_fast_rc, code 0, where the MOS and the RC corners pull the op-amps' excess phase against f0 in opposite directions. The crossings' supply current and output common mode are in the next section and in the table below, from `signoff sim signoff/biquad.toml op --schematic --corner NAME` with the former leads (the leads carry no DC current).
+The least pole Q is at fast_mos_slow_rc and the greatest at slow_mos_fast_rc, code 0, where the MOS and the RC corners pull the op-amps' excess phase against f0 in opposite directions. Under mismatch at slow at 1.08 V the pole Q of the 40 samples spans 1.292 to 1.373. With the same leads of 1.90 µm and 3.41 µm, the new cells moved f-3dB at code 0 against the former ones by -1.9% at slow, +2.3% at tt and +6.5% at fast (1.32 V). Each end of the tuning span still keeps more than 2% at 1.08 V (see the bank document), and the tuning row is met at both ends.
 
-| corner | supply current (mA) | output common mode against vcm (mV) |
-| --- | --- | --- |
-| slow_cold | 1.705 | +7.3 |
-| fast_hot_low | 2.322 | -44.8 |
-| slow_mos_fast_rc | 2.408 | -3.2 |
-| fast_mos_slow_rc | 1.812 | +6.1 |
+| corner | supply current (mA) | output common mode against vcm (mV) | thd (dBc), tuned code | noise (nV/rtHz), worst code |
+| --- | --- | --- | --- | --- |
+| slow_cold | 1.707 | +7.3 | -82.7, code 0 | 27.2 |
+| fast_hot_low | 2.320 | -44.8 | -65.9, code 6 | 32.5 |
+| slow_mos_fast_rc | 2.407 | -3.2 | -78.0, code 7 | 33.2 |
+| fast_mos_slow_rc | 1.812 | +6.1 | -82.5, code 1 | 25.5 |
 
-The section on its schematic holds its arrays as ideal MIM units. The extracted C1 array adds about 157 fF from each top plate to vss and 151 fF between the two top plates, which the extracted section will carry on OA1's summing nodes (see the op-amp document, section Leads and arrays of the section).
+The section on its schematic holds its arrays as ideal MIM units. The extracted dense C1 array adds about 58 fF from each top plate to vss and 7.7 fF between the two top plates, about 74 fF on each of OA1's summing nodes for a differential signal, where the former array added 0.46 pF (see the capacitor array document, section Plate capacitance).
 
 ## Output common mode
 
@@ -147,8 +156,8 @@ The row is met at every corner and crossing. It is lowest at fast_hot_low, altho
 
 | fault | patch | must fail | on the schematic |
 | --- | --- | --- | --- |
-| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: the pole Q reads 1.276 to 1.283 at tt, 1.290 to 1.306 at slow and 1.254 to 1.273 at fast, inside the row and close to the nominal 1.280 to 1.286, 1.300 to 1.321 and 1.256 to 1.276 |
-| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught, because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc |
+| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: with the present cells and leads the pole Q reads 1.294 to 1.302 at tt, 1.303 to 1.328 at slow and 1.274 to 1.283 at fast, inside the row and close to the nominal 1.299 to 1.309, 1.313 to 1.345 and 1.278 to 1.287 |
+| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught in the sign-off run with the present cells; the figures that follow are from the former banks and leads. It is caught because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc |
 
 The switch fault is not caught through distortion. Its switches sit at the summing nodes, where the signal is the op-amps' error voltage, so even at an eighth of the width they add little distortion. It is caught because the larger switch resistance pulls every code below the tuning window at tt and slow, and a corner without a tuned code has no thd_dbc.
 
