@@ -33,15 +33,18 @@ make test      # runs the tests
 | `wintab/mimcap.py` | MIM capacitors brought down to Metal4 |
 | `wintab/gmid.py` | gm/ID tables and device sizing |
 | `wintab/primitives/cmim_array.py` | the cap_cmim unit array with its common-centroid placement |
-| `wintab/blocks/opamp.py` | the two-stage op-amp, in the sizes OA1 and OA2 |
+| `wintab/blocks/opamp.py` | the two-stage op-amp, in the sizes OA1 and OA2, with its Miller capacitors over its devices |
 | `wintab/blocks/bias.py` | the constant-gm and Vsg/R references and the vcm divider |
 | `wintab/primitives/mirror.py` | the ratioed current mirror |
 | `wintab/floorplan.py` | rows of parts with their channels, wells and rings |
-| `wintab/blocks/bank.py` | the resistor bank with its 3-to-8 decoder |
+| `wintab/dense.py` | rows with their tracks over the devices, for the bias |
+| `wintab/blocks/bank.py` | the resistor bank, a string of rppd segments with its switches |
+| `wintab/blocks/decoder.py` | the 3-to-8 decoder that drives the eight banks |
 | `wintab/primitives/rppd_array.py` | the rppd unit array with switch taps |
 | `wintab/design/filter.py` | f0, Q and the code ladder from R and C, and the centred leads |
 | `wintab/measure/polefit.py` | the pole Q of each code, fitted to the ac bench's complex response |
-| `wintab/blocks/caparray.py` | the C1, C2 and Miller capacitor arrays |
+| `wintab/blocks/caparray.py` | the C1 and C2 capacitor arrays |
+| `wintab/checks/mim_plates.py` | the drawn MIM of each array against the kit model's unit count |
 | `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet), and `benches/branches.inc` |
 | `wintab/views/` | LEF writer |
 | `benches/` | ngspice benches that `signoff` runs |
