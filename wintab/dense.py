@@ -116,27 +116,5 @@ def draw_rows(name, parts, plan, ports):
         top_channel["pins"].append(layout.Pin(net, box.center().x, box.top, "rise"))
     _, spans = router.finish()
 
-    # Rings and boundary
-    for well in wells:
-        drawing.box("NWell", well["left"] - 0.24, well["bottom"] - 0.24,
-                    well["right"] + 0.24, well["top"] + 0.24)
-        layout.ring(drawing, well["left"], well["bottom"], well["right"], well["top"], "ntap")
-    right = max(drawing.bbox().right, content_right) + 1.6
-    top = max(capacitor_top, drawing.bbox().top) + 1.0
-    layout.ring(drawing, floorplan.RING_LEFT, 0.6, right, top, "ptap")
-    drawing.box("prBoundary", 0, 0, right + 0.6, top + 0.6)
-
-    # Label each port on its first track
-    pins = {}
-    for port in ports:
-        for index, entry in enumerate(router.channels):
-            if port in entry["tracks"]:
-                track_y = entry["tracks"][port]
-                xs = spans[(index, port)]
-                box = (min(xs) - 0.1, track_y - 0.1, min(xs) + 0.1, track_y + 0.1)
-                drawing.label("Metal3", port, *box)
-                pins[port] = ("Metal3", box)
-                break
-        else:
-            raise RuntimeError(f"{name}: port {port} has no track")
-    return drawing, pins
+    # Rings, boundary and port labels
+    return floorplan.close(drawing, router, name, ports, wells, spans, content_right, capacitor_top)

@@ -155,7 +155,12 @@ def draw_rows(name, parts, plan, ports, gap=layout.DEVICE_GAP, inside=False, cap
         channel["pins"].append(layout.Pin(net, box.center().x, box.center().y, "down"))
     _, spans = router.finish()
 
-    # Rings and boundary
+    # Rings, boundary and port labels
+    return close(drawing, router, name, ports, wells, spans, content_right, capacitor_top)
+
+
+def close(drawing, router, name, ports, wells, spans, content_right, capacitor_top):
+    """Draw the well rings, the substrate ring and the boundary, and label each port on its first track."""
     for well in wells:
         drawing.box("NWell", well["left"] - 0.24, well["bottom"] - 0.24,
                     well["right"] + 0.24, well["top"] + 0.24)

@@ -81,7 +81,7 @@ CSU and CC lie over bands 1 to 4, because MIM sits between Metal5 and TopMetal1 
 A ptap ring surrounds the cell and an ntap ring surrounds the n-well, so every device lies within the 20 µm of LU.b. Check the layout with:
 
 ```
-signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef --out /tmp/bias2-run
+signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef
 ```
 
 DRC, LVS, PEX and LEF pass on the cell and on the ten other cells of that run, and the run prints `bias.area_um2=2396.3`, against the 2,500 µm² of the `bias_area` row.
@@ -128,7 +128,7 @@ The rows are binding at tt, slow and fast. `bias_ibp` is also binding at slow_co
 
 ## Results
 
-On the extracted cell, from `signoff sim signoff/biquad.toml bias_startup --corner NAME --samples 0 --out /tmp/bias2-sim` at each corner. Where the two outputs of a kind differ, both are given. The start-up branch current was the same after both ramps at every corner.
+On the extracted cell, from `signoff sim signoff/biquad.toml bias_startup --corner NAME --samples 0` at each corner. Where the two outputs of a kind differ, both are given. The start-up branch current was the same after both ramps at every corner.
 
 | corner | ibp (µA) | ibo (µA) | vcm / vdd | settled after 1 µs ramp (µs) | settled after 100 µs ramp (µs) | start-up branch (nA) | bias supply (µA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -172,7 +172,7 @@ signoff sim signoff/biquad.toml device_corners --schematic --corner NAME --sampl
 At slow_cold the pair carries 54% of its current at tt, but its gm falls only to 76%, because at -40 °C the pair moves toward weak inversion (gm/ID 30 against 21.5). The product of gm and R is 0.84 of tt, 2% under the slow corner, so slow_cold is not an outlier for the filter. The section's rows hold there on its schematic:
 
 ```
-signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0 --out /tmp/bias-sc2
+signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0
 ```
 
 | figure | slow_cold, schematic | row |
