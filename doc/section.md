@@ -82,6 +82,8 @@ At every other corner each operating point still ends in gmin or source stepping
 
 A mismatch sample behaved the same way. The first sample of the tuning row at slow at 1.08 V, run alone as above, took 9,130 iterations and 43.8 s with the signal nodes set, 7,249 iterations without the .nodeset, and 427 iterations and 7.9 s with the bias nodes set, with the same figures. Before that was found, the 40 samples at slow took 9 min 35 s of wall time and 1,118 s of processor time on two cores (`signoff sim signoff/biquad.toml ac --schematic --corner slow --at vdd=1.08 -j 2`).
 
+`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the .nodeset.
+
 ## Results on the schematic
 
 The figures are from the section with the ten-segment banks, the shared decoder, the compact op-amps and bias, and the leads of 1.70 µm and 3.03 µm. The tuning, psrr and op-amp rows are from `signoff run signoff/biquad.toml -j 4` (30 min 26 s of wall time and 118 min of processor time, with other simulations on the machine), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The other figures are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` and `signoff sim signoff/biquad.toml op thd noise --schematic --corner NAME --samples 0 -j 2`.
