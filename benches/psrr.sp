@@ -3,7 +3,7 @@
 .param code=3
 
 * KLU solves the section several times faster than the default solver, and a 1 TOhm shunt on
-* every node lets each operating point converge without source stepping
+* every node helps each operating point converge
 .options klu rshunt=1e12
 
 * supplies

@@ -110,7 +110,9 @@ class Bias(units.Checked):
             parts.append(Mos(name, kind, round(w * 1e6, 4), round(l * 1e6, 4), ng, d, g, s, b))
 
         # Vsg reference and its error amplifier. The pair shares the mirror's n-well on vdd, and a
-        # well of its own at the tail gave ibo within 0.1% of this at every corner.
+        # well of its own at the tail gave ibo within 0.1% of this at every corner. With the pair on
+        # vdd the section's operating point no longer converges directly from its signal nodes alone,
+        # so the section benches also set the bias nodes in their .nodeset.
         mos("MPR", "pmos", self.reference_width, self.reference_length, "pref", "pref", "vdd", "vdd")
         mos("MPA", "pmos", self.pair_width, self.pair_length, "nbo", "pref", "tail", "vdd", ng=2)
         mos("MPB", "pmos", self.pair_width, self.pair_length, "ob", "sense", "tail", "vdd", ng=2)

@@ -42,7 +42,7 @@ The model does not know the bias cell, whose first-stage current falls to 0.55 t
 
 ## Benches
 
-Each bench drives the input from a source that follows the section's vcm pin, and loads each lowpass output with 3.2 kOhm to its own source at 0.28 VDD and 0.2 pF to vss. The decks use KLU with a 1 TOhm shunt on every node (the noise deck uses the default solver, because ngspice has no noise analysis with KLU), because each operating point of the section otherwise ends in source stepping.
+Each bench drives the input from a source that follows the section's vcm pin, and loads each lowpass output with 3.2 kOhm to its own source at 0.28 VDD and 0.2 pF to vss. The decks use KLU with a 1 TOhm shunt on every node to help each operating point converge (the noise deck uses the default solver, because ngspice has no noise analysis with KLU). With the present bias some operating points still end in gmin or source stepping, as the next section shows.
 
 | bench | what it prints | wall time at tt, schematic |
 | --- | --- | --- |
