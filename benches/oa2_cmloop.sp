@@ -1,4 +1,4 @@
-* Wintab OA2 common-mode loop gain, broken inside the CMFB
+* Wintab OA2 common-mode loop gain, broken inside the CMFB, at the end codes
 
 * supplies and bias
 vsup vdd 0 {vdd}
@@ -9,61 +9,98 @@ iout ibo vss 25u
 
 xdut inp inn outp outn vcm ibp ibo vdd vss vs vsg opamp_oa2_cmb
 
-* Outputs join the network directly
+* outputs join the network directly
 vbrkp np outp dc 0
 vbrkn nn outn dc 0
 
-* Break between the sense node and the CMFB pair's gate
+* break between the sense node and the CMFB pair's gate
 vbrk vsg vs dc 0 ac 0
 ibrk 0 vsg dc 0 ac 0
 
+* one-hot gate lines of the banks, set by alter in the sweep
+vg0 g0 0 0
+vg1 g1 0 0
+vg2 g2 0 0
+vg3 g3 0 0
+vg4 g4 0 0
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
+
+* R2's driven end and R3's summing node sit on sources at vcm. The capacitor on each summing
+* node stands for the section's wiring there until the section is laid out. The inductor closes
+* the DC loop of the integrator.
 * network from np to the summing node inn
-xr2p inn vcm vss rppd w=1u l=12.18u b=0
-cswp inn vss 0.1p
+xr2p vcm inn g0 g1 g2 g3 g4 g5 g6 g7 vss bank
+cswp inn vss 50f
 ldcp np inn 1g
-xr3p np vcm vss rppd w=1u l=12.18u b=0
-xrop np vcm vss rppd w=1u l=12.18u b=0
-cloadp np vss 0.2p
+xr3p np vcm g0 g1 g2 g3 g4 g5 g6 g7 vss bank
 
 * network from nn to the summing node inp
-xr2n inp vcm vss rppd w=1u l=12.18u b=0
-cswn inp vss 0.1p
+xr2n vcm inp g0 g1 g2 g3 g4 g5 g6 g7 vss bank
+cswn inp vss 50f
 ldcn nn inp 1g
-xr3n nn vcm vss rppd w=1u l=12.18u b=0
+xr3n nn vcm g0 g1 g2 g3 g4 g5 g6 g7 vss bank
+
+* next section's R1 bank and wiring, returned to its own source at the vcm level
+xrop np vcm vss rppd w=1u l=12.18u b=0
 xron nn vcm vss rppd w=1u l=12.18u b=0
+cloadp np vss 0.2p
 cloadn nn vss 0.2p
 
 * C2 with its leads as the section draws them
 .include branches.inc
 xc2 np nn inn inp vss branch_c2
 
-* start near the operating point
+* Start near the operating point. Without the op-amp's inner nodes every operating point
+* falls back to gmin stepping.
 .nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(np)={0.28*vdd} v(nn)={0.28*vdd} v(ibp)={vdd-0.47} v(ibo)={vdd-0.53}
++ v(xdut.xa)=0.4 v(xdut.xb)=0.4 v(xdut.cmc)=0.5 v(xdut.cmr)=0.5 v(xdut.tail)={vdd-0.56} v(xdut.ctail)={vdd-0.45}
++ v(vs)={0.28*vdd} v(vsg)={0.28*vdd} v(xdut.za)={0.28*vdd} v(xdut.zb)={0.28*vdd}
 
 .control
 set num_threads=1
+let supply = @vsup[dc]
+compose codes values 0 7
+let step = 0
+while step < length(codes)
+  let code = codes[step]
 
-* voltage injection
-alter vbrk acmag = 1
-ac dec 40 1k 20g
-let tv = -v(vs)/v(vsg)
+  * select one tap in every bank
+  let line = 0
+  while line < 8
+    let level = supply*(line eq code)
+    alter vg$&line dc = $&level
+    let line = line + 1
+  end
 
-* current injection
-alter vbrk acmag = 0
-alter ibrk acmag = 1
-ac dec 40 1k 20g
-let isense = -i(vbrk)
-let ti = -isense/(isense + 1)
+  * voltage injection
+  alter ibrk acmag = 0
+  alter vbrk acmag = 1
+  ac dec 40 1k 20g
+  set voltage = $curplot
+  let tv = -v(vs)/v(vsg)
 
-* figures
-let tcm = (ac1.tv*ac2.ti - 1)/(ac1.tv + ac2.ti + 2)
-let tcm_db = db(tcm)
-let tcm_ph = 180/pi*cph(tcm)
-meas ac cm_dc_db find tcm_db at=1e3
-meas ac ugf_cm when tcm_db=0 fall=1
-meas ac ph_cm find tcm_ph at=ugf_cm
-let ugf_cm_mhz = ugf_cm/1e6
-let cm_pm_deg = 180 + ph_cm
-print ugf_cm_mhz cm_pm_deg
+  * current injection
+  alter vbrk acmag = 0
+  alter ibrk acmag = 1
+  ac dec 40 1k 20g
+  let isense = -i(vbrk)
+  let ti = -isense/(isense + 1)
+
+  * figures of this code
+  let tcm = ({$voltage}.tv*ti - 1)/({$voltage}.tv + ti + 2)
+  let tcm_db = db(tcm)
+  let tcm_ph = 180/pi*cph(tcm)
+  meas ac cm_dc_db find tcm_db at=1e3
+  meas ac ugf_cm when tcm_db=0 fall=1
+  meas ac ph_cm find tcm_ph at=ugf_cm
+  let ugf_cm_mhz = ugf_cm/1e6
+  let cm_pm_deg = 180 + ph_cm
+  echo "code = $&code"
+  print ugf_cm_mhz cm_pm_deg
+  destroy $voltage
+  let step = step + 1
+end
 .endc
 .end
