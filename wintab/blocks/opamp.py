@@ -222,14 +222,17 @@ class OpAmp(units.Checked):
         miller_w, miller_l = plate(self.miller, MILLER_WIDTH)
         shunt_w, shunt_l = plate(self.sense_shunt, SHUNT_WIDTH)
 
-        # The bottom plates face the vss plane, so they go on the low-impedance side
+        # The bottom plates face the vss plane, so they go on the outputs. The nulling resistor
+        # then stands on the first-stage side, where its node to the top plate carries little
+        # capacitance. With the plane on that node, RZ and the plane's 30 to 37 fF cost OA1
+        # about 1 degree of phase margin.
         return [
-            Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outp", "za"),
-            Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "outn", "zb"),
+            Resistor("RZa", 1, nulling_width, round(nulling_squares * nulling_width, 2), "xa", "za"),
+            Resistor("RZb", 1, nulling_width, round(nulling_squares * nulling_width, 2), "xb", "zb"),
             Resistor("RSa", sense_segments, sense_width, sense_length, "outp", "vs"),
             Resistor("RSb", sense_segments, sense_width, sense_length, "outn", "vs"),
-            Mim("CCa", miller_w, miller_l, "xa", "za"),
-            Mim("CCb", miller_w, miller_l, "xb", "zb"),
+            Mim("CCa", miller_w, miller_l, "za", "outp"),
+            Mim("CCb", miller_w, miller_l, "zb", "outn"),
             Mim("CSa", shunt_w, shunt_l, "vs", "outp"),
             Mim("CSb", shunt_w, shunt_l, "vs", "outn"),
         ]
@@ -309,14 +312,14 @@ class OpAmp(units.Checked):
 
 def oa1(cm_break=False):
     return OpAmp(name="opamp_oa1" + ("_cmb" if cm_break else ""), cm_break=cm_break,
-                 output_current=250e-6, driver_gm_id=15.2, pair_gm_id=22.0, pair_length=0.3e-6,
-                 cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
-                 miller=530e-15, nulling=680.0)
+                 first_stage_current=175e-6, output_current=250e-6, driver_gm_id=15.2, pair_gm_id=20.0,
+                 pair_length=0.3e-6, cmfb_current=150e-6, cmfb_gm_id=11.0, diode_units=3, diode_scale=0.91,
+                 miller=530e-15, nulling=800.0)
 
 
 def oa2(cm_break=False):
     return OpAmp(name="opamp_oa2" + ("_cmb" if cm_break else ""), cm_break=cm_break,
                  output_current=275e-6, driver_gm_id=15.1, pair_gm_id=24.0, pair_length=0.3e-6,
                  cmfb_current=100e-6, cmfb_gm_id=11.0, diode_units=2, diode_scale=0.91,
-                 miller=540e-15, nulling=850.0, pair_dummy_fingers=2, cmfb_beside_loads=True,
+                 miller=525e-15, nulling=850.0, pair_dummy_fingers=2, cmfb_beside_loads=True,
                  sense_segment=7e-6)
