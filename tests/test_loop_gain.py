@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from simulation import ROOT, simulate
+from simulation import ROOT, simulate_all
 
 CONFIG = "tests/cases/known_loop/known_loop.toml"
 FOLDER = ROOT / "build" / "known_loop"
@@ -16,6 +16,8 @@ GM, R1, C1 = 10e-3, 100e3, 1.5915e-12
 R2, C2 = 1e3, 0.26526e-12
 RO = 500.0
 RF, RG = 2e3, 2e3
+# The gate line of code 7 stretches RG, so the benches' two codes see two known loops
+STRETCH = 1.5
 GC, RC, CC = 1e-3, 10e3, 0.7958e-12
 RC2, CC2 = 1e3, 0.39789e-12
 VREF = 0.28 * 1.2
@@ -61,10 +63,18 @@ vbrkp np outp dc 0 ac 0
 vbrkn nn outn dc 0 ac 0
 ibrkp 0 np dc 0 ac 0
 ibrkn 0 nn dc 0 ac 0
+vg0 g0 0 0
+vg1 g1 0 0
+vg2 g2 0 0
+vg3 g3 0 0
+vg4 g4 0 0
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
 rfp np inn {RF}
-rgp inn vcm {RG}
+brgp inn vcm i = v(inn, vcm)/({RG}*(1 + {STRETCH - 1}*v(g7)/vdd))
 rfn nn inp {RF}
-rgn inp vcm {RG}
+brgn inp vcm i = v(inp, vcm)/({RG}*(1 + {STRETCH - 1}*v(g7)/vdd))
 """
 
 
@@ -76,9 +86,9 @@ def two_pole(gain, first, second):
     return unity, margin
 
 
-def expected():
-    load = (RF + RG) / (RF + RG + RO)
-    beta = RG / (RF + RG)
+def expected(rg=RG):
+    load = (RF + rg) / (RF + rg + RO)
+    beta = rg / (RF + rg)
     first, second = 1 / (2 * math.pi * R1 * C1), 1 / (2 * math.pi * R2 * C2)
     # Each side's gm stage sees the whole differential input, so the differential gain is 2 gm R1.
     gain = 2 * GM * R1 * load
@@ -142,16 +152,28 @@ def write_case(bench, circuit):
     (FOLDER / f"{bench}.sp").write_text(circuit + control_block(ROOT / "benches" / f"{bench}.sp") + "\n.end\n")
 
 
+def test_stretched_loop_differs():
+    print("checking that the two codes' known loops differ past the tolerance")
+    short, long = expected(), expected(STRETCH * RG)
+    assert not agrees("pm_deg", long["pm_deg"], short["pm_deg"])
+    assert not agrees("ugf_mhz", long["ugf_mhz"], short["ugf_mhz"])
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("bench", ["oa1_loop", "oa2_loop"])
 def test_loop_bench_on_known_loop(tmp_path, bench):
-    print(f"running the control block of {bench} on the known loop")
+    print(f"running the control block of {bench} on the known loop, codes 0 and 7")
     write_case(bench, CIRCUIT)
-    values = simulate(CONFIG, [bench], tmp_path)
-    for name, wanted in expected().items():
+    values = simulate_all(CONFIG, [bench], tmp_path)
+    for name in ("dc_gain_db", "gbw_mhz", "ugf_mhz", "pm_deg"):
         measured = values[f"{bench}_{name}"]
-        print(f"  {name}: measured {measured:.4g}, expected {wanted:.4g}")
-        assert agrees(name, measured, wanted), name
+        wanted = [expected()[name], expected(STRETCH * RG)[name]]
+        print(f"  {name}: measured {measured}, expected {wanted}")
+        assert len(measured) == 2, name
+        assert all(agrees(name, m, w) for m, w in zip(measured, wanted)), name
+    closed = values[f"{bench}_cm_pm_closed_deg"]
+    assert len(closed) == 1
+    assert agrees("cm_pm_closed_deg", closed[0], expected(STRETCH * RG)["cm_pm_closed_deg"])
 
 
 # The same loop with the sense node split from the comparator's input; a small load on
@@ -176,8 +198,9 @@ def test_broken_model_differs():
 def test_common_mode_bench_on_known_loop(tmp_path, bench):
     print(f"running the control block of {bench} on the known loop")
     write_case(bench, CIRCUIT_BROKEN)
-    values = simulate(CONFIG, [bench], tmp_path)
-    wanted = expected()["cm_pm_closed_deg"]
+    values = simulate_all(CONFIG, [bench], tmp_path)
+    wanted = [expected()["cm_pm_closed_deg"], expected(STRETCH * RG)["cm_pm_closed_deg"]]
     measured = values[f"{bench}_cm_pm_deg"]
-    print(f"  cm_pm_deg: measured {measured:.4g}, expected {wanted:.4g}")
-    assert agrees("cm_pm_deg", measured, wanted)
+    print(f"  cm_pm_deg: measured {measured}, expected {wanted}")
+    assert len(measured) == 2
+    assert all(agrees("cm_pm_deg", m, w) for m, w in zip(measured, wanted))
