@@ -191,6 +191,48 @@ def test_footprint_grows_with_the_strip():
     assert short_pins.footprint.bottom == tall_pins.footprint.bottom == pytest.approx(-0.6)
 
 
+def test_one_via_lead_out():
+    layout, cell = fresh_layout()
+    two = mimcap.place_mim(layout, cell, 0, 0, 7.835, 7.84, full_pads=False)
+    layout, cell = fresh_layout()
+    one = mimcap.place_mim(layout, cell, 0, 0, 7.835, 7.84, full_pads=False, lead_vias=1)
+    print(f"islands {two.island.height():.2f} and {one.island.height():.2f} um tall")
+    assert region(layout, cell, "TopVia1").count() == 1
+    assert one.island.height() == pytest.approx(0.62)
+    assert two.island.height() == pytest.approx(1.46)
+
+    # The strip right of the top plate is TM1.a wide, with the via in its middle
+    strip = region(layout, cell, "TopMetal1") & db.Region(to_nm(db.DBox(7.835, -1, 20, 10)))
+    assert strip.bbox().height() == 1640
+    via = region(layout, cell, "TopVia1").bbox()
+    assert via.center().y == strip.bbox().center().y
+    assert one.footprint == two.footprint
+
+
+def test_raised_lead_out():
+    layout, cell = fresh_layout()
+    low = mimcap.place_mim(layout, cell, 0, 0, 7.835, 7.84, full_pads=False, lead_vias=1)
+    layout, cell = fresh_layout()
+    high = mimcap.place_mim(layout, cell, 0, 0, 7.835, 7.84, full_pads=False, lead_vias=1, lead_height=2.69)
+    print(f"island from {low.island.bottom:.2f} to {high.island.bottom:.2f} um, room {high.lead_room:.2f} um")
+    assert high.island.bottom - low.island.bottom == pytest.approx(2.69)
+    assert low.lead_room - high.lead_room == pytest.approx(2.69)
+    assert high.footprint == low.footprint
+
+    # A strip raised past the top plate's upper edge is refused
+    layout, cell = fresh_layout()
+    past = round(low.lead_room + 0.005, 3)
+    with pytest.raises(mimcap.MimError, match="lead_height"):
+        mimcap.place_mim(layout, cell, 0, 0, 7.835, 7.84, lead_vias=1, lead_height=past)
+
+
+@pytest.mark.parametrize("value", [0, 3, True, 1.5, "1"])
+def test_garbled_lead_vias(value):
+    layout, cell = fresh_layout()
+    with pytest.raises(mimcap.MimError, match="lead_vias"):
+        mimcap.place_mim(layout, cell, 0, 0, 5, 5, lead_vias=value)
+
+
 # DRC report reading
 
 def write_report(path, items):
@@ -246,6 +288,22 @@ def test_sizes_are_drc_clean():
     gds = BUILD / "mimsizes.gds"
     layout.write(str(gds))
     counts = run_drc(gds, TOPCELL, BUILD / "drc_sizes")
+    print("DRC violations:", counts or "none")
+    assert counts == {}
+
+
+def test_lead_outs_are_drc_clean():
+    # Cover one via, a raised strip and a strip raised as far as it goes
+    layout, cell = fresh_layout()
+    x = 0.005
+    for w, l, height in [(7.835, 7.84, 0), (7.835, 7.84, 2.69), (7.835, 7.84, 5.92), (3.6, 3.6, 0)]:
+        pins = mimcap.place_mim(layout, cell, round(x, 3), 1.235, w, l, full_pads=False, lead_vias=1,
+                                lead_height=height)
+        x = pins.footprint.right + 5.005
+    BUILD.mkdir(parents=True, exist_ok=True)
+    gds = BUILD / "mimleads.gds"
+    layout.write(str(gds))
+    counts = run_drc(gds, TOPCELL, BUILD / "drc_leads")
     print("DRC violations:", counts or "none")
     assert counts == {}
 

@@ -34,10 +34,8 @@ TV1_TM1_ENCLOSURE = 420
 TM1_MIN_WIDTH = 1640
 M5_ISLAND_GAP = 300
 
-# Two TopVia1 across the TopMetal1 strip, two Via4 across the island
-STRIP_WIDTH = 2 * TV1_SIZE + TV1_SPACE + 2 * TV1_TM1_ENCLOSURE
+# TopVia1 stacked along the TopMetal1 strip, two Via4 across the island
 ISLAND_WIDTH = max(TV1_SIZE + 2 * TV1_M5_ENCLOSURE, 2 * V4_SIZE + V4_SPACE + 2 * V4_ENCLOSURE)
-ISLAND_HEIGHT = 2 * TV1_SIZE + TV1_SPACE + 2 * TV1_M5_ENCLOSURE
 
 
 class MimError(ValueError):
@@ -50,6 +48,7 @@ class MimPins:
     bottom: db.DBox
     footprint: db.DBox
     island: db.DBox
+    lead_room: float = 0.0
 
 
 def _to_nm(name, value):
@@ -86,11 +85,12 @@ def _pcell_box(pcell, layer):
     return box
 
 
-def place_mim(layout, cell, x, y, w, l, full_pads=True):
+def place_mim(layout, cell, x, y, w, l, full_pads=True, lead_vias=2, lead_height=0.0):
     """Place a cap_cmim with its MIM lower-left at (x, y) and bring both plates to Metal4.
 
     With full_pads false the top plate's Metal4 pad covers only its Metal5 island, and the
-    caller runs it on to its own wire.
+    caller runs it on to its own wire. lead_vias is the number of TopVia1 on the island, and
+    lead_height raises the lead-out strip by that many um above the top plate's lower edge.
     """
     if layout.dbu != DBU:
         raise MimError(f"layout dbu is {layout.dbu}, expected {DBU}")
@@ -98,6 +98,9 @@ def place_mim(layout, cell, x, y, w, l, full_pads=True):
         raise MimError(f"layout technology is {layout.technology_name!r}, expected {TECHNOLOGY!r}")
     origin_x, origin_y = _to_nm("x", x), _to_nm("y", y)
     width, length = _to_nm("w", w), _to_nm("l", l)
+    raise_by = _to_nm("lead_height", lead_height)
+    if isinstance(lead_vias, bool) or lead_vias not in (1, 2):
+        raise MimError(f"lead_vias: {lead_vias!r} is not 1 or 2")
     for name, value in (("w", width), ("l", length)):
         if value < MIM_MIN_WIDTH:
             raise MimError(f"{name}: {value / 1000} um is under MIM.a ({MIM_MIN_WIDTH / 1000} um)")
@@ -123,16 +126,21 @@ def place_mim(layout, cell, x, y, w, l, full_pads=True):
     grow_y = max(0, TM1_MIN_WIDTH - top_plate.height() + 2 * GRID - 1) // (2 * GRID) * GRID
     top_plate = top_plate.enlarged(grow_x, grow_y)
 
-    # Lead the top plate out to a Metal5 island on the right
+    # Lead the top plate out to a Metal5 island on the right, the vias centred on the strip
+    stack = lead_vias * TV1_SIZE + (lead_vias - 1) * TV1_SPACE
+    strip_width = max(TM1_MIN_WIDTH, stack + 2 * TV1_TM1_ENCLOSURE)
+    strip_bottom = top_plate.bottom + raise_by
+    if raise_by and strip_bottom + strip_width > top_plate.top:
+        raise MimError(f"lead_height: {lead_height} um puts the lead-out strip above the top plate")
     island_left = plate.right + M5_ISLAND_GAP
-    strip_bottom = top_plate.bottom
     via_left = island_left + (ISLAND_WIDTH - TV1_SIZE) // 2 // GRID * GRID
-    strip = db.Box(top_plate.left, strip_bottom, via_left + TV1_SIZE + TV1_TM1_ENCLOSURE, strip_bottom + STRIP_WIDTH)
-    island_bottom = strip_bottom + TV1_TM1_ENCLOSURE - TV1_M5_ENCLOSURE
-    island = db.Box(island_left, island_bottom, island_left + ISLAND_WIDTH, island_bottom + ISLAND_HEIGHT)
-    top_vias = [db.Box(via_left, bottom, via_left + TV1_SIZE, bottom + TV1_SIZE)
-                for bottom in (island_bottom + TV1_M5_ENCLOSURE,
-                               island_bottom + TV1_M5_ENCLOSURE + TV1_SIZE + TV1_SPACE)]
+    via_bottom = strip_bottom + (strip_width - stack) // 2 // GRID * GRID
+    strip = db.Box(top_plate.left, strip_bottom, via_left + TV1_SIZE + TV1_TM1_ENCLOSURE, strip_bottom + strip_width)
+    island = db.Box(island_left, via_bottom - TV1_M5_ENCLOSURE,
+                    island_left + ISLAND_WIDTH, via_bottom + stack + TV1_M5_ENCLOSURE)
+    top_vias = [db.Box(via_left, via_bottom + index * (TV1_SIZE + TV1_SPACE),
+                       via_left + TV1_SIZE, via_bottom + index * (TV1_SIZE + TV1_SPACE) + TV1_SIZE)
+                for index in range(lead_vias)]
 
     # Run both Metal4 pads over the whole height, so a vertical wire lands from either side
     footprint = pcell.bbox() + top_plate + strip + island
@@ -162,4 +170,4 @@ def place_mim(layout, cell, x, y, w, l, full_pads=True):
         return box.transformed(move).to_dtype(DBU)
 
     return MimPins(top=to_um(top_pad), bottom=to_um(bottom_pad), footprint=to_um(footprint),
-                   island=to_um(island))
+                   island=to_um(island), lead_room=max(0, top_plate.top - strip.top) * DBU)
