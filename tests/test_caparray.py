@@ -131,3 +131,35 @@ def test_each_side_has_its_own_edge(cells):
         print(cell.name, {net: "left" if left else "right" for net, left in sides.items()})
         assert sides["top_p"] and sides["bottom_p"] and not sides["top_n"] and not sides["bottom_n"]
         assert middle < centre
+
+
+def test_each_lead_out_sits_on_its_own_track(cells):
+    import klayout.db as db
+    for cell in cells:
+        drawing = cell.array.draw()
+        layers = {name: db.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(*number))).merged()
+                  for name, number in (("MIM", (36, 0)), ("Metal5", (67, 0)), ("Metal4", (50, 0)),
+                                       ("Via3", (49, 0)), ("TopVia1", (125, 0)))}
+        islands = layers["Metal5"].not_interacting(layers["MIM"])
+        units = [island for island in islands.each() if island.bbox().height() == 620]
+        print(f"{cell.name}: {len(units)} one-via islands of {islands.count()}")
+        assert len(units) == cell.array.rows * cell.array.columns + 2 * cell.array.rows
+
+        # The top pad is the island alone, with its Via3 on the track under the TopVia1
+        for island in units:
+            box = island.bbox()
+            pad = layers["Metal4"].interacting(db.Region(box))
+            assert pad.count() == 1 and pad.bbox() == box, box
+            vias = layers["Via3"].interacting(db.Region(box))
+            assert vias.count() == 1 and vias.bbox().center().y == box.center().y, box
+            assert layers["TopVia1"].interacting(db.Region(box)).count() == 1, box
+
+
+def test_trunks_of_a_side_stand_apart(cells):
+    for cell in cells:
+        edges = {net: (shape[0], shape[2]) for net, (layer, shape) in cell.pins.items() if layer == "Metal4"}
+        for suffix in ("p", "n"):
+            top, bottom = edges[f"top_{suffix}"], edges[f"bottom_{suffix}"]
+            gap = max(top[0], bottom[0]) - min(top[1], bottom[1])
+            print(f"{cell.name}: trunks of {suffix} {gap:.2f} um apart")
+            assert gap == pytest.approx(0.8)

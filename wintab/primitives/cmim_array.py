@@ -15,16 +15,17 @@ GRID = 5
 UNIT_GAP = 1700
 ROW_GAP = 400
 DUMMY_SIDE = 2380
-TRACK_WIDTH = 300
+TRACK_WIDTH = 200
 TRACK_PITCH = 600
 TRACK_OFFSET = 600
 PAD_REACH = 200
-TRUNK_WIDTH = 400
+TRUNK_WIDTH = 200
 TRUNK_PITCH = 1000
 TRUNK_CLEARANCE = 600
 RING_WIDTH = 360
 RING_MARGIN = 300
 VIA = 190
+LEAD_VIAS = 1
 
 UNIT_CAPACITANCE = units.Quantity("F", 2.5e-15, 8.4e-12)
 
@@ -313,30 +314,64 @@ class CmimArray(units.Checked):
         widths, lengths = self.sizes()
         row_count, column_count = len(grid), len(grid[0])
 
-        # Draw each size of unit once as a subcell
-        cells = {}
-        for width in sorted(set(widths)):
-            for length in sorted(set(lengths)):
-                if (width, length) == (self.w, self.l):
-                    name = f"{self.name}_unit"
-                else:
-                    name = f"{self.name}_dummy_{len(cells)}"
-                cell = drawing.layout.create_cell(name)
-                pins = place_mim(drawing.layout, cell, 0, 0, width, length, full_pads=False)
-                cells[width, length] = (cell, {key: _nm_box(getattr(pins, key))
-                                               for key in ("top", "bottom", "footprint")})
-
-        # Tracks under every row, with vss between the two top plates and beside each
+        # Tracks under every unit row, with vss between the two top plates and beside each
         tops = [f"top_{suffix}" for suffix in self.suffixes]
         bottoms = [f"bottom_{suffix}" for suffix in self.suffixes]
-        unit_tracks = [tops[0], "vss", tops[1], "vss", bottoms[0], bottoms[1], "vss"]
+        unit_tracks = ["vss", tops[0], "vss", tops[1], "vss", bottoms[0], bottoms[1]]
 
-        # Column and row edges
-        column_widths = [cells[width, lengths[0]][1]["footprint"].width() for width in widths]
-        row_heights = [cells[widths[0], length][1]["footprint"].height() for length in lengths]
-        if cells[self.w, self.l][1]["footprint"].height() + ROW_GAP < len(unit_tracks) * TRACK_PITCH:
+        # Find where the unit's island lies, on a scratch layout
+        scratch = db.Layout()
+        scratch.dbu = 0.001
+        probe = place_mim(scratch, scratch.create_cell("probe"), 0, 0, self.w, self.l,
+                          full_pads=False, lead_vias=LEAD_VIAS)
+        footprint, island = _nm_box(probe.footprint), _nm_box(probe.island)
+        period = footprint.height() + ROW_GAP
+        pitch = max(TRACK_PITCH, period // len(unit_tracks) // GRID * GRID)
+        island_y = (island.center().y - footprint.bottom) // GRID * GRID
+
+        # Lay the tracks so the lowest lead-out sits on the first top track, and raise the other
+        # group's lead-out and the dummies' onto their own tracks, so that no top pad runs along
+        # a bottom plate to reach its track. On a short unit the pads run on to the tracks.
+        first = unit_tracks.index(tops[0])
+        span = (len(unit_tracks) - 1) * pitch
+        margin = VIA // 2 + GRID
+        start = min(max(island_y - first * pitch, margin), footprint.height() - margin - span)
+        if len(unit_tracks) * pitch > period or start < margin:
             raise CmimArrayError(f"{self.name}: a unit {self.l} um long leaves no room under it for "
                                  f"{len(unit_tracks)} tracks")
+        comb = [start + index * pitch for index in range(len(unit_tracks))]
+        room = round(probe.lead_room * 1000) // GRID * GRID
+        targets = {None: unit_tracks.index("vss", first), 0: first, 1: unit_tracks.index(tops[1])}
+        leads = {key: min(max(comb[index] - island_y, 0), room) for key, index in targets.items()}
+
+        # Draw each size of unit and each lead height once as a subcell
+        cells = {}
+
+        def unit_cell(width, length, lead=0):
+            if (width, length, lead) not in cells:
+                if (width, length) != (self.w, self.l):
+                    name = f"{self.name}_dummy_{len(cells)}"
+                elif lead == leads[0] or lead == leads[1]:
+                    name = f"{self.name}_unit_{self.suffixes[0 if lead == leads[0] else 1]}"
+                else:
+                    name = f"{self.name}_unit_vss"
+                cell = drawing.layout.create_cell(name)
+                # Ring rows keep two TopVia1, so their strip fills the narrow top plate (TM1.b notch)
+                vias = LEAD_VIAS if length == self.l else 2
+                pins = place_mim(drawing.layout, cell, 0, 0, width, length, full_pads=False,
+                                 lead_vias=vias, lead_height=lead / 1000)
+                cells[width, length, lead] = (cell, {key: _nm_box(getattr(pins, key))
+                                                     for key in ("top", "bottom", "footprint")})
+            return cells[width, length, lead]
+
+        def lead_of(value, length):
+            return leads[value] if length == self.l else 0
+
+        # Column and row edges, from the cells of the first row and column
+        column_widths = [unit_cell(width, lengths[0], lead_of(value, lengths[0]))[1]["footprint"].width()
+                         for width, value in zip(widths, grid[0])]
+        row_heights = [unit_cell(widths[0], length, lead_of(line[0], length))[1]["footprint"].height()
+                       for length, line in zip(lengths, grid)]
         ring_left = RING_MARGIN
         stack_x = ring_left + RING_WIDTH // 2
         left_trunks = {bottoms[0]: ring_left + RING_WIDTH + TRUNK_CLEARANCE + TRUNK_WIDTH // 2}
@@ -362,16 +397,14 @@ class CmimArray(units.Checked):
         for row_index, line in enumerate(grid):
             bottom = bottoms_y[row_index]
             if lengths[row_index] == self.l:
-                # Spread the tracks evenly over the row pitch, so no two lie closer than they must
-                pitch = max(TRACK_PITCH, (row_heights[row_index] + ROW_GAP) // len(unit_tracks) // GRID * GRID)
-                ys = [(net, bottom + pitch // 2 // GRID * GRID + index * pitch)
-                      for index, net in enumerate(unit_tracks)]
+                ys = [(net, bottom + offset) for net, offset in zip(unit_tracks, comb)]
             else:
                 ys = [("vss", bottom + TRACK_OFFSET)]
             track_ys.append(ys)
             own = dict(reversed(ys))
             for column_index, value in enumerate(line):
-                cell, boxes = cells[widths[column_index], lengths[row_index]]
+                cell, boxes = unit_cell(widths[column_index], lengths[row_index],
+                                        lead_of(value, lengths[row_index]))
                 footprint = boxes["footprint"]
                 left = lefts[column_index]
                 if column_index % 2:
@@ -388,12 +421,12 @@ class CmimArray(units.Checked):
                 # Run the top pad from its island to its own track, and drop both pads there
                 island = boxes["top"].transformed(move)
                 pad = boxes["bottom"].transformed(move)
-                y = own[top_net]
+                y = min((abs(track - island.center().y), track) for net, track in ys if net == top_net)[1]
                 _box(drawing, "Metal4", island.left, min(island.bottom, y - PAD_REACH),
                      island.right, max(island.top, y + PAD_REACH))
-                for box, net in ((island, top_net), (pad, bottom_net)):
+                for box, net, track in ((island, top_net, y), (pad, bottom_net, own[bottom_net])):
                     centre = (box.left + box.right) // 2 // GRID * GRID
-                    _via(drawing, 3, centre, own[net])
+                    _via(drawing, 3, centre, track)
                     reach.setdefault((row_index, net), []).append(centre)
 
         # Tracks, group a to the trunks at the left and group b to those at the right
