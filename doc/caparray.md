@@ -6,11 +6,11 @@ All arrays come from one generator, the cap_cmim unit array primitive (`wintab.p
 
 | cell | unit | units a side | grid, with ring | C a side (schematic, tt) | size (µm) | area (µm²) |
 | --- | --- | --- | --- | --- | --- | --- |
-| caparray_c1 | 7.835 × 7.84 µm, 93.39 fF | 22 | 5 × 9 in 7 × 11 | 2.0547 pF | 126.1 × 57.3 | 7,222 |
-| caparray_c2 | 7.835 × 7.84 µm, 93.39 fF | 13 | 3 × 9 in 5 × 11 | 1.2141 pF | 126.1 × 38.4 | 4,841 |
-| cmim_array (default) | 7.835 × 7.84 µm, 93.39 fF | 22 and 13 | 5 × 7 in 7 × 9 | 2.0547 and 1.2141 pF | 102.0 × 57.3 | 5,845 |
+| caparray_c1 | 7.835 × 7.84 µm, 93.39 fF | 22 | 5 × 9 in 7 × 11 | 2.0547 pF | 125.7 × 57.3 | 7,199 |
+| caparray_c2 | 7.835 × 7.84 µm, 93.39 fF | 13 | 3 × 9 in 5 × 11 | 1.2141 pF | 125.7 × 38.4 | 4,826 |
+| cmim_array (default) | 7.835 × 7.84 µm, 93.39 fF | 22 and 13 | 5 × 7 in 7 × 9 | 2.0547 and 1.2141 pF | 101.6 × 57.3 | 5,822 |
 
-C1 and C2 take 12,063 µm² together, within the 12,500 µm² that the area budget gives them. The rows cap_c1_area (7,400 µm²) and cap_c2_area (5,100 µm²) hold each cell to its share. The areas are the figures of `signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef`.
+C1 and C2 take 12,025 µm² together, within the 12,500 µm² that the area budget gives them. The rows cap_c1_area (7,400 µm²) and cap_c2_area (5,100 µm²) hold each cell to its share. The areas are the figures of `signoff run signoff/biquad.toml -j 2 --only drc,lvs,pex,lef`.
 
 C1 is 22 units (2.055 pF) where the architecture's table gives 1.3 C0 = 2.052 pF. The unit of 93.4 fF was chosen so that 22 and 13 units give Q = sqrt(22/13) = 1.3009.
 
@@ -18,7 +18,16 @@ C1 is 22 units (2.055 pF) where the architecture's table gives 1.3 C0 = 2.052 pF
 
 The unit is sized from the kit model, whose capacitance is 1.5 fF/µm² times w l plus 40 aF/µm times the perimeter 2 (w + l) at tt. The generator reads both terms from the kit's `cornerCAP.lib` (cap_typ) and `capacitors_mod.lib` (cmim_core) and picks the near-square w and l on the 5 nm grid nearest the target. For 93.4 fF that is 7.835 µm × 7.84 µm, which gives 92.14 fF of area and 1.25 fF of perimeter, 93.394 fF in all. The MIM corners move the area term by ±10% (cap_wcs and cap_bcs), and both arrays move together.
 
-Each unit is the kit's cmim PCell (`wintab.mimcap`). The top plate is led out on a TopMetal1 strip to a Metal5 island beside the bottom plate and dropped to a short Metal4 pad there. The bottom plate drops to a Metal4 pad under its Metal5 rim on the other side.
+Each unit is the kit's cmim PCell (`wintab.mimcap`). The top plate is led out on a TopMetal1 strip 1.64 µm wide (TM1.a) through one TopVia1 to a Metal5 island of 0.70 × 0.62 µm, 0.30 µm beside the bottom plate's rim, and dropped through two Via4 to a Metal4 pad that covers the island alone. The bottom plate drops to a Metal4 pad under its Metal5 rim on the other side.
+
+The lead-out sits at a different height in each group, so that every island lies straight over its own top-plate track (see Wiring). The p units' strip starts at the foot of the top plate, and the n units' strip is raised by two track pitches (2.69 µm). The dummies of the unit rows are raised by one pitch onto a vss track. The MIM, the plates and the footprint are the same in every unit, and only the strip, the island and its pad move.
+
+| lead-out | island (µm) | TopVia1 | strip (µm) | own wiring a unit, C1 n side |
+| --- | --- | --- | --- | --- |
+| as drawn | 0.70 × 0.62, over its own track | 1 | 1.64 | 0.78 fF |
+| previous drawing | 0.70 × 1.46, at the foot of every unit | 2 | 2.10 | 0.98 fF |
+
+The own wiring is the capacitance between a unit's own top and bottom pieces in the array, from the split extraction in Extraction of the perimeter, and 0.53 fF of it is Magic's double count of the plate's edge. Most of the lead-out's share is the island's Metal5 edge facing the rim at 0.30 µm, so the shorter island with one TopVia1 saved 0.13 to 0.16 fF a unit. Raising the n units' lead-out saved another 0.08 fF a unit, because their pad no longer runs up beside their own bottom plate to top_n. The steps are in the attempts document Capacitor arrays: lead-out variants. The ring rows keep two TopVia1 (see Dummy ring).
 
 ## Placement
 
@@ -39,12 +48,7 @@ AAAABBBBB
 
 A is the p side, B the n side and the dot the inner dummy, without the ring.
 
-| placement of C1 | top_p to top_n | top_p to vss | cap_c1_error_pct at tt | cap_q_error_pct at tt | oa1_pm at fast |
-| --- | --- | --- | --- | --- | --- |
-| checkerboard | 32.5 fF | 66.9 fF | 1.480% | 0.008% | 49.0° |
-| clustered | 7.7 fF | 58.4 fF | 1.589% | 0.041% | 50.3° |
-
-Units of one side next to each other couple top plate to bottom plate, which adds to the side's capacitance, so the clustered arrays read about 0.1% higher against their kit units.
+Units of one side next to each other couple top plate to bottom plate, which adds to the side's capacitance. On the previous drawing the clustered arrays therefore read about 0.1% higher against their kit units than a checkerboard, and cut top_p to top_n in C1 from 32.5 to 7.7 fF (see the attempts document Capacitor arrays: two-via lead-out, section Placement). In the arrays as drawn, the like neighbours give 2.2 fF of C1's n side (1.65 fF from the units above and below, 0.54 fF from those beside).
 
 ## Spacing
 
@@ -61,11 +65,15 @@ A gap of 0.30 µm where bottom pads face each other was also drawn. With the che
 
 ## Dummy ring
 
-The integrating arrays carry one ring of dummies with both plates on vss. The ring's dummies are 2.38 µm strips of MIM at the unit's spacing, which give the outer units the same neighbours as the inner ones at a fraction of a full unit's area. At 2.38 µm the PCell's TopMetal1 and the lead strip form one rectangle, and a narrower strip leaves a TopMetal1 notch under 1.64 µm.
+The integrating arrays carry one ring of dummies with both plates on vss. The ring's dummies are 2.38 µm strips of MIM at the unit's spacing, which give the outer units the same neighbours as the inner ones at a fraction of a full unit's area. The ring rows keep the lead-out with two TopVia1 on a 2.10 µm strip, because at 2.38 µm the PCell's TopMetal1 and that strip form one rectangle, and the 1.64 µm strip would leave a TopMetal1 notch under 1.64 µm.
 
 ## Wiring
 
-The wiring runs on Metal3 and Metal4 under the plates, with no channel between the rows. Under every row of units run seven Metal3 tracks, spread evenly over the row pitch (1.35 µm apart): top_p, vss, top_n, vss, bottom_p, bottom_n, vss. Each top plate's pad runs from its island to its own track only, and each bottom pad drops a Via3 on its own track. The vss tracks keep the two top-plate tracks apart, and every top-plate track has a vss track on both sides, in its own row or the row below. The dummy rows carry one vss track each. The p tracks end on Metal4 trunks at the left edge and the n tracks on trunks at the right, so the two top-plate trunks never run side by side. The vss tracks drop to the substrate ring at both ends.
+The wiring runs on Metal3 and Metal4 under the plates, with no channel between the rows. Under every row of units run seven Metal3 tracks 0.20 µm wide at a pitch of 1.345 µm, from the foot of the row: vss, top_p, vss, top_n, vss, bottom_p, bottom_n. The first top_p track lies under the p units' islands, so each island drops its Via3 straight onto its own track, and each bottom pad drops a Via3 on its own track. The vss tracks keep the two top-plate tracks apart, and every top-plate track has a vss track on both sides. The dummy rows carry one vss track each. The p tracks end on Metal4 trunks at the left edge and the n tracks on trunks at the right, so the two top-plate trunks never run side by side. The vss tracks drop to the substrate ring at both ends.
+
+The trunks are 0.20 µm wide at a pitch of 1.0 µm, so the top and bottom trunks of one side stand 0.80 µm apart along the whole height of the array. Their coupling adds to the side's own capacitance, and the narrower trunks took 0.8 fF off it in C1 without making the array wider. A pitch of 2 µm took 1.8 fF off, but the longer bottom tracks added 0.4 to 0.5 fF from each bottom plate to vss. The tracks were narrowed from 0.30 µm as well, which took 0.55 fF off each side's own capacitance in C1, 2.0 to 3.2 fF off each plate's wiring to vss and 1.5 fF off bottom_p to bottom_n. The steps are in the attempts document Capacitor arrays: lead-out variants.
+
+On a unit too short for the track comb to reach its island, the comb keeps to the footprint and the pads run on from the island to their tracks.
 
 A first drawing put a Metal4 plane on vss between the plates and the tracks, with nine tracks at 0.6 µm pitch. Each bottom plate of C1 then had 342 fF to vss and each top plate 194 fF, so the plane was dropped and the tracks were spread out. An array that is later placed over a bank or an op-amp needs such a plane, and it then adds about 5 fF to each unit's bottom plate.
 
@@ -73,8 +81,8 @@ A first drawing put a Metal4 plane on vss between the plates and the tracks, wit
 
 | port | meaning |
 | --- | --- |
-| top_p, bottom_p | top and bottom plates of the p side, on Metal4 trunks at the left |
-| top_n, bottom_n | top and bottom plates of the n side, on Metal4 trunks at the right |
+| top_p, bottom_p | top and bottom plates of the p side, on Metal4 trunks 0.20 µm wide at the left |
+| top_n, bottom_n | top and bottom plates of the n side, on Metal4 trunks 0.20 µm wide at the right |
 | vss | substrate ring and dummies, on a Metal3 vss track at the top left |
 
 The primitive names its groups a and b (`top_a`, `bottom_a`, `top_b`, `bottom_b`, `vss`). Each plate port is labelled on the top end of its trunk, and the LEF pins are those labels.
@@ -85,8 +93,10 @@ Each top plate sits on a summing node, and each bottom plate on the inner node o
 
 | array | Cb, p side | Cb, n side | C a side, schematic | longer time constant |
 | --- | --- | --- | --- | --- |
-| caparray_c1 | 138 fF | 140 fF | 2,055 fF | 6.8% |
-| caparray_c2 | 97 fF | 99 fF | 1,214 fF | 8.2% |
+| caparray_c1 | 132 fF | 134 fF | 2,055 fF | 6.5% |
+| caparray_c2 | 93 fF | 95 fF | 1,214 fF | 7.8% |
+
+Cb is taken from the table in Plate capacitance. The previous drawing had 138 and 140 fF in C1 and 97 and 99 fF in C2.
 
 Moving the lead between the summing node and the top plate was drawn and benched with the checkerboard arrays, so that the bottom plates faced the op-amp outputs. The top plate's own wiring (67 fF to vss and 32.5 fF to the other top plate in C1 then, 140 fF for a differential signal) lay on the inner node instead, and the bottom plate's loaded the output directly. Both phase margins fell by about 2°, so the lead stays on the output side.
 
@@ -95,11 +105,13 @@ Moving the lead between the summing node and the top plate was drawn and benched
 | earlier arrays, lead on the output side (the pending list) | 46.2° | 54.2° |
 | checkerboard arrays, lead on the output side | 49.0° | 54.8° |
 | checkerboard arrays, lead on the summing-node side | 46.5° | 52.9° |
-| clustered arrays, lead on the output side (as drawn) | 50.3° | 54.9° |
+| clustered arrays, lead on the output side | 50.3° | 54.9° |
+| clustered arrays, leads sized with Cb (1.70 and 3.03 µm) | 50.7° | 54.6° |
+| one-via lead-out, leads sized with Cb (as drawn) | 50.9° | 54.7° |
 
-The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration.
+The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration. The first four rows are of the two-via lead-out.
 
-The section's schematic holds no plate capacitance, so the leads are sized with it. `wintab.design.filter` centres the leads on the schematic's measured pole Q (`centred_by_slope`, from the tables at two lead lengths) and then shortens each lead to R C / (C + Cb), with Cb of the worse side from the table above (`plate_sized`, `PLATE_CAPACITANCE` of 140 fF and 99 fF). The extracted section then sees the centred time constant.
+The section's schematic holds no plate capacitance, so the leads are sized with it. `wintab.design.filter` centres the leads on the schematic's measured pole Q (`centred_by_slope`, from the tables at two lead lengths) and then shortens each lead to R C / (C + Cb), with Cb of the worse side (`plate_sized`, `PLATE_CAPACITANCE` of 140 fF and 99 fF, from the previous drawing). With the arrays as drawn Cb is 6 fF and 4 fF lower, so the extracted section sees a lead time constant about 0.3% shorter than the centred one until the leads are sized with the new figures.
 
 | lead | centred on the schematic | drawn, sized with Cb | resistance at tt, centred and drawn |
 | --- | --- | --- | --- |
@@ -140,36 +152,50 @@ Every figure is from `signoff sim signoff/biquad.toml caparray --corner NAME --s
 
 | figure (%) | limit | tt | slow | fast | slow_cold | fast_hot_low | slow_mos_fast_rc | fast_mos_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cap_c1_error_pct | 1 | 1.589 | 1.445 | 1.763 | 1.446 | 1.762 | 1.762 | 1.446 |
-| cap_c2_error_pct | 1 | 1.514 | 1.377 | 1.680 | 1.378 | 1.679 | 1.679 | 1.378 |
-| cap_q_error_pct | 0.5 | 0.041 | 0.038 | 0.046 | 0.038 | 0.046 | 0.046 | 0.038 |
-| cap_c1_mismatch_pct | 0.5 | 0.061 | 0.056 | 0.067 | 0.056 | 0.067 | 0.067 | 0.056 |
-| cap_c2_mismatch_pct | 0.5 | 0.070 | 0.064 | 0.077 | 0.064 | 0.077 | 0.077 | 0.064 |
+| cap_c1_error_pct | 1 | 1.294 | 1.178 | 1.437 | 1.179 | 1.436 | 1.436 | 1.179 |
+| cap_c2_error_pct | 1 | 1.232 | 1.121 | 1.367 | 1.122 | 1.366 | 1.366 | 1.122 |
+| cap_q_error_pct | 0.5 | 0.036 | 0.033 | 0.040 | 0.033 | 0.040 | 0.040 | 0.033 |
+| cap_c1_mismatch_pct | 0.5 | 0.016 | 0.014 | 0.017 | 0.014 | 0.017 | 0.017 | 0.014 |
+| cap_c2_mismatch_pct | 0.5 | 0.027 | 0.024 | 0.030 | 0.024 | 0.030 | 0.030 | 0.024 |
 
-cap_c1_plates and cap_c2_plates read 0 at every corner (`signoff sim signoff/biquad.toml mim_plates_c1` and `mim_plates_c2`). cap_c1_error_pct and cap_c2_error_pct are not met and stand in the pending list with a tool reason. The earlier drawing read 1.535% and 1.556% at tt.
+cap_c1_plates and cap_c2_plates read 0 at every corner (`signoff sim signoff/biquad.toml mim_plates_c1 --samples 0` and `mim_plates_c2`). cap_c1_error_pct and cap_c2_error_pct are not met and stand in the pending list. The previous drawing's figures are in the attempts document Capacitor arrays: two-via lead-out.
+
+Each error reading holds the design's own wiring and the fringe that Magic counts twice (see Extraction of the perimeter). Magic's share is the double-counted fringe of one unit, 0.0169 fF/µm × 2 × (7.835 + 7.84) µm = 0.5298 fF, over the kit unit that the same run prints (`unit_ff`, 93.394 fF at tt, 102.65 fF at slow and 84.16 fF at fast). The design's share is the reading less Magic's share.
+
+| figure (%) | tt | slow | fast |
+| --- | --- | --- | --- |
+| Magic's share, 100 × 0.5298 fF / unit_ff | 0.567 | 0.516 | 0.630 |
+| cap_c1_error_pct, design's share | 0.727 | 0.662 | 0.807 |
+| cap_c2_error_pct, design's share | 0.665 | 0.605 | 0.738 |
+| cap_c1_error_pct, design's share, previous drawing | 1.021 | 0.929 | 1.133 |
+| cap_c2_error_pct, design's share, previous drawing | 0.947 | 0.861 | 1.050 |
+
+The design's share is now under 1% at every corner, and the double count alone keeps both rows over their limit.
 
 ## Plate capacitance
 
-The table gives the wiring capacitance that Magic extracts in each array between its ports, in fF, from `signoff extract signoff/biquad.toml caparray_c1 caparray_c2 caparray_miller_oa1 caparray_miller_oa2`, run before the Miller arrays moved into the op-amps. The previous drawing's figures are given for comparison. Every pair over 1 fF is listed.
+The table gives the wiring capacitance that Magic extracts in each array between its ports, in fF, from the netlists of `signoff run signoff/biquad.toml --only drc,lvs,pex,lef -j 2` (its `netlists` folder). The previous drawing's figures come from `signoff run signoff/biquad.toml --only pex -j 2` on that drawing. Every pair over 1 fF is listed.
 
-| pair | C1 before | C1 now | C2 before | C2 now | Miller OA1 before | Miller OA1 now | Miller OA2 before | Miller OA2 now |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| top_p to vss | 157.2 | 58.4 | 110.2 | 38.0 | 20.3 | 10.6 | 20.4 | 10.6 |
-| top_n to vss | 160.0 | 61.2 | 112.8 | 41.4 | 21.3 | 11.0 | 21.4 | 11.0 |
-| top_p to top_n | 150.6 | 7.7 | 98.0 | 7.5 | 19.9 | 5.0 | 19.9 | 4.8 |
-| bottom_p to vss | 168.9 | 79.3 | 116.6 | 52.2 | 27.1 | 15.6 | 27.3 | 15.7 |
-| bottom_n to vss | 171.9 | 81.4 | 119.3 | 54.4 | 28.1 | 15.4 | 28.3 | 15.6 |
-| bottom_p to bottom_n | 142.9 | 27.6 | 92.5 | 21.1 | 21.0 | 11.1 | 21.2 | 11.2 |
-| top_p to bottom_p | 31.5 | 31.4 | 18.9 | 17.5 | 6.4 | 5.6 | 6.3 | 5.5 |
-| top_n to bottom_n | 31.3 | 32.6 | 18.6 | 18.4 | 6.2 | 6.3 | 6.1 | 6.2 |
-| top_p to bottom_n | 4.0 | 3.6 | 2.1 | 2.6 | 1.3 | 2.2 | 1.3 | 2.2 |
-| top_n to bottom_p | 3.9 | 3.7 | 2.1 | 2.6 | 0.7 | 2.1 | 0.7 | 2.1 |
+| pair | C1 before | C1 now | C2 before | C2 now |
+| --- | --- | --- | --- | --- |
+| top_p to vss | 58.4 | 53.8 | 38.0 | 35.3 |
+| top_n to vss | 61.2 | 54.5 | 41.4 | 37.0 |
+| top_p to top_n | 7.7 | 6.7 | 7.5 | 6.4 |
+| bottom_p to vss | 79.3 | 76.9 | 52.2 | 50.8 |
+| bottom_n to vss | 81.4 | 78.8 | 54.4 | 52.8 |
+| bottom_p to bottom_n | 27.6 | 25.8 | 21.1 | 19.9 |
+| top_p to bottom_p | 31.4 | 26.3 | 17.5 | 14.6 |
+| top_n to bottom_n | 32.6 | 26.6 | 18.4 | 15.0 |
+| top_p to bottom_n | 3.6 | 3.6 | 2.6 | 2.6 |
+| top_n to bottom_p | 3.7 | 3.4 | 2.6 | 2.4 |
+| Cb, p side | 138.2 | 131.9 | 96.9 | 93.1 |
+| Cb, n side | 140.2 | 134.0 | 99.2 | 95.3 |
 
-Each top plate of C1 now carries about 74 fF of wiring for a differential signal (58 fF to vss plus twice the 7.7 fF to the other top plate), where the earlier drawing carried about 0.46 pF. The Miller arrays of that run were drawn by the same generator, and their 2 × 4 grid gave the clustering no like columns to swap.
+Cb is the differential bottom-plate capacitance of In the section (to vss, plus twice that to the other bottom plate, plus that to the other side's top plate). Each top plate of C1 now carries about 68 fF of wiring for a differential signal (54.5 fF to vss plus twice the 6.7 fF to the other top plate), where the previous drawing carried 76.5 fF. Every pair that loads a summing node or a lead's inner node fell. Only top_p to bottom_n of C2 rose, by 0.02 fF.
 
 ## Extraction of the perimeter
 
-Magic extracts each MIM as a cap_cmim of its drawn w and l, which the kit model turns into an area and a perimeter term, and it adds wiring capacitance between the plates. Single plates were drawn with the unit's lead-out and extracted on their own with a scratch configuration (`signoff run CONFIG --only pex`, C extraction). Each plate is compared with the model's terms below, with capacitances in fF.
+Magic extracts each MIM as a cap_cmim of its drawn w and l, which the kit model turns into an area and a perimeter term, and it adds wiring capacitance between the plates. Single plates were drawn with the previous drawing's two-via lead-out and extracted on their own with a scratch configuration (`signoff run CONFIG --only pex`, C extraction). Each plate is compared with the model's terms below, with capacitances in fF.
 
 | plate | w × l (µm) | area term 1.5 w l | perimeter term 0.04 · 2 (w + l) | extracted between the plates | extracted / perimeter term |
 | --- | --- | --- | --- | --- | --- |
@@ -182,9 +208,23 @@ Magic extracts each MIM as a cap_cmim of its drawn w and l, which the kit model 
 
 The extracted excess follows the edges and not the area. The 2 × 2 plate holds four times the unit's area and reads 1.66 times its excess. The 4 × 1 plate keeps the unit's lead-out and adds 47.0 µm of top and bottom edge, and its excess rises by 0.795 fF, which is 0.0169 fF per µm of edge. That is the fringe from the edge of the TopMetal1 plate to the Metal5 rim around the MIM, 42% of the model's 40 aF/µm. The kit model was fitted on the device as the PCell draws it, so its perimeter term already holds this fringe, and the extraction counts it a second time. For one unit the double count is 0.0169 × 31.35 µm = 0.53 fF, or 0.57% of 93.39 fF (0.63% at fast). The 1 × 4 plate adds 47.0 µm of side edge and 1.877 fF, because the lead-out's Metal4 pad grows with the plate there.
 
-In the arrays the extracted wiring between each side's plates is 1.43 fF per unit in C1 (31.4 fF over 22 units) and 1.35 fF in C2. Without the double count C1 would read 1.02% high at tt and 1.13% at fast, and C2 0.94% and 1.05%, so the arrays would still miss the 1% row at fast. The rest, about 0.8 to 0.9 fF per unit, is each unit's own lead-out (island, strip and pad), its neighbours of the same side and the array wiring.
+In the arrays the extracted wiring between each side's plates is now 1.21 fF per unit in C1 (26.6 fF over 22 units on the n side) and 1.15 fF in C2 (15.0 fF over 13), where the previous drawing had 1.48 and 1.41 fF. Of that, 0.53 fF is the double count, and the rest is each unit's own lead-out (island, strip and pad), its neighbours of the same side and the array wiring.
 
-The two error rows therefore stay pending with a tool reason. The own check `wintab.checks.mim_plates` stands in for them. It traces each MIM plate of the drawn GDS to its top and bottom net, sums the plate area and perimeter of each side, does the same for the cap_cmim devices of the extracted netlist, and compares both with the unit count through the model's two terms. The worse side of the worse source is the figure, in % of N units, held to 1% by cap_c1_plates and cap_c2_plates. A missing or unreadable layout or netlist, a plate on no labelled net, a plate whose plates lie on two sides and a side with no plate all fail. You can run it alone:
+The table splits the wiring between the plates of the worse side (n) of each array. It comes from a scratch copy of each array in which every unit's pads and every row's tracks are nets of their own (the Via3 on the pads and trunks left out and each piece labelled), extracted with `signoff extract CONFIG probe` and a scratch configuration (C extraction). Its totals equal the port figures of Plate capacitance. Figures are in fF.
+
+| part | C1 before | C1 now | C2 before | C2 now |
+| --- | --- | --- | --- | --- |
+| each unit's own pads, with the double count (0.53 fF a unit) | 21.67 | 17.25 | 12.80 | 10.19 |
+| top-plate tracks under bottom plates of the same side | 5.33 | 4.78 | 3.30 | 2.96 |
+| trunks and tracks of the same side | 3.06 | 2.26 | 1.40 | 1.03 |
+| units above and below | 1.79 | 1.65 | 0.45 | 0.41 |
+| units beside | 0.54 | 0.54 | 0.30 | 0.30 |
+| top pads over the bottom-plate track | 0.25 | 0.12 | 0.14 | 0.06 |
+| total, top_n to bottom_n | 32.64 | 26.60 | 18.38 | 14.96 |
+
+A top-plate track passes under the bottom plate of every unit of its side that lies between its trunk and the far end of its row, about 0.25 fF a unit. That part is the largest that is left.
+
+The two error rows stay pending, because the double count alone keeps them over 1%. The own check `wintab.checks.mim_plates` stands in for them. It traces each MIM plate of the drawn GDS to its top and bottom net, sums the plate area and perimeter of each side, does the same for the cap_cmim devices of the extracted netlist, and compares both with the unit count through the model's two terms. The worse side of the worse source is the figure, in % of N units, held to 1% by cap_c1_plates and cap_c2_plates. A missing or unreadable layout or netlist, a plate on no labelled net, a plate whose plates lie on two sides and a side with no plate all fail. You can run it alone:
 
 ```
 python -m wintab.checks.mim_plates c1=build/gds/caparray_c1.gds:22:7.835:7.84
