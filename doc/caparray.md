@@ -170,7 +170,7 @@ Each error reading holds the design's own wiring and the fringe that Magic count
 | cap_c1_error_pct, design's share, previous drawing | 1.021 | 0.929 | 1.133 |
 | cap_c2_error_pct, design's share, previous drawing | 0.947 | 0.861 | 1.050 |
 
-The design's share is now under 1% at every corner, and the double count alone keeps both rows over their limit.
+The design's share is now under 1% at tt, slow and fast, and the double count alone keeps both rows over their limit.
 
 ## Plate capacitance
 
@@ -191,7 +191,7 @@ The table gives the wiring capacitance that Magic extracts in each array between
 | Cb, p side | 138.2 | 131.9 | 96.9 | 93.1 |
 | Cb, n side | 140.2 | 134.0 | 99.2 | 95.3 |
 
-Cb is the differential bottom-plate capacitance of In the section (to vss, plus twice that to the other bottom plate, plus that to the other side's top plate). Each top plate of C1 now carries about 68 fF of wiring for a differential signal (54.5 fF to vss plus twice the 6.7 fF to the other top plate), where the previous drawing carried 76.5 fF. Every pair that loads a summing node or a lead's inner node fell. Only top_p to bottom_n of C2 rose, by 0.02 fF.
+Cb is the differential bottom-plate capacitance of In the section (to vss, plus twice that to the other bottom plate, plus that to the other side's top plate). Each top plate of C1 now carries about 68 fF of wiring for a differential signal (54.5 fF to vss plus twice the 6.7 fF to the other top plate), where the previous drawing carried 76.5 fF. Every pair listed fell but top_p to bottom_n of C2, which rose by 0.02 fF.
 
 ## Extraction of the perimeter
 
