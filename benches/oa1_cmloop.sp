@@ -47,11 +47,12 @@ xr2n nn vcm g0 g1 g2 g3 g4 g5 g6 g7 vss bank
 .include branches.inc
 xc1 np nn inn inp vss branch_c1
 
-* Start near the operating point. Without the op-amp's inner nodes every operating point
-* falls back to gmin stepping.
-.nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(np)={0.28*vdd} v(nn)={0.28*vdd} v(ibp)={vdd-0.47} v(ibo)={vdd-0.53}
-+ v(xdut.xa)=0.4 v(xdut.xb)=0.4 v(xdut.cmc)=0.5 v(xdut.cmr)=0.5 v(xdut.tail)={vdd-0.56} v(xdut.ctail)={vdd-0.45}
-+ v(vs)={0.28*vdd} v(vsg)={0.28*vdd} v(xdut.za)={0.28*vdd} v(xdut.zb)={0.28*vdd}
+* Start near the operating point, the op-amp's inner nodes on the deep side of their spread
+* over the corners. Without them the operating points at slow and slow_cold fall back to
+* gmin or source stepping.
+.nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(np)={0.28*vdd} v(nn)={0.28*vdd} v(ibp)={vdd-0.5} v(ibo)={vdd-0.57}
++ v(xdut.xa)=0.5 v(xdut.xb)=0.5 v(xdut.cmc)=0.58 v(xdut.cmr)=0.58 v(xdut.tail)={0.28*vdd+0.42} v(xdut.ctail)={0.28*vdd+0.52}
++ v(vs)={0.28*vdd} v(vsg)={0.28*vdd} v(xdut.za)=0.5 v(xdut.zb)=0.5
 
 .control
 set num_threads=1

@@ -27,7 +27,9 @@ rloadn outn vcm 3.2k noisy=0
 rplann outn vcm 3.2k noisy=0
 
 * start near the operating point
-.nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(ibp)={vdd-0.47} v(ibo)={vdd-0.53}
+.nodeset v(inp)={0.28*vdd} v(inn)={0.28*vdd} v(outp)={0.28*vdd} v(outn)={0.28*vdd} v(ibp)={vdd-0.5} v(ibo)={vdd-0.57}
++ v(xdut.xa)=0.5 v(xdut.xb)=0.5 v(xdut.cmc)=0.58 v(xdut.cmr)=0.58 v(xdut.tail)={0.28*vdd+0.42} v(xdut.ctail)={0.28*vdd+0.52}
++ v(xdut.vs)={0.28*vdd} v(xdut.za)=0.5 v(xdut.zb)=0.5
 
 .control
 set num_threads=1
