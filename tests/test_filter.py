@@ -275,6 +275,38 @@ def test_measured_leads_are_the_generator_leads():
     assert design.SCHEMATIC_LEADS == design.LEAD_LENGTHS
 
 
+@pytest.mark.parametrize("name", ["SCHEMATIC", "EARLIER", "OPAMP"])
+def test_tables_were_measured_on_the_present_cells(name):
+    leads, digest = getattr(design, f"{name}_LEADS"), getattr(design, f"{name}_DIGEST")
+    print(f"{name} table: leads {leads} um, digest {digest}")
+    assert design.table_digest(leads) == digest, (
+        f"{name} table was measured on other cells or leads; measure it again and give "
+        f"python -m wintab.design.filter --digest {leads[0]} {leads[1]}")
+
+
+def test_digest_sees_another_op_amp():
+    import dataclasses
+    from wintab.blocks import biquad, opamp
+    print("an OA1 with 1 Ohm more of nulling resistance changes the digest")
+    cells = biquad.Biquad().cells()
+    changed = [dataclasses.replace(cell, nulling=cell.nulling + 1.0) if cell.name == "opamp_oa1" else cell
+               for cell in cells]
+    assert design.table_digest(design.LEAD_LENGTHS, cells) == design.table_digest(design.LEAD_LENGTHS)
+    assert design.table_digest(design.LEAD_LENGTHS, changed) != design.table_digest(design.LEAD_LENGTHS)
+
+
+def test_digest_sees_other_leads():
+    first, second = design.LEAD_LENGTHS
+    assert design.table_digest((first + 0.01, second)) != design.table_digest((first, second))
+    assert design.table_digest((first, second + 0.01)) != design.table_digest((first, second))
+
+
+@pytest.mark.parametrize("leads", [(1.7,), (1.7, 3.03, 1.0), (-1.7, 3.03), ("1.7", 3.03), (1.7, float("nan"))])
+def test_bad_digest_leads_raise(leads):
+    with pytest.raises(design.FilterError):
+        design.table_digest(leads)
+
+
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
 def test_q_extremes_in_both_orders(order):
     table = {"low": (1.20, 1.30), "high": (1.25, 1.40)}

@@ -35,9 +35,9 @@ class Biquad(units.Checked):
 
     # Phase lead in series with each integrating capacitor, rppd w x l
     lead1_width: float = units.field(LEAD_WIDTH, 2e-6)
-    lead1_length: float = units.field(LEAD_LENGTH, 1.7e-6)
+    lead1_length: float = units.field(LEAD_LENGTH, 1.58e-6)
     lead2_width: float = units.field(LEAD_WIDTH, 2e-6)
-    lead2_length: float = units.field(LEAD_LENGTH, 3.03e-6)
+    lead2_length: float = units.field(LEAD_LENGTH, 2.82e-6)
 
     @property
     def ports(self):

@@ -2,7 +2,9 @@
 
 import cmath
 import dataclasses
+import hashlib
 import math
+import sys
 
 import numpy as np
 
@@ -50,16 +52,21 @@ DEVICE_CORNERS = {
 DRAWN_UNIT = (3.36, 0.5)
 
 # Op-amps in their own feedback networks on the schematic, DC gain in dB and |A(f0)| f0 in Hz, from
-# `signoff sim signoff/biquad.toml oa1_loop oa2_loop --schematic --corner NAME` (fast_1v08: --at vdd=1.08)
+# `signoff sim signoff/biquad.toml oa1_loop oa2_loop --schematic --corner NAME` (fast_1v08: --at vdd=1.08).
+# The benches print both end codes, and each entry is their mean gain and geometric-mean product,
+# which stands for the middle of the code range. OPAMP_DIGEST is the digest of the cells and leads
+# that the benches ran with (`python -m wintab.design.filter --digest 1.58 2.82`).
+OPAMP_LEADS = (1.58, 2.82)
+OPAMP_DIGEST = "52144f365f454a26"
 OPAMP_CORNERS = {
-    "tt": ((44.49, 644.9e6), (44.85, 659.0e6)),
-    "slow": ((40.73, 442.0e6), (40.85, 445.8e6)),
-    "fast": ((45.98, 885.4e6), (46.40, 914.0e6)),
-    "slow_cold": ((46.32, 714.8e6), (46.80, 749.8e6)),
-    "fast_hot_low": ((33.95, 470.5e6), (34.25, 470.8e6)),
-    "slow_mos_fast_rc": ((39.56, 505.0e6), (39.65, 501.1e6)),
-    "fast_mos_slow_rc": ((47.16, 765.5e6), (47.61, 800.9e6)),
-    "fast_1v08": ((44.95, 842.3e6), (45.38, 868.2e6)),
+    "tt": ((43.45, 675.6e6), (44.72, 670.1e6)),
+    "slow": ((39.87, 467.4e6), (40.73, 453.1e6)),
+    "fast": ((44.92, 918.2e6), (46.3, 929.9e6)),
+    "slow_cold": ((45.31, 740.4e6), (46.74, 764.8e6)),
+    "fast_hot_low": ((33.17, 487.9e6), (34.16, 477.0e6)),
+    "slow_mos_fast_rc": ((38.85, 536.2e6), (39.6, 509.9e6)),
+    "fast_mos_slow_rc": ((45.96, 792.3e6), (47.45, 814.6e6)),
+    "fast_1v08": ((43.99, 875.8e6), (45.33, 884.6e6)),
 }
 
 # In the section each op-amp sees more load and more summing-node capacitance than in its own
@@ -73,47 +80,66 @@ SUMMING = (2.1e-12, 1.4e-12)
 
 # Phase lead: rppd of 2 um width in series with C1 and C2, the same time constant on both
 LEAD_WIDTH = 2.0
-LEAD_LENGTHS = (1.7, 3.03)
+LEAD_LENGTHS = (1.58, 2.82)
 
 # Bottom-plate wiring capacitance of C1 and C2 for a differential signal, worse side, from the
 # extracted arrays (`signoff extract signoff/biquad.toml caparray_c1 caparray_c2`). The bottom
 # plate sits on the lead's inner node, where Cb lengthens the lead's time constant from RL C to
 # RL (C + Cb), so the drawn leads are shorter than the schematic's centred ones in proportion.
-PLATE_CAPACITANCE = (140e-15, 99e-15)
+PLATE_CAPACITANCE = (134.0e-15, 95.3e-15)
 
 # Limits of the q row
 Q_MIN = 1.17
 Q_MAX = 1.43
 
 # Pole Q of the section's schematic with leads of SCHEMATIC_LEADS, least and greatest over the
-# eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`
-SCHEMATIC_LEADS = (1.7, 3.03)
+# eight codes, from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0`. Each
+# table keeps the digest of the netlist it was measured on (`python -m wintab.design.filter --digest
+# LEAD1 LEAD2`), which the tests compare with the generator's.
+SCHEMATIC_LEADS = (1.58, 2.82)
+SCHEMATIC_DIGEST = "52144f365f454a26"
 SCHEMATIC_POLE_Q = {
-    "tt": (1.2986, 1.3093),
-    "slow": (1.3127, 1.3454),
-    "fast": (1.2783, 1.2865),
-    "slow_cold": (1.3113, 1.3232),
-    "fast_hot_low": (1.2789, 1.3194),
-    "slow_mos_fast_rc": (1.3588, 1.4208),
-    "fast_mos_slow_rc": (1.2337, 1.2533),
+    "tt": (1.2963, 1.3054),
+    "slow": (1.3075, 1.3354),
+    "fast": (1.2783, 1.2867),
+    "slow_cold": (1.3086, 1.3184),
+    "fast_hot_low": (1.2677, 1.3012),
+    "slow_mos_fast_rc": (1.3503, 1.4046),
+    "fast_mos_slow_rc": (1.236, 1.2551),
 }
 
-
-# The same with the leads before, which gives the centring its measured slope
-EARLIER_LEADS = (1.9, 3.41)
+# The same with longer leads, which gives the centring its measured slope
+EARLIER_LEADS = (1.7, 3.03)
+EARLIER_DIGEST = "299b5e775bf4ee8a"
 EARLIER_POLE_Q = {
-    "tt": (1.2703, 1.2761),
-    "slow": (1.2890, 1.3088),
-    "fast": (1.2466, 1.2633),
-    "slow_cold": (1.2842, 1.2880),
-    "fast_hot_low": (1.2580, 1.2871),
-    "slow_mos_fast_rc": (1.3339, 1.3807),
-    "fast_mos_slow_rc": (1.2017, 1.2309),
+    "tt": (1.2801, 1.285),
+    "slow": (1.2939, 1.3146),
+    "fast": (1.2604, 1.2734),
+    "slow_cold": (1.293, 1.2982),
+    "fast_hot_low": (1.2559, 1.2832),
+    "slow_mos_fast_rc": (1.3362, 1.3821),
+    "fast_mos_slow_rc": (1.2174, 1.2422),
 }
 
 
 class FilterError(ValueError):
     pass
+
+
+def table_digest(leads, cells=None):
+    """Digest of the section's schematic at the given leads in um, every subcell included.
+
+    A pole-Q table keeps the digest of the netlist it was measured on, so a table taken with
+    other op-amps, banks, arrays or leads no longer matches the generator."""
+    from wintab.blocks import biquad
+
+    if len(leads) != 2:
+        raise FilterError(f"expected two lead lengths, got {leads!r}")
+    first, second = (_positive("lead length", value) for value in leads)
+    section = biquad.Biquad(lead1_length=first * 1e-6, lead2_length=second * 1e-6)
+    cells = section.cells() if cells is None else cells
+    text = section.spice() + "".join(cell.spice() for cell in sorted(cells, key=lambda cell: cell.name))
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def _positive(name, value):
@@ -663,7 +689,13 @@ def centred_by_slope(ladder, first=None, second=None, limits=(Q_MIN, Q_MAX), cor
     return lead_lengths_for(ladder, tau_a - shift_a * (tau_b - tau_a) / (shift_b - shift_a), corner)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--digest"]:
+        if len(argv) != 3:
+            raise SystemExit("usage: python -m wintab.design.filter --digest LEAD1_UM LEAD2_UM")
+        print(table_digest((float(argv[1]), float(argv[2]))))
+        return
     ladder = drawn_ladder()
     print(f"counts {ladder.counts}, switches {ladder.switch_widths} um, factor {ladder.factor}")
     print(f"nearest-code error {ladder.nearest_error() * 100:.2f}% at tt")
