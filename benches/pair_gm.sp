@@ -22,6 +22,23 @@ vinn inn drive dc 0
 
 xdut inp inn lpp lpn bpp bpn b0 b1 b2 vcm vdd vss biquad
 
+* Start every operating point near its solution, so that none needs gmin or source stepping: the
+* signal nodes, the bias lines, the bias amplifier, each op-amp's driver and CMFB gates, and the
+* decoder's nodes between two series PMOS, which only leakage sets when both are off. Keep each
+* analog value at or past the far end of its spread from its rail, because a start too near the
+* rail fails at slow_cold. Leave the constant-gm core free, because no fixed vnb suits every corner.
+.nodeset v(vcm)={0.28*vdd} v(bpp)={0.28*vdd} v(bpn)={0.28*vdd} v(lpp)={0.28*vdd} v(lpn)={0.28*vdd}
++ v(xdut.s1p)={0.28*vdd} v(xdut.s1n)={0.28*vdd} v(xdut.s2p)={0.28*vdd} v(xdut.s2n)={0.28*vdd}
++ v(xdut.ibp1)={vdd-0.5} v(xdut.ibp2)={vdd-0.5} v(xdut.ibo1)={vdd-0.57} v(xdut.ibo2)={vdd-0.57}
++ v(xdut.xbias.tail)={vdd-0.11} v(xdut.xbias.pref)={vdd-0.55} v(xdut.xbias.sense)={vdd-0.55}
++ v(xdut.xbias.nbo)=0.52 v(xdut.xbias.ob)=0.4
++ v(xdut.xoa1.xa)=0.5 v(xdut.xoa1.xb)=0.5 v(xdut.xoa2.xa)=0.5 v(xdut.xoa2.xb)=0.5
++ v(xdut.xoa1.cmc)=0.58 v(xdut.xoa1.cmr)=0.58 v(xdut.xoa2.cmc)=0.58 v(xdut.xoa2.cmr)=0.58
++ v(xdut.xdec.d0a)={0.7*vdd} v(xdut.xdec.d0b)={0.7*vdd} v(xdut.xdec.d1a)={0.7*vdd} v(xdut.xdec.d1b)={0.7*vdd}
++ v(xdut.xdec.d2a)={0.7*vdd} v(xdut.xdec.d2b)={0.7*vdd} v(xdut.xdec.d3a)={0.7*vdd} v(xdut.xdec.d3b)={0.7*vdd}
++ v(xdut.xdec.d4a)={0.7*vdd} v(xdut.xdec.d4b)={0.7*vdd} v(xdut.xdec.d5a)={0.7*vdd} v(xdut.xdec.d5b)={0.7*vdd}
++ v(xdut.xdec.d6a)={0.7*vdd} v(xdut.xdec.d6b)={0.7*vdd} v(xdut.xdec.d7a)={0.7*vdd} v(xdut.xdec.d7b)={0.7*vdd}
+
 * next section's R1 bank and wiring, returned to its own source at the vcm level
 vload load 0 {0.28*vdd}
 rlp lpp load 3.2k

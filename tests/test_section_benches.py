@@ -42,7 +42,7 @@ rtop vdd vcm 100k noisy=0
 rbottom vcm vss 38.9k noisy=0
 iload vdd vss {load}
 
-* summing nodes, bias lines and bias nodes, which the benches' .nodeset names
+* summing nodes, bias lines and the inner nodes that the benches' .nodeset names
 rs1p s1p vcm 1k noisy=0
 rs1n s1n vcm 1k noisy=0
 rs2p s2p vcm 1k noisy=0
@@ -52,15 +52,44 @@ ribp2 ibp2 vss 1k noisy=0
 ribo1 ibo1 vss 1k noisy=0
 ribo2 ibo2 vss 1k noisy=0
 xbias vss biasnodes
+xoa1 vss opampnodes
+xoa2 vss opampnodes
+xdec vss decodernodes
 .ends biquad
 
 .subckt biasnodes vss
 rtail tail vss 1k noisy=0
 rpref pref vss 1k noisy=0
 rsense sense vss 1k noisy=0
-rvpb vpb vss 1k noisy=0
-rvnb vnb vss 1k noisy=0
+rnbo nbo vss 1k noisy=0
+rob ob vss 1k noisy=0
 .ends biasnodes
+
+.subckt opampnodes vss
+rxa xa vss 1k noisy=0
+rxb xb vss 1k noisy=0
+rcmc cmc vss 1k noisy=0
+rcmr cmr vss 1k noisy=0
+.ends opampnodes
+
+.subckt decodernodes vss
+rd0a d0a vss 1k noisy=0
+rd0b d0b vss 1k noisy=0
+rd1a d1a vss 1k noisy=0
+rd1b d1b vss 1k noisy=0
+rd2a d2a vss 1k noisy=0
+rd2b d2b vss 1k noisy=0
+rd3a d3a vss 1k noisy=0
+rd3b d3b vss 1k noisy=0
+rd4a d4a vss 1k noisy=0
+rd4b d4b vss 1k noisy=0
+rd5a d5a vss 1k noisy=0
+rd5b d5b vss 1k noisy=0
+rd6a d6a vss 1k noisy=0
+rd6b d6b vss 1k noisy=0
+rd7a d7a vss 1k noisy=0
+rd7b d7b vss 1k noisy=0
+.ends decodernodes
 """
 
 
