@@ -142,3 +142,50 @@ def test_a_branch_port_on_no_part_raises(monkeypatch):
     monkeypatch.setattr(biquad, "BRANCHES", [("branch_c1", "XC1", "RL1", ["bpp", "bpn", "s1p", "s2n", "vss"])])
     with pytest.raises(ValueError, match="touch no part"):
         biquad.Biquad().branches()
+
+
+SECTION_DECKS = ["ac", "op", "thd", "noise", "psrr", "pair_gm"]
+
+
+def nodeset(deck):
+    text = (Path(biquad.BRANCHES_FILE).parent / f"{deck}.sp").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    lines = [line for line in joined.splitlines() if line.lower().startswith(".nodeset")]
+    assert len(lines) == 1, f"{deck}: {len(lines)} .nodeset lines"
+    return re.findall(r"v\(([^)]+)\)=(\S+)", lines[0])
+
+
+def nets(spice):
+    found = set()
+    for line in spice.splitlines():
+        fields = line.split()
+        if line.lower().startswith(".subckt"):
+            found.update(fields[2:])
+        elif line[:1] in "XxRrCcMm":
+            found.update(field for field in fields[1:-1] if "=" not in field)
+    return found
+
+
+@pytest.mark.parametrize("deck", SECTION_DECKS)
+def test_section_decks_share_one_nodeset(deck):
+    print(f"{deck}: {len(nodeset(deck))} nodes set")
+    assert nodeset(deck) == nodeset("ac")
+
+
+def test_every_nodeset_node_is_in_the_section(section):
+    cells = {cell.name: cell for cell in section.cells()}
+    inside = {}
+    for line in section.instances():
+        fields = line.split()
+        inside[fields[0].lower()] = nets(cells[fields[-1]].spice())
+    top = nets(section.spice())
+    for node, _ in nodeset("ac"):
+        path = node.split(".")
+        print("checking", node)
+        if len(path) == 1:
+            assert node in biquad.PORTS, node
+        elif len(path) == 2:
+            assert path[0] == "xdut" and path[1] in top, node
+        else:
+            assert path[0] == "xdut" and len(path) == 3, node
+            assert path[2] in inside[path[1]], node
