@@ -42,23 +42,86 @@ The model does not know the bias cell, whose first-stage current falls to 0.55 t
 
 ## Benches
 
-Each bench drives the input from a source that follows the section's vcm pin, and loads each lowpass output with 3.2 kOhm to its own source at 0.28 VDD and 0.2 pF to vss. The decks use KLU with a 1 TOhm shunt on every node to help each operating point converge (the noise deck uses the default solver, because ngspice has no noise analysis with KLU). With the present bias some operating points still end in gmin or source stepping, as the next section shows.
+Each bench drives the input from a source that follows the section's vcm pin, and loads each lowpass output with 3.2 kOhm to its own source at 0.28 VDD and 0.2 pF to vss. The decks use KLU with a 1 TOhm shunt on every node (the noise deck uses the default solver without the shunt, because ngspice has no noise analysis with KLU).
 
-| bench | what it prints | wall time at tt, schematic |
+| bench | what it prints | ngspice wall time at tt, schematic |
 | --- | --- | --- |
-| `benches/ac.sp` | f-3dB, the pole Q and f0 at each of the eight codes, in_window; the 90 degree reading and the peak gain for the record | 40 s |
-| `benches/op.sp` | idd_ma, vcm, the output common mode at code 3 | 7 s |
-| `benches/thd.sp` | the nearest code, thd_nearest_dbc, and thd_dbc where that code is within 5% of 40 MHz | 83 s |
-| `benches/noise.sp` | vn_nv at 1 MHz at each code | 66 s |
-| `benches/psrr.sp` | psrr_db at 1 MHz at code 3 | 13 s |
+| `benches/ac.sp` | f-3dB, the pole Q and f0 at each of the eight codes, in_window; the 90 degree reading and the peak gain for the record | 3.8 s |
+| `benches/op.sp` | idd_ma, vcm, the output common mode at code 3 | 1.2 s |
+| `benches/thd.sp` | the nearest code, thd_nearest_dbc, and thd_dbc where that code is within 5% of 40 MHz | 40 s |
+| `benches/noise.sp` | vn_nv at 1 MHz at each code | 3.1 s |
+| `benches/psrr.sp` | psrr_db at 1 MHz at code 3 | 1.6 s |
 
-The codes are stepped by `alter` on the three code sources inside one run, so a mismatch sample keeps its draw at every code.
+The codes are stepped by `alter` on the three code sources inside one run, so a mismatch sample keeps its draw at every code. The times are measured as the next section describes.
 
-Every deck sets the nine signal nodes (vcm, bpp, bpn, lpp, lpn and the four summing nodes), the four bias lines and five nodes inside the bias cell near their solution with `.nodeset`, so each operating point starts close to it. Without it every operating point falls back to gmin stepping.
+### Starting point
+
+Every deck sets the nodes below with `.nodeset`, and from that start every operating point of the section converges by Newton's method alone, without gmin or source stepping, at every corner and crossing, at fast at 1.08 V and in every mismatch sample that the rows draw. `benches/pair_gm.sp` carries the same lines. The values are fixed offsets from a rail, so they need no table per corner. The spread of each solution is from the op bench at the seven corners, with the nodes printed.
+
+| nodes | set to | solution over the seven corners |
+| --- | --- | --- |
+| vcm, bpp, bpn, lpp, lpn and the four summing nodes | 0.28 VDD | 0.25 to 0.38 V |
+| ibp1, ibp2 | VDD - 0.50 V | VDD - 0.51 V to VDD - 0.41 V |
+| ibo1, ibo2 | VDD - 0.57 V | VDD - 0.60 V to VDD - 0.42 V |
+| bias `tail` | VDD - 0.11 V | VDD - 0.12 V to VDD - 0.09 V |
+| bias `pref`, `sense` | VDD - 0.55 V | VDD - 0.58 V to VDD - 0.40 V |
+| bias `nbo`, `ob` (the amplifier's outputs) | 0.52 V, 0.40 V | 0.38 to 0.54 V, 0.31 to 0.41 V |
+| `xa`, `xb` of each op-amp (the drivers' gates) | 0.50 V | 0.28 to 0.48 V |
+| `cmc`, `cmr` of each op-amp (the CMFB diodes' gates) | 0.58 V | 0.48 to 0.65 V |
+| `d0a` to `d7b` of the decoder | 0.7 VDD | set by leakage, 0.15 V to VDD at tt |
+
+Four findings decide the start:
+
+- The drivers' and the CMFB diodes' gates must be set. Left at 0 V, both stages of each op-amp start cut off, and tt, fast, fast_mos_slow_rc, slow_cold and fast at 1.08 V (with and without mismatch) then end in gmin stepping.
+- A start on the far side of the solution from the rail that a node's devices hang from converges, and a start too close to that rail fails. slow_cold has the deepest solutions and fails first, so every value is set at or past the deep end of its spread. Moving any one group by 0.06 V either way from the table, or every group by 0.06 V towards its rail at once, still converged at all seven corners and at slow and fast at 1.08 V with two mismatch samples each. The drivers' gates converge from 0.40 V up to at least 0.70 V and fail at 0.35 V, which is 0.13 V under their solution at slow_cold.
+- The constant-gm core (`vnb`, `vpb`) is left free. With `vnb` set to 0.30 V, inside its spread of 0.24 to 0.36 V, the op bench fails at slow_cold, where the solution is 0.36 V. With the core free, every corner converges.
+- The decoder's nodes between two series PMOS are set too. When both devices of a pair are off, only leakage holds the node between them, and from 0 V those nodes kept the operating point from settling at tt at codes 5 and 7, and at code 3 as well with the shunt. Set anywhere from 0.4 to 1.0 VDD they let every code converge at every corner, and set to 0.3 VDD they fail at slow_cold, so they are set to 0.7 VDD.
+
+Without the 1 TOhm shunt the ac deck also converged at every corner from this start (with the decoder's nodes at 0.5 VDD), but its printed figures then moved by up to one part in 10^6, against one in 10^9 with the shunt, so the shunt is kept.
+
+When the op-amps are resized, their gates must stay within reach of these values. A driver gate that rises above about 0.6 V at slow_cold needs a higher value. The op bench at slow_cold is the quickest check of a new start (about 1.2 s of ngspice). `tests/test_biquad.py` checks that the six decks share one `.nodeset` and that every node it names exists in the section's netlist, so a renamed node fails that test instead of being left unset.
 
 ## Simulation size and time
 
-The table gives the ac bench at slow on the schematic, one run of eight codes. Each figure is from ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml ac --schematic --corner slow --samples 0 --out DIR` wrote (`DIR/spec/ac/slow/run.sp`), run with `ngspice -b` in that folder and `SPICE_USERINIT_DIR=DIR/spice`. The wall time is that of the ngspice run alone. The last two rows were run with the other simulations of this work on the machine, so their times are high by up to about a third.
+Each figure in this section is from ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml BENCH --schematic --corner NAME --samples 0 --out DIR` wrote (`DIR/spec/BENCH/NAME/run.sp`), run with `ngspice -b` in that folder and `SPICE_USERINIT_DIR=DIR/spice`. The mismatch samples are from `signoff sim signoff/biquad.toml ac --schematic --corner slow,fast --at vdd=1.08 --samples 2 -j 2`. The wall time is that of the ngspice run alone. The section has 2,316 circuit equations (2,318 in the noise deck). Other simulations shared the machine during both sets of runs, so the times vary by up to about a third.
+
+The table compares the former start (the signal nodes, the bias lines and five bias nodes) with the present one on the ac bench, one run of eight codes.
+
+| corner | Newton iterations, former | Newton iterations, present | analysis time, former | analysis time, present | former start fell back to |
+| --- | --- | --- | --- | --- | --- |
+| tt | 11,310 | 360 | 41.7 s | 2.7 s | gmin and source stepping |
+| slow | 552 | 315 | 4.3 s | 2.8 s |  |
+| fast | 5,024 | 408 | 26.7 s | 3.0 s | gmin stepping |
+| slow_cold | 56,493 | 360 | 207.7 s | 2.9 s | the transient operating point, after gmin and source stepping failed |
+| fast_hot_low | 322 | 268 | 4.3 s | 2.5 s |  |
+| slow_mos_fast_rc | 504 | 315 | 5.3 s | 2.9 s |  |
+| fast_mos_slow_rc | 4,582 | 408 | 22.6 s | 3.1 s | gmin stepping |
+| fast at 1.08 V | 23,344 | 408 | 61.1 s | 3.5 s | gmin and source stepping |
+| slow at 1.08 V, sample 1 | 427 | 315 | 3.2 s | 3.1 s |  |
+| slow at 1.08 V, sample 2 | 472 | 305 | 3.1 s | 3.0 s |  |
+| fast at 1.08 V, sample 1 | 23,672 | 392 | 60.9 s | 3.6 s | gmin and source stepping |
+| fast at 1.08 V, sample 2 | 22,477 | 410 | 69.0 s | 3.1 s | gmin and source stepping |
+
+The other decks, in Newton iterations, former and present. The thd deck's count is mostly its transient, about 8,000 iterations at every corner, and its wall time at slow_cold fell from 204 s to 36 s.
+
+| corner | op | thd | noise | psrr | pair_gm |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1,186 / 45 | 8,881 / 8,063 | 15,783 / 304 | 2,372 / 90 | 586 / 45 |
+| slow | 69 / 40 | 8,846 / 8,816 | 664 / 323 | 138 / 80 | 470 / 40 |
+| fast | 595 / 51 | 8,627 / 8,066 | 7,461 / 312 | 1,190 / 102 | 648 / 51 |
+| slow_cold | 6,992 / 45 | 14,980 / 8,081 | 56,978 / 400 | 13,984 / 90 | 6,555 / 45 |
+| fast_hot_low | 30 / 32 | 8,202 / 8,181 | 321 / 268 | 60 / 64 | 289 / 32 |
+| slow_mos_fast_rc | 63 / 40 | 8,078 / 8,053 | 744 / 323 | 126 / 80 | 2,605 / 40 |
+| fast_mos_slow_rc | 571 / 51 | 8,623 / 8,102 | 4,582 / 312 | 1,142 / 102 | 568 / 51 |
+| fast at 1.08 V | 2,936 / 51 | | | | |
+
+With the former start the op deck stepped at tt, fast, fast_mos_slow_rc, slow_cold and fast at 1.08 V, the noise and psrr decks at tt, fast, fast_mos_slow_rc and slow_cold, the thd deck at tt, fast, fast_mos_slow_rc and slow_cold, and the pair_gm deck at every corner. With the present start none of them does. Every one of the 40 samples at slow and at fast at 1.08 V of `signoff sim signoff/biquad.toml ac --schematic --corner slow,fast --at vdd=1.08 -j 2` and every one of the 20 samples at tt of `signoff sim signoff/biquad.toml psrr --schematic --corner tt -j 2` converged directly, where the former start stepped in 11 of the 41 runs at slow (the nominal run included) and in all 41 at fast.
+
+The present start leaves the printed figures as they were. At tt, slow and fast every figure that the ac, op, thd, noise and psrr decks print agrees with the former decks to within 6 parts in 10^7 (noise at fast, 20.872016 against 20.872028 nV/rtHz) and most to one in 10^9. f-3dB, the 90 degree reading and every line of the pole fit agree to the last printed digit. In the 80 samples of the tuning row the worst change is one count in the sixth digit of a pole Q, and in the 20 psrr samples it is 4 parts in 10^7. The nominal psrr deck, which has no mismatch, prints about 200 dB from rounding alone, and that figure moves. At the four crossings the figures agree to within 7 parts in 10^6, except the op bench at slow_cold. The former decks reached slow_cold by the transient operating point, which left the supply current at 1.7054 mA, where the direct solution is 1.7062 mA (the same to nine digits with `reltol=1e-6`), and the output common mode 1 µV high.
+
+The tuning row's 80 samples (`signoff sim signoff/biquad.toml ac --schematic --corner slow,fast --at vdd=1.08 -j 2`) took 31 min 4 s of wall time and 60 min 51 s of processor time with the former decks, and 3 min 53 s and 7 min 39 s with the present ones. Every row of the section's decks on the schematic, at the rows' own corners and samples (`signoff sim signoff/biquad.toml ac op thd noise psrr --schematic -j 2`), took 5 min 7 s of wall time and 10 min 7 s of processor time.
+
+The section's size over its development, on the ac bench at slow:
 
 | section | .nodeset | circuit equations | Newton iterations, eight operating points | analysis time | wall time |
 | --- | --- | --- | --- | --- | --- |
@@ -68,21 +131,11 @@ The table gives the ac bench at slow on the schematic, one run of eight codes. E
 | the same with the compact bias and op-amps | none | 2,316 | 4,187 | | 24.9 s |
 | the same | signal nodes | 2,316 | 6,492 | | 31.1 s |
 | the same | signal nodes and bias | 2,316 | 552 | 6.1 s | 8.7 s |
+| the same | the present start | 2,316 | 315 | 2.8 s | 3.9 s |
 
-The .nodeset leaves every printed figure unchanged (f-3dB and the 90 degree reading agree to seven digits at every code). The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail, and with that change no operating point of the section converged by Newton's method from the signal nodes alone. The same deck with the former bias subcircuit swapped in took 416 iterations. Setting the bias lines and the amplifier's nodes as well brought it back to 552. The values are those of slow, and the fix holds only there. The op bench's deck alone at code 3 (`.op` only, the same method) shows it.
+The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail. With the former bias subcircuit swapped in, the signal nodes alone took 416 iterations at slow.
 
-| corner | no .nodeset | signal nodes | signal nodes and bias |
-| --- | --- | --- | --- |
-| tt | 586 | 1,122 | 1,186 |
-| slow | 470 | 827 | 69 |
-| fast | 648 | 573 | 595 |
-| fast at 1.08 V | 2,933 | 2,940 | 2,936 |
-
-At every other corner each operating point still ends in gmin or source stepping, so the section's bias start-up needs a better starting point than fixed offsets from vdd. That is left to the bench time work on the extracted section.
-
-A mismatch sample behaved the same way. The first sample of the tuning row at slow at 1.08 V, run alone as above, took 9,130 iterations and 43.8 s with the signal nodes set, 7,249 iterations without the .nodeset, and 427 iterations and 7.9 s with the bias nodes set, with the same figures. Before that was found, the 40 samples at slow took 9 min 35 s of wall time and 1,118 s of processor time on two cores (`signoff sim signoff/biquad.toml ac --schematic --corner slow --at vdd=1.08 -j 2`).
-
-`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the .nodeset.
+`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and the former decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the first .nodeset. It has not been run with the present decks.
 
 ## Results on the schematic
 
@@ -114,7 +167,7 @@ The least pole Q is at fast_mos_slow_rc and the greatest at slow_mos_fast_rc, co
 
 | corner | supply current (mA) | output common mode against vcm (mV) | thd (dBc), tuned code | noise (nV/rtHz), worst code |
 | --- | --- | --- | --- | --- |
-| slow_cold | 1.707 | +7.3 | -82.7, code 0 | 27.2 |
+| slow_cold | 1.706 | +7.3 | -82.7, code 0 | 27.2 |
 | fast_hot_low | 2.320 | -44.8 | -65.9, code 6 | 32.5 |
 | slow_mos_fast_rc | 2.407 | -3.2 | -78.0, code 7 | 33.2 |
 | fast_mos_slow_rc | 1.812 | +6.1 | -82.5, code 1 | 25.5 |
