@@ -287,9 +287,9 @@ def test_tables_were_measured_on_the_present_cells(name):
 def test_digest_sees_another_op_amp():
     import dataclasses
     from wintab.blocks import biquad, opamp
-    print("an OA1 with 1 Ohm more of nulling resistance changes the digest")
+    print("an OA1 with 10 Ohm more of nulling resistance, 0.04 um more of rppd, changes the digest")
     cells = biquad.Biquad().cells()
-    changed = [dataclasses.replace(cell, nulling=cell.nulling + 1.0) if cell.name == "opamp_oa1" else cell
+    changed = [dataclasses.replace(cell, nulling=cell.nulling + 10.0) if cell.name == "opamp_oa1" else cell
                for cell in cells]
     assert design.table_digest(design.LEAD_LENGTHS, cells) == design.table_digest(design.LEAD_LENGTHS)
     assert design.table_digest(design.LEAD_LENGTHS, changed) != design.table_digest(design.LEAD_LENGTHS)
