@@ -295,17 +295,15 @@ each with the run or test that now covers it, or the work that will.
      - Now, and missed. ``benches/branches.inc``, written by
        ``python -m wintab.blocks.biquad`` (``make branches``), holds C1 and C2
        as the section's capacitor array cells behind the section's leads,
-       and the five loop decks include it. ``tests/test_biquad.py`` fails
-       while the committed file differs from what the generator writes.
-       With the arrays and leads of the section, OA1's differential margin
-       falls to 46.1° at fast and its GBW to 597.1 MHz at tt on the extracted
-       cells, and OA2's margin to 54.1° at fast_mos_slow_rc. Most of the loss
-       comes from the extracted arrays' wiring, about 0.46 pF on each of
-       OA1's summing nodes, and no nulling resistor up to 1 kΩ restores the
-       margin. The three rows are on the pending list (the op-amp's
-       document, section Leads and arrays of the section). The dense arrays
-       of the next layout step must bring the wiring down, and the section's
-       own loop probes come with the extracted section.
+       and the loop decks include it. ``tests/test_biquad.py`` fails while
+       the committed file differs from what the generator writes. The loop
+       benches also carry the section's bank cells on the summing nodes and
+       step the two end codes, because a probe inside the section read code
+       7 as the worst margin. The differential margins stay short of 55° at
+       fast and at the crossings after the repair of the review of the
+       op-amp repair (finding 3 there), and the rows stay on the pending
+       list with their figures. The section's own loop probes come with the
+       extracted section.
    * - 4\. A second-order Verilog-A model misses the phase limit
      - Serious, for the hand-over step
      - The factors outside the pole pair lag about 14° at slow near f0, past
@@ -328,3 +326,99 @@ each with the run or test that now covers it, or the work that will.
        cut.
      - Not yet. The time table and the shorter benches come with the
        extracted section's rows, after the dense cells.
+
+Review of the op-amp repair, the primitives and the yield study
+---------------------------------------------------------------
+
+The plan and the next work items (the op-amps' phase-margin repair, the pair
+and the ring as primitives with the geometry checker, ``make yield`` and the
+crossings, and the extracted section) were read against the specification
+and the project as built, without simulation. It left five findings. The
+table gives each with the run or test that now covers it, or the work that
+will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 27 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1\. A swap of two units of each side can leave both centroids in place
+     - Serious, acceptance line
+     - In the input pair (ABBA over BAAB), 6 of the 36 swaps of two A units
+       with two B units keep both centroids equal, among them turning one
+       row from ABBA into BAAB. In the one-row CMFB pair every such swap
+       does. A correct checker then passes the patch.
+     - The pair_swap patch swaps one unit of one side with one unit of the
+       other, which always moves the two centroids apart by half the
+       distance between the swapped units. The checker takes each side's
+       centroid from each gate's shape, before parallel devices are merged.
+     - Not yet. The pair as a primitive, the geometry checker and the
+       pair_swap fault are the work of the primitives issue, and stay on
+       the pending list (``wintab:cell:cc_pair``, ``wintab:check:geometry``,
+       ``wintab:fault:pair_swap``).
+   * - 2\. A ring with a tap bar across it has two holes
+     - Serious
+     - The decoder's ptap bar under its NMOS row joins the ring at both
+       ends, so the ring's tap region is one polygon with two holes. A rule
+       of exactly one hole fails the cell as drawn, and a rule of at least
+       one hole misses a gap in the ring's top side.
+     - The checker judges enclosure: every PMOS must lie inside a closed
+       ntap loop and every device inside a closed ptap loop. Its tests hold
+       a ring with a crossbar and a gap.
+     - Not yet. The guard ring as a primitive and the ring_gap fault come
+       with the geometry checker (``wintab:cell:guard_ring``,
+       ``wintab:fault:ring_gap``).
+   * - 3\. The op-amp repair does not fit OA1's area row unless the floor
+       plan changes
+     - Serious
+     - Two steps of 75 µA a side in OA1's output stage and an 800 Ω nulling
+       resistor were estimated to close fast and fast_mos_slow_rc, but the
+       twelve more source units take OA1 from 4,401 to about 6,460 µm²
+       against its 4,500 µm² row. The repair also lowers the pole Q, and
+       the centring by slope needs both lead tables measured with the same
+       op-amps.
+     - The loop benches now carry the section's banks and step the two end
+       codes, which showed GBW at code 0 and the margin at code 7 as the
+       worst cases. Three recorded attempts (the op-amp document, section
+       Phase margin) mended what fits the area and supply rows: OA1's pair
+       at gm/ID 20 and 175 µA a side with a 150 µA CMFB and RZ 800 Ω, the
+       nulling resistors moved to the first-stage side, OA2's CC at 525 fF.
+       A floor plan with the pair over its loads was drawn and dropped. Both
+       lead tables were measured again with the mended op-amps, and each
+       table keeps the digest of the netlist it was measured on.
+     - Now, and missed. ``oa1_pm`` and ``oa2_pm`` stay on the pending list
+       with their figures and name their three attempts as out of reach;
+       ``oa1_gbw`` and ``oa2_gbw`` are met at code 0. ``tests/test_filter.py``
+       fails when either pole-Q table or the op-amp table belongs to other
+       cells or leads than the generator's.
+   * - 4\. A 200-sample miss has no pass mark and no place on the pending list
+     - Serious
+     - A section with a true yield of 93% meets 38 of 40 with probability
+       0.46 but 190 of 200 with probability 0.17, so comparing the two
+       counts decides nothing, and a study dropped from the pending list
+       once it has run loses a miss that the locked list has no row for.
+     - The mark for 200 samples is the row's own fraction, 190 of 200 at
+       each corner, and ``wintab:study:yield`` stays listed with its counts
+       until both corners meet it. The section's operating points converge
+       without stepping before the section is extracted.
+     - Partly. Every section bench now converges by Newton's method alone
+       at every corner, crossing and sample on the schematic (the section's
+       document, section Simulation size and time), which cut the tuning
+       row's 80 samples from 61 to 8 processor minutes. ``make yield``
+       itself is the work of the yield issue and stays listed.
+   * - 5\. A drop of f-3dB after extraction is not mended by any work item
+     - Serious
+     - A 5% drop takes slow code 0 from 40.51 to 38.48 MHz, and a +50 mV
+       output common-mode shift, which the loop_out_cm row allows, takes it
+       to 37.97 MHz, outside the window, while 40 samples at nominal common
+       mode may still pass.
+     - Once extracted, the filter model's summing-node capacitance is
+       refitted to the extracted section at both ends of the span, the
+       bank's unit width is centred again, and both end margins are held at
+       2% or more at the worst corner at 1.08 V.
+     - Not yet. It needs the extracted section and is the work of the issue
+       that holds every row on it (the pending rows of the section).

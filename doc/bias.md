@@ -169,7 +169,7 @@ signoff sim signoff/biquad.toml device_corners --schematic --corner NAME --sampl
 | slow_mos_fast_rc | 183.7 | 2.99 | 16.3 | 3.26 | 17.7 | 3.751 | 0.877 | 0.875 |
 | fast_mos_slow_rc | 133.0 | 3.55 | 26.7 | 3.91 | 29.3 | 4.261 | 1.184 | 1.189 |
 
-At slow_cold the pair carries 54% of its current at tt, but its gm falls only to 76%, because at -40 °C the pair moves toward weak inversion (gm/ID 30 against 21.5). The product of gm and R is 0.84 of tt, 2% under the slow corner, so slow_cold is not an outlier for the filter. The section's rows hold there on its schematic:
+At slow_cold the pair carries 54% of its current at tt, but its gm falls only to 76%, because at -40 °C the pair moves toward weak inversion (gm/ID 30 against 21.5). The product of gm and R is 0.84 of tt, 2% under the slow corner, so slow_cold is not an outlier for the filter. These pair figures were taken with OA1's pair before the phase-margin repair (gm/ID 22 at 150 µA a side) and were not run again. The section's rows hold there on its schematic, with the mended op-amps and the leads of 1.58 µm and 2.82 µm:
 
 ```
 signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0
@@ -177,10 +177,10 @@ signoff sim signoff/biquad.toml ac op --schematic --corner slow_cold --samples 0
 
 | figure | slow_cold, schematic | row |
 | --- | --- | --- |
-| pole Q, eight codes | 1.293 to 1.298 | 1.17 to 1.43 |
-| f-3dB, code 0 to code 7 | 26.5 to 40.0 MHz | |
+| pole Q, eight codes | 1.309 to 1.318 | 1.17 to 1.43 |
+| f-3dB, code 0 to code 7 | 27.15 to 40.90 MHz | |
 | in_window | 1 | 1 |
-| supply current | 1.707 mA | 3 mA or less |
+| supply current | 1.759 mA | 3 mA or less |
 
 The bias is therefore left as it is. The `bias_ibp` row keeps its 20 µA minimum at slow_cold and stays on the pending list with its figure. The ac bench was run at slow_cold only, and its figures at the other corners are in the section's document.
 

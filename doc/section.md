@@ -32,11 +32,19 @@ With the ports as built the lowpass response from (inp - inn) to (lpp - lpn) is 
 
 Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant. The pole Q still spreads over the corners, because the op-amps' excess phase does, so the leads are set for equal margins to both limits of the q row over tt, slow, fast and the four crossings.
 
-The leads are set in two steps by `wintab.design.filter`. `centred_by_slope` takes the least and the greatest pole Q measured on the schematic at every corner with two pairs of leads (the module's tables `SCHEMATIC_POLE_Q` and `EARLIER_POLE_Q`) and interpolates in the lead's time constant to the lead that balances the two margins. With the dense banks and arrays the tables at 1.90/3.41 µm (margins 0.032 low and 0.049 high) and at 1.70/3.03 µm (0.064 and 0.009) give 1.85 and 3.32 µm. `plate_sized` then shortens each lead by C / (C + Cb), where Cb is the bottom-plate wiring capacitance of the extracted array on the lead's inner node (140 fF for C1 and 99 fF for C2, see the capacitor array document, section In the section). The drawn leads are 1.70 and 3.03 µm. On the schematic, which holds no plate capacitance, they read a pole Q about 0.03 higher than the centred leads would, so the schematic's margins are 0.064 to the lower limit and 0.009 to the upper one, and the extracted section is expected near 0.036 to each. `tests/test_filter.py` holds the generator's lengths to both steps and checks that `SCHEMATIC_POLE_Q` was measured with the generator's leads.
+The leads are set in two steps by `wintab.design.filter`. `centred_by_slope` takes the least and the greatest pole Q measured on the schematic at every corner with two pairs of leads (the module's tables `SCHEMATIC_POLE_Q` and `EARLIER_POLE_Q`) and interpolates in the lead's time constant to the lead that balances the two margins. `plate_sized` then shortens each lead by C / (C + Cb), where Cb is the bottom-plate wiring capacitance of the extracted array on the lead's inner node (134.0 fF for C1 and 95.3 fF for C2, see the capacitor array document, section In the section).
 
-An earlier centring used the model's sensitivity to the lead at tt instead of a measured slope. Between the two tables the measured pole Q moved about 0.18 per µm of the C1 lead (0.032 at the lower end and 0.040 at the upper end for 0.20 µm), where the model at tt gives 0.14, so the slope is now taken from the two measured tables.
+Both tables were measured with the mended op-amps and the one-via arrays (`signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` at all seven corners, with `build/spice/biquad.spice` written for each pair of leads).
 
-The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.94 for the section's heavier load, and puts 2.1 pF and 1.4 pF on the two summing nodes. Those numbers were fitted to f-3dB and the pole Q of all eight codes at tt with the dense banks and the drawn leads (`signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0`), which the model then meets within 0.1% in pole Q and 0.7% in f-3dB. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span (`pytest tests/test_filter.py`).
+| leads (µm) | least pole Q | greatest pole Q | margin to 1.17 | margin to 1.43 |
+| --- | --- | --- | --- | --- |
+| 1.90 and 3.41 | 1.1865, fast_mos_slow_rc | 1.3444, slow_mos_fast_rc | 0.017 | 0.086 |
+| 1.70 and 3.03 (`EARLIER_POLE_Q`) | 1.2174, fast_mos_slow_rc | 1.3821, slow_mos_fast_rc | 0.047 | 0.048 |
+| 1.58 and 2.82, drawn (`SCHEMATIC_POLE_Q`) | 1.2360, fast_mos_slow_rc | 1.4046, slow_mos_fast_rc | 0.066 | 0.025 |
+
+The two upper tables centre the leads at 1.70 and 3.06 µm on the schematic, and the plate capacitance shortens them to the drawn 1.58 and 2.82 µm. On the schematic, which holds no plate capacitance, the drawn leads therefore read the pole Q about 0.02 higher than the centred ones, and the extracted section is expected near 0.047 to each limit. Each table keeps the digest of the section's netlist it was measured on, every subcell and both leads included (`python -m wintab.design.filter --digest 1.58 2.82`), and `tests/test_filter.py` fails when a table's digest differs from the generator's. You must measure a table again whenever an op-amp, a bank, an array, the bias, the decoder or a lead changes.
+
+The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.94 for the section's heavier load, and puts 2.1 pF and 1.4 pF on the two summing nodes. Those numbers were fitted to f-3dB and the pole Q of all eight codes at tt with the dense banks and the op-amps before the phase-margin repair. With the mended op-amps, whose loop benches now print both end codes, each corner's entry of `OPAMP_CORNERS` is the mean gain and the geometric-mean product of the two codes, and the model reads the pole Q at tt 0.005 to 0.010 above the schematic and f-3dB 0.5% (code 0) to 0.8% (code 7) high (`signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0`, against `python -m wintab.design.filter`), inside the test's 0.01. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span (`pytest tests/test_filter.py`).
 
 The model does not know the bias cell, whose first-stage current falls to 0.55 times at slow_cold and rises 1.24 times at slow_mos_fast_rc, because the op-amp benches feed ideal 25 µA references. It therefore reads the pole Q within 0.01 at tt, slow and fast, and 0.03 to 0.17 off at the crossings. That is the reason that the centring shifts measured values rather than the model's own.
 
@@ -135,44 +143,44 @@ The section's size over its development, on the ac bench at slow:
 
 The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail. With the former bias subcircuit swapped in, the signal nodes alone took 416 iterations at slow.
 
-`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and the former decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the first .nodeset. It has not been run with the present decks.
+`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and the former decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the first .nodeset. The iteration counts above were taken with the op-amps before the phase-margin repair. With the mended op-amps, `signoff run signoff/biquad.toml -j 5` ran 83 ac, 3 op, 3 thd, 3 noise and 20 psrr decks, none of which stepped, and took 6 min 41 s of wall time and 27 min of processor time, spec check 323 s, on the machine's eight cores.
 
 ## Results on the schematic
 
-The figures are from the section with the ten-segment banks, the shared decoder, the compact op-amps and bias, and the leads of 1.70 µm and 3.03 µm. The tuning, psrr and op-amp rows are from `signoff run signoff/biquad.toml -j 4` (30 min 26 s of wall time and 118 min of processor time, with other simulations on the machine), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The other figures are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` and `signoff sim signoff/biquad.toml op thd noise --schematic --corner NAME --samples 0 -j 2`.
+The figures are from the section with the ten-segment banks, the shared decoder, the mended op-amps, the compact bias, the one-via arrays and the leads of 1.58 µm and 2.82 µm. The rows at tt, slow and fast are from `signoff run signoff/biquad.toml -j 5` (6 min 41 s of wall time and 27 min of processor time on the machine's eight cores), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The crossings are from `signoff sim signoff/biquad.toml ac op thd noise --schematic --corner NAME --samples 0`.
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | tuning_yield | 0.95 or more | | 1.00 (40 samples at 1.08 V) | 1.00 (40 samples at 1.08 V) |
-| q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.299 to 1.309 | 1.313 to 1.345 | 1.278 to 1.287 |
-| supply_current (mA) | 3 or less | 2.078 | 1.928 | 2.244 |
-| thd (dBc) | -50 or less | -82.2 | -76.7 | -82.7 |
-| noise (nV/rtHz), worst code | 40 or less | 28.9 | 35.6 | 23.8 |
-| psrr (dB), worst of 20 samples | 40 or more (stretch) | 60.4 | | |
+| q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.296 to 1.305 | 1.307 to 1.335 | 1.278 to 1.287 |
+| supply_current (mA) | 3 or less | 2.175 | 2.026 | 2.350 |
+| thd (dBc) | -50 or less | -82.2 | -76.8 | -82.7 |
+| noise (nV/rtHz), worst code | 40 or less | 29.2 | 35.9 | 24.1 |
+| psrr (dB), worst of 20 samples | 40 or more (stretch) | 58.3 | | |
 | loop_out_cm (mV), code 3 | -90 to 60 | 5.5 | 0.0 | 6.3 |
 
-The table below gives both Q readings at every corner and crossing, lowest to highest of the eight codes. The pole Q spans 1.234 to 1.421 over all seven, which leaves 0.064 to the lower limit and 0.009 to the upper one on the schematic. The leads are drawn short on purpose, by the share of the extracted bottom-plate capacitance (see Phase lead), and with the leads that the centring gives for the schematic alone (1.85 µm and 3.32 µm) the margins would be about 0.036 each. The 90 degree reading would put slow_mos_fast_rc past the 1.43 limit at its upper codes, but it reads the peak's rising side there, not the pole pair.
+The table below gives both Q readings at every corner and crossing, lowest to highest of the eight codes. The pole Q spans 1.236 to 1.405 over all seven, which leaves 0.066 to the lower limit and 0.025 to the upper one on the schematic. The leads are drawn short on purpose, by the share of the extracted bottom-plate capacitance (see Phase lead), and with the leads that the centring gives for the schematic alone (1.70 µm and 3.06 µm) the margins would be about 0.047 each. The 90 degree reading would put slow_mos_fast_rc past the 1.43 limit at its upper codes, but it reads the peak's rising side there, not the pole pair.
 
-| corner | f-3dB, code 0 to code 7 (MHz) | 90 degree reading | pole Q | pole Q with leads of 1.90 and 3.41 µm |
-| --- | --- | --- | --- | --- |
-| tt | 50.27 to 33.20 | 1.323 to 1.358 | 1.299 to 1.309 | 1.270 to 1.276 |
-| slow | 40.51 to 26.77 | 1.349 to 1.416 | 1.313 to 1.345 | 1.289 to 1.309 |
-| fast | 62.08 to 40.98 | 1.302 to 1.319 | 1.278 to 1.287 | 1.247 to 1.263 |
-| slow_cold | 40.96 to 27.14 | 1.329 to 1.361 | 1.311 to 1.323 | 1.284 to 1.288 |
-| fast_hot_low | 56.36 to 37.61 | 1.342 to 1.424 | 1.279 to 1.319 | 1.258 to 1.287 |
-| slow_mos_fast_rc | 59.22 to 38.89 | 1.413 to 1.519 | 1.359 to 1.421 | 1.334 to 1.381 |
-| fast_mos_slow_rc | 42.41 to 28.16 | 1.242 to 1.254 | 1.234 to 1.253 | 1.202 to 1.231 |
+| corner | f-3dB, code 0 to code 7 (MHz) | 90 degree reading | pole Q |
+| --- | --- | --- | --- |
+| tt | 50.13 to 33.20 | 1.319 to 1.348 | 1.296 to 1.305 |
+| slow | 40.38 to 26.75 | 1.341 to 1.398 | 1.307 to 1.335 |
+| fast | 61.92 to 40.97 | 1.300 to 1.314 | 1.278 to 1.287 |
+| slow_cold | 40.90 to 27.15 | 1.324 to 1.350 | 1.309 to 1.318 |
+| fast_hot_low | 55.89 to 37.46 | 1.327 to 1.398 | 1.268 to 1.301 |
+| slow_mos_fast_rc | 58.92 to 38.83 | 1.400 to 1.493 | 1.350 to 1.405 |
+| fast_mos_slow_rc | 42.38 to 28.18 | 1.242 to 1.255 | 1.236 to 1.255 |
 
-The least pole Q is at fast_mos_slow_rc and the greatest at slow_mos_fast_rc, code 0, where the MOS and the RC corners pull the op-amps' excess phase against f0 in opposite directions. Under mismatch at slow at 1.08 V the pole Q of the 40 samples spans 1.292 to 1.373. With the same leads of 1.90 µm and 3.41 µm, the new cells moved f-3dB at code 0 against the former ones by -1.9% at slow, +2.3% at tt and +6.5% at fast (1.32 V). Each end of the tuning span still keeps more than 2% at 1.08 V (see the bank document), and the tuning row is met at both ends.
+The least pole Q is at fast_mos_slow_rc and the greatest at slow_mos_fast_rc, code 0, where the MOS and the RC corners pull the op-amps' excess phase against f0 in opposite directions. Under mismatch at 1.08 V the pole Q of the 40 samples spans 1.290 to 1.354 at slow and 1.296 to 1.358 at fast. Each end of the tuning span still keeps more than 2% at 1.08 V (`pytest tests/test_filter.py`, and the bank document), and the tuning row is met at both ends.
 
 | corner | supply current (mA) | output common mode against vcm (mV) | thd (dBc), tuned code | noise (nV/rtHz), worst code |
 | --- | --- | --- | --- | --- |
-| slow_cold | 1.706 | +7.3 | -82.7, code 0 | 27.2 |
-| fast_hot_low | 2.320 | -44.8 | -65.9, code 6 | 32.5 |
-| slow_mos_fast_rc | 2.407 | -3.2 | -78.0, code 7 | 33.2 |
-| fast_mos_slow_rc | 1.812 | +6.1 | -82.5, code 1 | 25.5 |
+| slow_cold | 1.759 | +7.3 | -82.7, code 0 | 27.4 |
+| fast_hot_low | 2.464 | -44.6 | -65.9, code 6 | 33.0 |
+| slow_mos_fast_rc | 2.525 | -3.2 | -78.0, code 7 | 33.7 |
+| fast_mos_slow_rc | 1.899 | +6.1 | -82.5, code 1 | 25.8 |
 
-The section on its schematic holds its arrays as ideal MIM units. The extracted dense C1 array adds about 58 fF from each top plate to vss and 7.7 fF between the two top plates, about 74 fF on each of OA1's summing nodes for a differential signal, where the former array added 0.46 pF (see the capacitor array document, section Plate capacitance).
+Against the op-amps before the phase-margin repair, the section draws 0.10 mA more at tt and 0.12 mA more at slow_mos_fast_rc, which is OA1's larger tail and CMFB. The section on its schematic holds its arrays as ideal MIM units. The extracted C1 array adds about 54 fF from each top plate to vss and 6.7 fF between the two top plates, about 67 fF on each of OA1's summing nodes for a differential signal (see the capacitor array document, section Plate capacitance).
 
 ## Output common mode
 
@@ -211,7 +219,7 @@ The row is met at every corner and crossing. It is lowest at fast_hot_low, altho
 
 | fault | patch | must fail | on the schematic |
 | --- | --- | --- | --- |
-| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: with the present cells and leads the pole Q reads 1.294 to 1.302 at tt, 1.303 to 1.328 at slow and 1.274 to 1.283 at fast, inside the row and close to the nominal 1.299 to 1.309, 1.313 to 1.345 and 1.278 to 1.287 |
+| opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: with the mended op-amps and the leads of 1.58 and 2.82 µm the pole Q reads 1.300 to 1.310 at tt, 1.306 to 1.332 at slow and 1.283 to 1.290 at fast, inside the row and close to the nominal 1.296 to 1.305, 1.307 to 1.335 and 1.278 to 1.287 |
 | switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught in the sign-off run with the present cells; the figures that follow are from the former banks and leads. It is caught because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc |
 
 The switch fault is not caught through distortion. Its switches sit at the summing nodes, where the signal is the op-amps' error voltage, so even at an eighth of the width they add little distortion. It is caught because the larger switch resistance pulls every code below the tuning window at tt and slow, and a corner without a tuned code has no thd_dbc.
