@@ -109,16 +109,16 @@ Moving the lead between the summing node and the top plate was drawn and benched
 | clustered arrays, leads sized with Cb (1.70 and 3.03 µm) | 50.7° | 54.6° |
 | one-via lead-out, leads sized with Cb (as drawn) | 50.9° | 54.7° |
 
-The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration. The first four rows are of the two-via lead-out.
+The figures are from `signoff sim signoff/biquad.toml oa1_loop --corner fast --samples 0` and `signoff sim signoff/biquad.toml oa2_loop --corner fast_mos_slow_rc --samples 0`, with `benches/branches.inc` written by `python -m wintab.blocks.biquad` for each configuration. They were taken with the op-amps and the loop benches before the phase-margin repair, whose banks were single resistors (see the op-amp document for the present margins). The first four rows are of the two-via lead-out.
 
-The section's schematic holds no plate capacitance, so the leads are sized with it. `wintab.design.filter` centres the leads on the schematic's measured pole Q (`centred_by_slope`, from the tables at two lead lengths) and then shortens each lead to R C / (C + Cb), with Cb of the worse side (`plate_sized`, `PLATE_CAPACITANCE` of 140 fF and 99 fF, from the previous drawing). With the arrays as drawn Cb is 6 fF and 4 fF lower, so the extracted section sees a lead time constant about 0.3% shorter than the centred one until the leads are sized with the new figures.
+The section's schematic holds no plate capacitance, so the leads are sized with it. `wintab.design.filter` centres the leads on the schematic's measured pole Q (`centred_by_slope`, from the tables at two lead lengths) and then shortens each lead to R C / (C + Cb), with Cb of the worse side of the one-via arrays (`plate_sized`, `PLATE_CAPACITANCE` of 134.0 fF and 95.3 fF).
 
 | lead | centred on the schematic | drawn, sized with Cb | resistance at tt, centred and drawn |
 | --- | --- | --- | --- |
-| RL1p, RL1n | 1.85 µm | 1.70 µm | 273.5 and 254.0 Ω |
-| RL2p, RL2n | 3.32 µm | 3.03 µm | 462.9 and 425.4 Ω |
+| RL1p, RL1n | 1.70 µm | 1.58 µm | 253.8 and 238.6 Ω |
+| RL2p, RL2n | 3.06 µm | 2.82 µm | 429.6 and 398.3 Ω |
 
-On the schematic alone the drawn leads therefore read a pole Q about 0.03 higher than the centred ones (see the section document, section Results on the schematic). Moving the lead between the summing node and the top plate instead was measured and rejected, as above.
+On the schematic alone the drawn leads therefore read a pole Q about 0.02 higher than the centred ones (see the section document, section Phase lead). Moving the lead between the summing node and the top plate instead was measured and rejected, as above.
 
 ## Using the generator
 

@@ -13,7 +13,7 @@ The section is a fully differential active-RC Thomas biquad. OA1 is the lossy in
 | XR3p, XR3n | bank | lpn, lpp to s1p, s1n (crossed) |
 | XR2p, XR2n | bank | bpp, bpn to s2p, s2n |
 | XC1, XC2 | caparray_c1, caparray_c2 | top plates on the summing nodes, bottom plates on the lead resistors |
-| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.70 µm long) and C2 (3.03 µm) |
+| RL1p, RL1n, RL2p, RL2n | rppd, 2 µm wide | phase lead in series with C1 (1.58 µm long) and C2 (2.82 µm) |
 
 ## Ports
 
