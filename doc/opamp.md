@@ -72,7 +72,7 @@ Each op-amp is measured in its own feedback network, the integrator it sits in, 
 
 C1 and C2 and their leads are the section's own: the array cells `caparray_c1` and `caparray_c2` with their top plates on the summing nodes and their bottom plates behind rppd leads 2 µm wide, 1.58 µm long for C1 and 2.82 µm for C2. The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` (`make branches`) writes from the defaults of `Biquad`. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
 
-The loop benches step the bank codes 0 and 7 in one run and print every figure at both. The margin is least at code 7, where the banks load the output least and the loop crosses highest, and the gain-bandwidth product is least at code 0, where they load it most. All eight codes were run once at every corner, and every figure moved the same way from code 0 to code 7 (see Results).
+The loop benches step the bank codes 0 and 7 in one run and print every figure at both. The margin is least at code 7, where the banks load the output least and the loop crosses highest, and the gain-bandwidth product is least at code 0, where they load it most. All eight codes were run once at all seven corners on the extracted cells, on a copy of the four decks whose code list reads `0 1 2 3 4 5 6 7` (`signoff sim signoff/biquad.toml oa1_loop oa2_loop oa1_cmloop oa2_cmloop --corner NAME --samples 0`), and pm_deg, cm_pm_deg, gbw_mhz and dc_gain_db moved monotonically from code 0 to code 7 at every corner, so the end codes hold the worst of each.
 
 | bench | figures, at codes 0 and 7 |
 | --- | --- |
