@@ -143,7 +143,7 @@ The section's size over its development, on the ac bench at slow:
 
 The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail. With the former bias subcircuit swapped in, the signal nodes alone took 416 iterations at slow.
 
-`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and the former decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the first .nodeset. The iteration counts above were taken with the op-amps before the phase-margin repair. With the mended op-amps, `signoff run signoff/biquad.toml -j 5` ran 83 ac, 3 op, 3 thd, 3 noise and 20 psrr decks, none of which stepped, and took 6 min 41 s of wall time and 27 min of processor time, spec check 323 s, on the machine's eight cores.
+`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and the former decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the first .nodeset. The iteration counts above were taken with the op-amps before the phase-margin repair. With the mended op-amps, `signoff run signoff/biquad.toml -j 5` ran 83 ac, 3 op, 3 thd, 3 noise and 20 psrr decks, none of which stepped, and took 6 min 41 s of wall time and 27 min of processor time, spec check 323 s, on the machine's eight cores. `bash .ci/run` on a clean clone with an empty HOME then took 497 s of wall time and 33 min 29 s of processor time on the same eight cores, of which the section's spec check took 243 s and its faults 42 s, against 1,248 s before. It was not run on two cores.
 
 ## Results on the schematic
 
