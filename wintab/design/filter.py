@@ -72,7 +72,8 @@ OPAMP_CORNERS = {
 # In the section each op-amp sees more load and more summing-node capacitance than in its own
 # network. Both were fitted to f-3dB and the pole Q of all eight codes in the section's ac bench
 # at tt on the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner tt
-# --samples 0`), the pole Q within 0.1% and f-3dB within 0.7%. The op-amp figures come from
+# --samples 0`) with the op-amps before the phase-margin repair. With the present op-amps the
+# model reads the pole Q 0.005 to 0.010 and f-3dB 0.5 to 0.8% high at tt. The op-amp figures come from
 # benches fed by ideal 25 uA references, so the model does not follow the section's bias at the
 # crossings.
 LOADING = 0.94
@@ -83,7 +84,7 @@ LEAD_WIDTH = 2.0
 LEAD_LENGTHS = (1.58, 2.82)
 
 # Bottom-plate wiring capacitance of C1 and C2 for a differential signal, worse side, from the
-# extracted arrays (`signoff extract signoff/biquad.toml caparray_c1 caparray_c2`). The bottom
+# extracted arrays (`signoff run signoff/biquad.toml --only pex`). The bottom
 # plate sits on the lead's inner node, where Cb lengthens the lead's time constant from RL C to
 # RL (C + Cb), so the drawn leads are shorter than the schematic's centred ones in proportion.
 PLATE_CAPACITANCE = (134.0e-15, 95.3e-15)
