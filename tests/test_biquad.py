@@ -145,13 +145,16 @@ def test_a_branch_port_on_no_part_raises(monkeypatch):
 
 
 SECTION_DECKS = ["ac", "op", "thd", "noise", "psrr", "pair_gm"]
+OPAMP_DECKS = {"oa1_loop": "opamp_oa1", "oa2_loop": "opamp_oa2", "oa1_cmloop": "opamp_oa1_cmb",
+               "oa2_cmloop": "opamp_oa2_cmb", "oa1_noise": "opamp_oa1", "oa2_noise": "opamp_oa2"}
 
 
-def nodeset(deck):
-    text = (Path(biquad.BRANCHES_FILE).parent / f"{deck}.sp").read_text()
+def nodeset(deck, text=None):
+    text = (Path(biquad.BRANCHES_FILE).parent / f"{deck}.sp").read_text() if text is None else text
     joined = re.sub(r"\n\+", " ", text)
     lines = [line for line in joined.splitlines() if line.lower().startswith(".nodeset")]
-    assert len(lines) == 1, f"{deck}: {len(lines)} .nodeset lines"
+    if len(lines) != 1:
+        raise ValueError(f"{deck}: {len(lines)} .nodeset lines")
     return re.findall(r"v\(([^)]+)\)=(\S+)", lines[0])
 
 
@@ -166,6 +169,31 @@ def nets(spice):
     return found
 
 
+def unknown_nodes(nodes, top, inside):
+    """Nodes of a .nodeset that name no net: top-level names, xdut's nets, or one level further in."""
+    unknown = []
+    for node in nodes:
+        path = node.split(".")
+        if len(path) == 1:
+            known = node in top
+        elif len(path) == 2:
+            known = path[0] == "xdut" and path[1] in inside.get("xdut", set())
+        else:
+            known = len(path) == 3 and path[0] == "xdut" and path[2] in inside.get(path[1], set())
+        if not known:
+            unknown.append(node)
+    return unknown
+
+
+def section_inside(section):
+    cells = {cell.name: cell for cell in section.cells()}
+    inside = {"xdut": nets(section.spice())}
+    for line in section.instances():
+        fields = line.split()
+        inside[fields[0].lower()] = nets(cells[fields[-1]].spice())
+    return inside
+
+
 @pytest.mark.parametrize("deck", SECTION_DECKS)
 def test_section_decks_share_one_nodeset(deck):
     print(f"{deck}: {len(nodeset(deck))} nodes set")
@@ -173,19 +201,31 @@ def test_section_decks_share_one_nodeset(deck):
 
 
 def test_every_nodeset_node_is_in_the_section(section):
-    cells = {cell.name: cell for cell in section.cells()}
-    inside = {}
-    for line in section.instances():
-        fields = line.split()
-        inside[fields[0].lower()] = nets(cells[fields[-1]].spice())
-    top = nets(section.spice())
-    for node, _ in nodeset("ac"):
-        path = node.split(".")
-        print("checking", node)
-        if len(path) == 1:
-            assert node in biquad.PORTS, node
-        elif len(path) == 2:
-            assert path[0] == "xdut" and path[1] in top, node
-        else:
-            assert path[0] == "xdut" and len(path) == 3, node
-            assert path[2] in inside[path[1]], node
+    nodes = [node for node, _ in nodeset("ac")]
+    print(f"checking {len(nodes)} nodes of the section decks' .nodeset")
+    assert unknown_nodes(nodes, set(biquad.PORTS), section_inside(section)) == []
+
+
+@pytest.mark.parametrize("deck, cell", OPAMP_DECKS.items())
+def test_every_nodeset_node_is_in_the_op_amp(deck, cell):
+    from wintab.blocks import opamp
+    amplifier = {"opamp_oa1": opamp.oa1(), "opamp_oa2": opamp.oa2(), "opamp_oa1_cmb": opamp.oa1(True),
+                 "opamp_oa2_cmb": opamp.oa2(True)}[cell]
+    text = (Path(biquad.BRANCHES_FILE).parent / f"{deck}.sp").read_text()
+    nodes = [node for node, _ in nodeset(deck, text)]
+    top = nets(text) | {"vdd", "vss"}
+    print(f"{deck}: {len(nodes)} nodes against {cell}")
+    assert unknown_nodes(nodes, top, {"xdut": nets(amplifier.spice())}) == []
+
+
+def test_a_renamed_node_is_unknown(section):
+    print("a section node, an op-amp node and a top node, each renamed, are all found")
+    nodes = ["xdut.s1q", "xdut.xoa1.xz", "vcmx", "xdut", "xdec.d0a"]
+    assert unknown_nodes(nodes, set(biquad.PORTS), section_inside(section)) == nodes
+    assert unknown_nodes(["xdut.s1p", "xdut.xoa1.xa", "vcm"], set(biquad.PORTS), section_inside(section)) == []
+
+
+@pytest.mark.parametrize("text", ["* no nodeset\n.end\n", ".nodeset v(a)=1\n.nodeset v(b)=1\n"])
+def test_missing_or_doubled_nodeset_raises(text):
+    with pytest.raises(ValueError, match="nodeset lines"):
+        nodeset("case", text)
