@@ -64,7 +64,7 @@ The codes are stepped by `alter` on the three code sources inside one run, so a 
 
 ### Starting point
 
-Every deck sets the nodes below with `.nodeset`, and from that start every operating point of the section converges by Newton's method alone, without gmin or source stepping, at every corner and crossing, at fast at 1.08 V and in every mismatch sample that the rows draw. `benches/pair_gm.sp` carries the same lines. The values are fixed offsets from a rail, so they need no table per corner. The spread of each solution is from the op bench at the seven corners, with the nodes printed.
+Every deck sets the nodes below with `.nodeset`, and from that start every operating point of the section converges by Newton's method alone, without gmin or source stepping, at every corner and crossing, at fast at 1.08 V and in every mismatch sample that the rows draw. `benches/pair_gm.sp` carries the same lines. The values are fixed offsets from a rail, so they need no table per corner. The spread of each solution is from the op bench at the seven corners, with the nodes printed, and was taken with the op-amps before the phase-margin repair. With the mended op-amps no section deck stepped in the sign-off run.
 
 | nodes | set to | solution over the seven corners |
 | --- | --- | --- |
@@ -87,7 +87,7 @@ Four findings decide the start:
 
 Without the 1 TOhm shunt the ac deck also converged at every corner from this start (with the decoder's nodes at 0.5 VDD), but its printed figures then moved by up to one part in 10^6, against one in 10^9 with the shunt, so the shunt is kept.
 
-When the op-amps are resized, their gates must stay within reach of these values. A driver gate that rises above about 0.6 V at slow_cold needs a higher value. The op bench at slow_cold is the quickest check of a new start (about 1.2 s of ngspice). `tests/test_biquad.py` checks that the six decks share one `.nodeset` and that every node it names exists in the section's netlist, so a renamed node fails that test instead of being left unset.
+When the op-amps are resized, their gates must stay within reach of these values. A driver gate that rises above about 0.6 V at slow_cold needs a higher value. The op bench at slow_cold is the quickest check of a new start (about 1.2 s of ngspice). `tests/test_biquad.py` checks that the six decks share one `.nodeset` and that every node it names exists in the section's netlist, and that every node of the op-amp benches' `.nodeset` exists in its op-amp's netlist, so a renamed node fails that test instead of being left unset.
 
 ## Simulation size and time
 
