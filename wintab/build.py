@@ -22,18 +22,19 @@ CELL_DIRECTIONS = {
     "bias": {"ibp1": "OUTPUT", "ibp2": "OUTPUT", "ibo1": "OUTPUT", "ibo2": "OUTPUT", "vcm": "OUTPUT"},
     "mirror": {"in": "INPUT", "out": "OUTPUT"},
     "decoder": {f"g{index}": "OUTPUT" for index in range(decoder.CODES)},
+    "biquad": {"lpp": "OUTPUT", "lpn": "OUTPUT", "bpp": "OUTPUT", "bpn": "OUTPUT", "vcm": "OUTPUT"},
 }
 
 
 def cells():
     return [opamp.oa1(), opamp.oa2(), opamp.oa1(cm_break=True), opamp.oa2(cm_break=True),
             bias.bias(), mirror.default(), decoder.Decoder(), bank.Bank(), rppd_array.RppdArray(),
-            CmimArray(), caparray.c1(), caparray.c2()]
+            CmimArray(), caparray.c1(), caparray.c2(), biquad.Biquad()]
 
 
 # Cells with a schematic and no layout yet
 def schematics():
-    return [biquad.Biquad()]
+    return []
 
 
 def build(root, names=None):

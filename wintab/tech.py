@@ -26,6 +26,11 @@ LAYERS = {
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "MIM": (36, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
 }
 
