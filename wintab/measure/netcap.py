@@ -19,7 +19,6 @@ SUPPLY = frozenset({"vdd"})
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
 DEVICES = "DJLMQX"
-CARDS = (".subckt", ".ends", ".end", ".global")
 
 
 class NetcapError(ValueError):
