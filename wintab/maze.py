@@ -197,7 +197,7 @@ class Maze:
             if ended:
                 run = path[start:position]
                 layer = LAYERS[run[0][0]]
-                for first, second in zip(run, run[1:]):
+                for first, second in _straight(run):
                     x1, y1 = self.x(first[1]), self.y(first[2])
                     x2, y2 = self.x(second[1]), self.y(second[2])
                     drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half,
@@ -210,6 +210,21 @@ class Maze:
                     x1, y1 = self.x(path[position][1]), self.y(path[position][2])
                     via(drawing, LAYERS[lower], LAYERS[upper], x1, y1)
                 start = position
+
+
+def _straight(run):
+    """The straight pieces of a run of nodes on one layer, as pairs of end nodes."""
+    pieces = []
+    start = 0
+    for index in range(1, len(run)):
+        heading = (run[index][1] - run[index - 1][1], run[index][2] - run[index - 1][2])
+        if index + 1 < len(run):
+            following = (run[index + 1][1] - run[index][1], run[index + 1][2] - run[index][2])
+            if following == heading:
+                continue
+        pieces.append((run[start], run[index]))
+        start = index
+    return pieces
 
 
 def via(drawing, lower, upper, x, y):
