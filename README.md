@@ -46,7 +46,7 @@ make test      # runs the tests
 | `wintab/blocks/caparray.py` | the C1 and C2 capacitor arrays |
 | `wintab/checks/mim_plates.py` | the drawn MIM of each array against the kit model's unit count |
 | `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet), and `benches/branches.inc` |
-| `wintab/views/` | LEF writer |
+| `wintab/views/` | LEF writer and floorplan picture |
 | `benches/` | ngspice benches that `signoff` runs |
 | `studies/` | configurations and decks of design studies, run with `signoff sim` |
 | `tests/faults/` | deliberate test bugs that the `[[fault]]` entries plant |
@@ -55,3 +55,9 @@ make test      # runs the tests
 | `doc/` | design notes and the design review table |
 
 `make` writes every view under `build/` (`gds/`, `spice/`, `lef/`). `make gmid` regenerates the gm/ID tables, which takes a few minutes of ngspice. `make branches` rewrites `benches/branches.inc`, the section's C1 and C2 with their leads for the op-amp loop benches, which you commit whenever the section's leads or arrays change.
+
+## Floorplan pictures
+
+A floorplan picture is drawn from a GDS with `python3 -m wintab.views.picture GDS PNG [--cell NAME] [--width PIXELS] [--require-instances]`. It shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1 in muted colours, the outline and cell name of every first-level instance (with the instance name if the GDS carries one in property 61), the prBoundary (189/4) or else the bounding box, a scale bar and a layer legend. The default width is 1600 pixels. The command prints a markdown table of the instances' bounding-box areas and the cell's own area, which you can quote beside the picture. It exits with an error for a missing or unreadable file, a cell that is not in the file and, with `--require-instances`, a cell that places no instances.
+
+For example, `make views` followed by `python3 -m wintab.views.picture build/gds/opamp_oa1.gds opamp_oa1.png` draws OA1. Commit a picture only when a document shows it, never the GDS.
