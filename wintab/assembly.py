@@ -76,7 +76,9 @@ class Assembly:
         turn = db.DTrans(rotation // 90, mirror, 0, 0)
         box = drawing.cell.dbbox().transformed(turn)
         trans = db.DTrans(rotation // 90, mirror, tech.snap(x - box.left), tech.snap(y - box.bottom))
-        self.drawing.cell.insert(db.DCellInstArray(source.cell_index(), trans))
+        # GDS property 61 names the instance for viewers
+        named = self.drawing.layout.properties_id([[61, name]])
+        self.drawing.cell.insert(db.DCellInstArray(source.cell_index(), trans), named)
         placed = Placed(name, cell, drawing, trans)
         self.placed[name] = placed
 
