@@ -174,8 +174,9 @@ class Biquad(units.Checked):
         for name, _, _ in BANKS:
             kind, half_name = name[:2], name[-1]
             if kind == "R2":
-                y = axis + second_height - second_axis + BANK_GAP if half_name == "p" \
-                    else axis - (second_axis + BANK_GAP + bank_height)
+                # Mirrored about the axis, clear of OA2 on its taller side
+                offset = max(second_axis, second_height - second_axis) + BANK_GAP
+                y = axis + offset if half_name == "p" else axis - offset - bank_height
                 x = x_second
             else:
                 y = axis + column[kind] * bank_height if half_name == "p" \
