@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views gmid branches signoff test clean
+.PHONY: all views gmid branches floorplan signoff test clean
 
 all: views
 
@@ -15,6 +15,9 @@ gmid:
 
 branches:
 	$(PYTHON) -m wintab.blocks.biquad
+
+floorplan: views
+	$(PYTHON) -m wintab.views.picture build/gds/biquad.gds doc/section_floorplan.png --require-instances
 
 signoff: views
 	signoff run signoff/primitives.toml

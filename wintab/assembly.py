@@ -152,27 +152,22 @@ class Assembly:
         metal, own = self.own_shape(placed, port)
         bounds = placed.box()
         shape = own.bbox().to_dtype(0.001)
-        horizontal = side in ("left", "right")
-        if side is None:
-            horizontal = shape.width() >= shape.height()
+        if side not in (None, "left", "right", "bottom", "top"):
+            raise AssemblyError(f"{placed_name}.{port}: unknown side {side}")
 
-        # Candidate points along the pin's centre line, nearest the preferred one first
-        if horizontal:
-            low, high = shape.left + PAD_HALF + 0.05, shape.right - PAD_HALF - 0.05
-            middle = shape.center().y
-        else:
-            low, high = shape.bottom + PAD_HALF + 0.05, shape.top - PAD_HALF - 0.05
-            middle = shape.center().x
-        if side in ("left", "right"):
-            low, high = shape.bottom + HALF, shape.top - HALF
-        elif side in ("bottom", "top"):
-            low, high = shape.left + HALF, shape.right - HALF
-        if high < low:
-            low = high = (low + high) / 2
-        count = max(1, int((high - low) / 0.01) + 1)
-        positions = [tech.snap(low + index * (high - low) / max(count - 1, 1)) for index in range(count)]
-        wanted = prefer if prefer is not None else (middle if side else (low + high) / 2)
-        positions.sort(key=lambda value: abs(value - wanted))
+        # Crossings of the pin's metal for a way out along a side, nearest the middle first
+        positions = []
+        if side is not None:
+            if side in ("left", "right"):
+                low, high, middle = shape.bottom + HALF, shape.top - HALF, shape.center().y
+            else:
+                low, high, middle = shape.left + HALF, shape.right - HALF, shape.center().x
+            if high < low:
+                low = high = (low + high) / 2
+            count = max(1, int((high - low) / 0.01) + 1)
+            positions = [tech.snap(low + index * (high - low) / max(count - 1, 1)) for index in range(count)]
+            wanted = prefer if prefer is not None else middle
+            positions.sort(key=lambda value: abs(value - wanted))
 
         # A way out along a side ends in a via, so its jog never runs on the corridor's layer
         if side is not None and METALS.index(target) <= METALS.index(metal):
@@ -268,7 +263,8 @@ class Assembly:
     def _finish(self, net, own, metal, layers, x, y, drawn, along):
         """Climb from (x, y) to the target layer, then jog to a free node and check every piece.
 
-        With along false the jog runs up or down first (the via sits on a column), else across.
+        along is true where the metal under the via runs up and down, so that the target layer
+        takes the via's end enclosure across it.
         """
         grid = self.maze
         target = layers[-1]

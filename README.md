@@ -45,7 +45,10 @@ make test      # runs the tests
 | `wintab/measure/polefit.py` | the pole Q of each code, fitted to the ac bench's complex response |
 | `wintab/blocks/caparray.py` | the C1 and C2 capacitor arrays |
 | `wintab/checks/mim_plates.py` | the drawn MIM of each array against the kit model's unit count |
-| `wintab/blocks/biquad.py` | the section's netlist from its cells (no layout yet), and `benches/branches.inc` |
+| `wintab/blocks/biquad.py` | the section's netlist and floor plan from its cells, and `benches/branches.inc` |
+| `wintab/assembly.py` | cells placed in a block, and each pin brought out to the router's grid |
+| `wintab/maze.py` | the grid router on Metal2 to Metal5 that joins the section's nets |
+| `wintab/measure/netcap.py` | the extracted capacitance of named nets, to ground, to vdd and to every other net |
 | `wintab/views/` | LEF writer and floorplan picture |
 | `benches/` | ngspice benches that `signoff` runs |
 | `studies/` | configurations and decks of design studies, run with `signoff sim` |
@@ -60,4 +63,4 @@ make test      # runs the tests
 
 A floorplan picture is drawn from a GDS with `python3 -m wintab.views.picture GDS PNG [--cell NAME] [--width PIXELS] [--require-instances]`. It shows NWell, Activ, GatPoly, Metal1 to Metal5, MIM and TopMetal1 in muted colours, the outline and cell name of every first-level instance (with the instance name if the GDS carries one in property 61), the prBoundary (189/4) or else the bounding box, a scale bar and a layer legend. The default width is 1600 pixels. The command prints a markdown table of the instances' bounding-box areas and the cell's own area, which you can quote beside the picture. It exits with an error for a missing or unreadable file, a cell that is not in the file and, with `--require-instances`, a cell that places no instances.
 
-For example, `make views` followed by `python3 -m wintab.views.picture build/gds/opamp_oa1.gds opamp_oa1.png` draws OA1. Commit a picture only when a document shows it, never the GDS.
+For example, `make views` followed by `python3 -m wintab.views.picture build/gds/opamp_oa1.gds opamp_oa1.png` draws OA1. Commit a picture only when a document shows it, never the GDS. `make floorplan` draws the section's picture, `doc/section_floorplan.png`, which the section document shows.

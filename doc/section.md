@@ -1,6 +1,6 @@
 # Section
 
-The section is a fully differential active-RC Thomas biquad. OA1 is the lossy integrator: it sums the input through R1, its own output through Rq and the crossed lowpass output through R3 on its summing node, and integrates on C1. Its output is the bandpass pair. OA2 integrates the bandpass pair through R2 on C2, and its output is the lowpass pair. Every resistor is one copy of the bank, and one decoder drives the eight banks' switch gates, so the tuning code moves all eight together and leaves Q and the DC gain alone. `wintab.blocks.biquad` writes the netlist from the cells, and the section has no layout yet.
+The section is a fully differential active-RC Thomas biquad. OA1 is the lossy integrator: it sums the input through R1, its own output through Rq and the crossed lowpass output through R3 on its summing node, and integrates on C1. Its output is the bandpass pair. OA2 integrates the bandpass pair through R2 on C2, and its output is the lowpass pair. Every resistor is one copy of the bank, and one decoder drives the eight banks' switch gates, so the tuning code moves all eight together and leaves Q and the DC gain alone. `wintab.blocks.biquad` writes the netlist and draws the layout from the cells.
 
 | instance | cell | connection |
 | --- | --- | --- |
@@ -28,6 +28,50 @@ The section is a fully differential active-RC Thomas biquad. OA1 is the lossy in
 
 With the ports as built the lowpass response from (inp - inn) to (lpp - lpn) is +1 at DC, and its phase falls from 0 to -180 degrees.
 
+## Layout
+
+`Biquad.draw` places the cells and draws the section's own wiring, rails and pins. The section is mirrored about a horizontal axis between the positive half (above) and the negative half (below). The axis runs midway between OA1's two input tracks, and OA2's input tracks lie on it as well. From the left, the columns are the decoder and the bias, the six banks of OA1 (R1, RQ and R3 of each half, R3 nearest the axis, the negative ones mirrored), OA1, C1, OA2 with R2p above and R2n below it, and C2. Both arrays are turned by 90 degrees, so that their p plates face the upper edge and their n plates the lower one, and each array's two leads stand beside its outer corners where the bottom plates come out. The decoder and the bias stand at the input end, away from every summing node, with the code pins beside the decoder. The signal pins are on Metal3 at the left edge (inp, inn, b0 to b2, vcm) and the right edge (bpp, bpn, lpp, lpn). vss and vdd run as 1.6 µm Metal3 rails along the top and the bottom, vss outside, joined by Metal4 straps at both ends.
+
+![The section's floor plan](section_floorplan.png)
+
+The picture is drawn from the GDS by `make floorplan` (`python3 -m wintab.views.picture build/gds/biquad.gds doc/section_floorplan.png --require-instances`), which also prints the areas below.
+
+| cell | count | area each (µm2) | area (µm2) |
+| --- | --- | --- | --- |
+| bank | 8 | 760.6 | 6,085.0 |
+| decoder | 1 | 395.7 | 395.7 |
+| bias | 1 | 2,396.3 | 2,396.3 |
+| opamp_oa1 | 1 | 4,405.8 | 4,405.8 |
+| opamp_oa2 | 1 | 4,475.3 | 4,475.3 |
+| caparray_c1 | 1 | 7,198.7 | 7,198.7 |
+| caparray_c2 | 1 | 4,825.9 | 4,825.9 |
+| lead_rl1, lead_rl2 | 2 each | 7.6, 11.0 | 37.3 |
+| cells in all | | | 29,820.0 |
+| section, 359.39 by 151.22 µm | | | 54,347.0 |
+
+The area row (at most 60,000 µm2) is met, and the budget of 42,000 µm2 is not. The arrays set the core's height at 128.2 µm (C1 turned is 125.7 µm tall, and R2p and R2n stand 64.1 µm from the axis), while OA1 and OA2 are only 72.9 and 67.9 µm tall, and the decoder and bias column holds 2,792 µm2 of cells in 7,480 µm2. The cells fill 55% of the bounding box. A lower array (more columns and fewer rows) or the bias and decoder beside the op-amps would close most of the 12,347 µm2.
+
+### Wiring
+
+Every pin of a cell is brought out by `wintab.assembly`: either straight out of its cell on its own metal to the cell's side and up one via, or by a via stack in place where the layers above are free (the banks' sums and code lines, the decoder's well ring). A short jog then reaches a node of a 0.6 µm grid on Metal2 to Metal5, and `wintab.maze` joins each net's nodes with 0.2 µm wires and 0.38 µm pads, keeping every node that a pad would bring within 0.24 µm of foreign metal closed. An op-amp input track is brought out on both sides of the op-amp, so a summing node runs along its own track through the op-amp to its array. The nets are routed in this order: the four summing nodes, the bottom-plate nets, the outputs, the bias lines and vcm, the code lines, the code and input pins, and the supplies. Drawing the section takes about 40 s, most of it in the router, and `make views` takes about 45 s in all.
+
+The section passes the kit's DRC deck, LVS against its schematic (every cell flattened), RC extraction and the LEF check (`signoff run signoff/biquad.toml --only drc,lvs,pex,lef`). The cells' own GDS files are unchanged by the section, which copies them.
+
+### Summing nodes
+
+The summing nodes' extracted capacitance, cells included, from `python3 -m wintab.measure.netcap build/signoff/biquad/netlists/biquad.spice --nets s1p s1n s2p s2n` after that run (the sign-off's bench `sum_caps` prints the same). The MIM top plates (2,054.7 fF on s1p and s1n, 1,214.1 fF on s2p and s2n at the kit's typical model) are not counted.
+
+| node | to vss | to vdd | to the banks' taps | inside its op-amp (tail, xa, xb) | to the code lines | to its own and the other bottom plate | to the other summing node | other nets over 1 fF | total |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| s1p | 83.0 | 0.6 | 104.6 | 40.7 | 20.8 | 26.3 and 3.6 | 10.6 | bpp 1.8 | 294.8 |
+| s1n | 83.0 | 0.6 | 104.6 | 42.0 | 15.4 | 26.6 and 3.3 | 10.6 | ibo2 1.3, bpp 1.2 | 292.9 |
+| s2p | 52.4 | 1.6 | 34.9 | 69.8 | 4.3 | 14.7 and 2.6 | 9.5 | bpp 1.3 | 196.7 |
+| s2n | 54.7 | 1.2 | 35.0 | 67.0 | 2.0 | 15.0 and 2.3 | 9.5 | ibo2 1.3, lpp 1.1 | 197.3 |
+
+All figures are in fF. The two halves differ by 2.0 fF on s1 and 0.6 fF on s2. Most of each total lies inside the cells: the taps are the switches' drains under each bank's sum plate, and the op-amp's share is its input pair. The code lines are driven to a rail, so their share is capacitance to AC ground. The only couplings to a moving net over 1 fF are 1.1 to 1.8 fF to the outputs, against 2 pF and 1.2 pF of integrating capacitance.
+
+The supply branches from the rails to each cell are 0.2 µm wires, and their drop has not been measured. The section's benches see it, because the extracted netlist holds the wiring's resistance.
+
 ## Phase lead
 
 Each integrator's excess phase from the op-amp's finite gain-bandwidth raises Q. A resistor in series with each integrating capacitor adds a zero that cancels it. Both leads have the same time constant. The pole Q still spreads over the corners, because the op-amps' excess phase does, so the leads are set for equal margins to both limits of the q row over tt, slow, fast and the four crossings.
@@ -42,7 +86,7 @@ Both tables were measured with the mended op-amps and the one-via arrays (`signo
 | 1.70 and 3.03 (`EARLIER_POLE_Q`) | 1.2174, fast_mos_slow_rc | 1.3821, slow_mos_fast_rc | 0.047 | 0.048 |
 | 1.58 and 2.82, drawn (`SCHEMATIC_POLE_Q`) | 1.2360, fast_mos_slow_rc | 1.4046, slow_mos_fast_rc | 0.066 | 0.025 |
 
-The two upper tables centre the leads at 1.70 and 3.06 µm on the schematic, and the plate capacitance shortens them to the drawn 1.58 and 2.82 µm. On the schematic, which holds no plate capacitance, the drawn leads therefore read the pole Q about 0.02 higher than the centred ones, and the extracted section is expected near 0.047 to each limit. Each table keeps the digest of the section's netlist it was measured on, every subcell and both leads included (`python -m wintab.design.filter --digest 1.58 2.82`), and `tests/test_filter.py` fails when a table's digest differs from the generator's. You must measure a table again whenever an op-amp, a bank, an array, the bias, the decoder or a lead changes.
+The two upper tables centre the leads at 1.70 and 3.06 µm on the schematic, and the plate capacitance shortens them to the drawn 1.58 and 2.82 µm. On the schematic, which holds no plate capacitance, the drawn leads therefore read the pole Q about 0.02 higher than the centred ones. The extracted section reads it 0.10 to 0.17 lower than the schematic (see Extracted figures), so both tables must be measured again on the extracted section. Each table keeps the digest of the section's netlist it was measured on, every subcell and both leads included (`python -m wintab.design.filter --digest 1.58 2.82`), and `tests/test_filter.py` fails when a table's digest differs from the generator's. You must measure a table again whenever an op-amp, a bank, an array, the bias, the decoder or a lead changes.
 
 The model takes each op-amp's DC gain and gain-bandwidth product at each corner from its own loop bench on the schematic, derated by 0.94 for the section's heavier load, and puts 2.1 pF and 1.4 pF on the two summing nodes. Those numbers were fitted to f-3dB and the pole Q of all eight codes at tt with the dense banks and the op-amps before the phase-margin repair. With the mended op-amps, whose loop benches now print both end codes, each corner's entry of `OPAMP_CORNERS` is the mean gain and the geometric-mean product of the two codes, and the model reads the pole Q at tt 0.005 to 0.010 above the schematic and f-3dB 0.5% (code 0) to 0.8% (code 7) high (`signoff sim signoff/biquad.toml ac --schematic --corner tt --samples 0`, against `python -m wintab.design.filter`), inside the test's 0.01. The test holds the model's complex response at 30 MHz against the schematic at slow code 0 and at fast code 7 at 1.08 V, the two ends that decide the tuning span (`pytest tests/test_filter.py`).
 
@@ -89,61 +133,52 @@ Without the 1 TOhm shunt the ac deck also converged at every corner from this st
 
 When the op-amps are resized, their gates must stay within reach of these values. A driver gate that rises above about 0.6 V at slow_cold needs a higher value. The op bench at slow_cold is the quickest check of a new start (about 1.2 s of ngspice). `tests/test_biquad.py` checks that the six decks share one `.nodeset` and that every node it names exists in the section's netlist, and that every node of the op-amp benches' `.nodeset` exists in its op-amp's netlist, so a renamed node fails that test instead of being left unset.
 
-## Simulation size and time
+## Extracted figures
 
-Each figure in this section is from ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml BENCH --schematic --corner NAME --samples 0 --out DIR` wrote (`DIR/spec/BENCH/NAME/run.sp`), run with `ngspice -b` in that folder and `SPICE_USERINIT_DIR=DIR/spice`. The mismatch samples are from `signoff sim signoff/biquad.toml ac --schematic --corner slow,fast --at vdd=1.08 --samples 2 -j 2`. The wall time is that of the ngspice run alone. The section has 2,316 circuit equations (2,318 in the noise deck). Other simulations shared the machine during both sets of runs, so the times vary by up to about a third.
+The section's benches now run on its RC-extracted netlist. The table gives f-3dB and the pole Q at every code on the extracted section (`signoff sim signoff/biquad.toml ac op thd noise --corner NAME --samples 0`) beside the schematic (`signoff sim signoff/biquad.toml ac --schematic --corner NAME`).
 
-The table compares the former start (the signal nodes, the bias lines and five bias nodes) with the present one on the ac bench, one run of eight codes.
+| corner | code | f-3dB, schematic (MHz) | f-3dB, extracted (MHz) | change | pole Q, schematic | pole Q, extracted | change |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 50.13 | 44.94 | -10.4% | 1.305 | 1.159 | -11.2% |
+| tt | 1 | 46.95 | 42.26 | -10.0% | 1.301 | 1.163 | -10.6% |
+| tt | 2 | 44.18 | 39.89 | -9.7% | 1.298 | 1.168 | -10.0% |
+| tt | 3 | 41.72 | 37.81 | -9.4% | 1.297 | 1.173 | -9.5% |
+| tt | 4 | 39.53 | 35.93 | -9.1% | 1.296 | 1.178 | -9.1% |
+| tt | 5 | 37.56 | 34.25 | -8.8% | 1.296 | 1.183 | -8.7% |
+| tt | 6 | 35.25 | 32.24 | -8.5% | 1.297 | 1.189 | -8.3% |
+| tt | 7 | 33.20 | 30.47 | -8.2% | 1.298 | 1.195 | -7.9% |
+| slow | 0 | 40.38 | 36.75 | -9.0% | 1.335 | 1.209 | -9.5% |
+| slow | 1 | 37.84 | 34.54 | -8.7% | 1.327 | 1.209 | -8.9% |
+| slow | 2 | 35.60 | 32.59 | -8.5% | 1.321 | 1.210 | -8.4% |
+| slow | 3 | 33.62 | 30.86 | -8.2% | 1.317 | 1.212 | -8.0% |
+| slow | 4 | 31.86 | 29.32 | -8.0% | 1.314 | 1.214 | -7.6% |
+| slow | 5 | 30.28 | 27.93 | -7.8% | 1.311 | 1.216 | -7.3% |
+| slow | 6 | 28.41 | 26.28 | -7.5% | 1.309 | 1.219 | -6.9% |
+| slow | 7 | 26.75 | 24.82 | -7.2% | 1.307 | 1.222 | -6.6% |
+| fast | 0 | 61.92 | 54.65 | -11.7% | 1.281 | 1.116 | -12.8% |
+| fast | 1 | 57.98 | 51.42 | -11.3% | 1.279 | 1.124 | -12.1% |
+| fast | 2 | 54.54 | 48.56 | -11.0% | 1.278 | 1.131 | -11.5% |
+| fast | 3 | 51.50 | 46.04 | -10.6% | 1.279 | 1.138 | -11.0% |
+| fast | 4 | 48.79 | 43.78 | -10.3% | 1.280 | 1.145 | -10.5% |
+| fast | 5 | 46.37 | 41.75 | -10.0% | 1.282 | 1.152 | -10.1% |
+| fast | 6 | 43.50 | 39.33 | -9.6% | 1.284 | 1.160 | -9.6% |
+| fast | 7 | 40.97 | 37.20 | -9.2% | 1.287 | 1.168 | -9.2% |
 
-| corner | Newton iterations, former | Newton iterations, present | analysis time, former | analysis time, present | former start fell back to |
-| --- | --- | --- | --- | --- | --- |
-| tt | 11,310 | 360 | 41.7 s | 2.7 s | gmin and source stepping |
-| slow | 552 | 315 | 4.3 s | 2.8 s |  |
-| fast | 5,024 | 408 | 26.7 s | 3.0 s | gmin stepping |
-| slow_cold | 56,493 | 360 | 207.7 s | 2.9 s | the transient operating point, after gmin and source stepping failed |
-| fast_hot_low | 322 | 268 | 4.3 s | 2.5 s |  |
-| slow_mos_fast_rc | 504 | 315 | 5.3 s | 2.9 s |  |
-| fast_mos_slow_rc | 4,582 | 408 | 22.6 s | 3.1 s | gmin stepping |
-| fast at 1.08 V | 23,344 | 408 | 61.1 s | 3.5 s | gmin and source stepping |
-| slow at 1.08 V, sample 1 | 427 | 315 | 3.2 s | 3.1 s |  |
-| slow at 1.08 V, sample 2 | 472 | 305 | 3.1 s | 3.0 s |  |
-| fast at 1.08 V, sample 1 | 23,672 | 392 | 60.9 s | 3.6 s | gmin and source stepping |
-| fast at 1.08 V, sample 2 | 22,477 | 410 | 69.0 s | 3.1 s | gmin and source stepping |
+Extraction lowers f-3dB by 7 to 12% and the pole Q by 7 to 13%, most at code 0 and at fast, where f-3dB is highest. Both moves are far past 2% and 3%, and the section Extraction's shift below tells which parts cause them. On the same runs:
 
-The other decks, in Newton iterations, former and present. The thd deck's count is mostly its transient, about 8,000 iterations at every corner, and its wall time at slow_cold fell from 204 s to 36 s.
+| row | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.159 to 1.195, missed | 1.209 to 1.222 | 1.116 to 1.168, missed |
+| supply_current (mA) | 3 or less | 2.061 | 1.922 | 2.220 |
+| thd (dBc), tuned code | -50 or less | -81.7, code 2 | no tuned code, missed (code 0 is 8.1% from 40 MHz, thd_nearest_dbc -72.3) | -82.1, code 6 |
+| noise (nV/rtHz), worst code | 40 or less | 29.9 | 36.8 | 24.7 |
+| loop_out_cm (mV), code 3 | -90 to 60 | 0.7 | -9.7 | 1.9 |
 
-| corner | op | thd | noise | psrr | pair_gm |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1,186 / 45 | 8,881 / 8,063 | 15,783 / 304 | 2,372 / 90 | 586 / 45 |
-| slow | 69 / 40 | 8,846 / 8,816 | 664 / 323 | 138 / 80 | 470 / 40 |
-| fast | 595 / 51 | 8,627 / 8,066 | 7,461 / 312 | 1,190 / 102 | 648 / 51 |
-| slow_cold | 6,992 / 45 | 14,980 / 8,081 | 56,978 / 400 | 13,984 / 90 | 6,555 / 45 |
-| fast_hot_low | 30 / 32 | 8,202 / 8,181 | 321 / 268 | 60 / 64 | 289 / 32 |
-| slow_mos_fast_rc | 63 / 40 | 8,078 / 8,053 | 744 / 323 | 126 / 80 | 2,605 / 40 |
-| fast_mos_slow_rc | 571 / 51 | 8,623 / 8,102 | 4,582 / 312 | 1,142 / 102 | 568 / 51 |
-| fast at 1.08 V | 2,936 / 51 | | | | |
+The tuning row misses at slow, where code 0 reaches only 36.75 MHz, 8.1% under 40 MHz, so none of the 40 samples at 1.08 V has a code in the window.
 
-With the former start the op deck stepped at tt, fast, fast_mos_slow_rc, slow_cold and fast at 1.08 V, the noise and psrr decks at tt, fast, fast_mos_slow_rc and slow_cold, the thd deck at tt, fast, fast_mos_slow_rc and slow_cold, and the pair_gm deck at every corner. With the present start none of them does. Every one of the 40 samples at slow and at fast at 1.08 V of `signoff sim signoff/biquad.toml ac --schematic --corner slow,fast --at vdd=1.08 -j 2` and every one of the 20 samples at tt of `signoff sim signoff/biquad.toml psrr --schematic --corner tt -j 2` converged directly, where the former start stepped in 11 of the 41 runs at slow (the nominal run included) and in all 41 at fast.
+### Simulation size
 
-The present start leaves the printed figures as they were. At tt, slow and fast every figure that the ac, op, thd, noise and psrr decks print agrees with the former decks to within 6 parts in 10^7 (noise at fast, 20.872016 against 20.872028 nV/rtHz) and most to one in 10^9. f-3dB, the 90 degree reading and every line of the pole fit agree to the last printed digit. In the 80 samples of the tuning row the worst change is one count in the sixth digit of a pole Q, and in the 20 psrr samples it is 4 parts in 10^7. The nominal psrr deck, which has no mismatch, prints about 200 dB from rounding alone, and that figure moves. At the four crossings the figures agree to within 7 parts in 10^6, except the op bench at slow_cold. The former decks reached slow_cold by the transient operating point, which left the supply current at 1.7054 mA, where the direct solution is 1.7062 mA (the same to nine digits with `reltol=1e-6`), and the output common mode 1 µV high.
-
-The tuning row's 80 samples (`signoff sim signoff/biquad.toml ac --schematic --corner slow,fast --at vdd=1.08 -j 2`) took 31 min 4 s of wall time and 60 min 51 s of processor time with the former decks, and 3 min 53 s and 7 min 39 s with the present ones. Every row of the section's decks on the schematic, at the rows' own corners and samples (`signoff sim signoff/biquad.toml ac op thd noise psrr --schematic -j 2`), took 5 min 7 s of wall time and 10 min 7 s of processor time.
-
-The section's size over its development, on the ac bench at slow:
-
-| section | .nodeset | circuit equations | Newton iterations, eight operating points | analysis time | wall time |
-| --- | --- | --- | --- | --- | --- |
-| 65-unit banks with a decoder each | none | 6,619 | 3,469 | 26.5 s | 29.6 s |
-| the same | signal nodes | 6,619 | 320 | 8.3 s | 11.9 s |
-| ten-segment banks and one shared decoder | signal nodes | 2,256 | 320 | 2.3 s | 3.6 s |
-| the same with the compact bias and op-amps | none | 2,316 | 4,187 | | 24.9 s |
-| the same | signal nodes | 2,316 | 6,492 | | 31.1 s |
-| the same | signal nodes and bias | 2,316 | 552 | 6.1 s | 8.7 s |
-| the same | the present start | 2,316 | 315 | 2.8 s | 3.9 s |
-
-The compact bias puts its amplifier pair in the mirror's n-well on vdd instead of a well on its own tail. With the former bias subcircuit swapped in, the signal nodes alone took 416 iterations at slow.
-
-`bash .ci/run` on a clean clone with an empty HOME took 1,248 s of wall time on the machine's eight cores with the present cells and the former decks, of which the section's spec check took 969 s, against 2,131 s before the dense cells and the first .nodeset. The iteration counts above were taken with the op-amps before the phase-margin repair. With the mended op-amps, `signoff run signoff/biquad.toml -j 5` ran 83 ac, 3 op, 3 thd, 3 noise and 20 psrr decks, none of which stepped, and took 6 min 41 s of wall time and 27 min of processor time, spec check 323 s, on the machine's eight cores. `bash .ci/run` on a clean clone with an empty HOME then took 497 s of wall time and 33 min 29 s of processor time on the same eight cores, of which the section's spec check took 243 s and its faults 42 s, against 1,248 s before. It was not run on two cores.
+The extracted section has 6,613 circuit equations, against 2,316 on its schematic. The ac deck at slow took 324 Newton iterations for its eight operating points, 54.4 s of analysis and 57.6 s of wall time with other runs on the machine, against 315 iterations and 2.8 s on the schematic (ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml ac op thd noise --corner slow --samples 0 --out DIR` wrote, run with `ngspice -b` in `DIR/spec/ac/slow` and `SPICE_USERINIT_DIR=DIR/spice`). Each mismatch sample of the tuning row costs the same run, so the row's 80 samples now take about 77 processor minutes. With the schematic's start the eight operating points still converge in about 40 iterations each. The record of the schematic's iteration counts and times is the earlier document Simulation size and time of the section on its schematic.
 
 ## Results on the schematic
 
