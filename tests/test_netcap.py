@@ -58,7 +58,7 @@ def test_pieces_folded_and_inner_capacitor_skipped():
     assert done.returncode == 0
     values = figures(done.stdout)
 
-    # Sum s1p by hand from the case file: pieces s1p, s1p__1 and s1p__2, C4 lies inside the net
+    # The expected s1p, written out from the case file: pieces s1p, s1p__1 and s1p__2, C4 lies inside the net
     ground = 2.5 + 1.5
     vdd = 0.25
     to_s1n = 0.8 + 0.7
@@ -85,7 +85,7 @@ def test_mismatch_does_not_depend_on_order(order):
     assert done.returncode == 0
     values = figures(done.stdout)
 
-    # Sum both nodes by hand from the case file
+    # The expected sums of both nodes, written out from the case file
     s2p = 4.125 + 1.5 + 0.5 + 0.375 + 0.25 + 0.2
     s2n = 3.25 + 1.5 + 0.75 + 0.25
     assert values["s2p_total_ff"] == pytest.approx(s2p, abs=1e-4)
@@ -105,7 +105,7 @@ def test_real_extraction_excerpt():
     assert done.returncode == 0
     values = figures(done.stdout)
 
-    # Sum inp by hand from the excerpt, pieces inp__label0xt0 and inp__label0xt1
+    # The expected inp, written out from the excerpt: pieces inp__label0xt0 and inp__label0xt1
     ground = 2.9458e-16 + 2.9458e-16
     vdd = 1.20833e-16 + 1.20833e-16
     tail = 6.29148e-15 + 6.29148e-15
