@@ -252,11 +252,13 @@ The row is met at every corner and crossing. It is lowest at fast_hot_low, altho
 
 ## Faults
 
+Both faults now run on the extracted section, and neither can be caught there yet, because each one's row already misses without it: q at tt and fast (least pole Q 1.159 and 1.116), and thd at slow, where no code tunes the corner. Both stay in the pending list until the next work item brings the extracted section back inside those rows. The table gives what each did on the schematic.
+
 | fault | patch | must fail | on the schematic |
 | --- | --- | --- | --- |
 | opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: with the mended op-amps and the leads of 1.58 and 2.82 µm the pole Q reads 1.300 to 1.310 at tt, 1.306 to 1.332 at slow and 1.283 to 1.290 at fast, inside the row and close to the nominal 1.296 to 1.305, 1.307 to 1.335 and 1.278 to 1.287 |
 | switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught in the sign-off run with the present cells; the figures that follow are from the former banks and leads. It is caught because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc |
 
-The switch fault is not caught through distortion. Its switches sit at the summing nodes, where the signal is the op-amps' error voltage, so even at an eighth of the width they add little distortion. It is caught because the larger switch resistance pulls every code below the tuning window at tt and slow, and a corner without a tuned code has no thd_dbc.
+The switch fault is not caught through distortion. Its switches sit at the summing nodes, where the signal is the op-amps' error voltage, so even at an eighth of the width they add little distortion. On the schematic it was caught because the larger switch resistance pulls every code below the tuning window at tt and slow, and a corner without a tuned code has no thd_dbc.
 
-The figures are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` (and `ac thd` for the switch fault) on a copy of the project with the patch applied and the views rebuilt. In `signoff run` the quarter-width entry is reported as able to catch nothing, because its row already fails on the section's missing layout. The quarter-width pair is a listed miss in the pending list.
+The figures are from `signoff sim signoff/biquad.toml ac --schematic --corner NAME --samples 0` (and `ac thd` for the switch fault) on a copy of the project with the patch applied and the views rebuilt.
