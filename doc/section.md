@@ -180,6 +180,116 @@ The tuning row misses at slow, where code 0 reaches only 36.75 MHz, 8.1% under 4
 
 The extracted section has 6,613 circuit equations, against 2,316 on its schematic. The ac deck at slow took 324 Newton iterations for its eight operating points, 54.4 s of analysis and 57.6 s of wall time with other runs on the machine, against 315 iterations and 2.8 s on the schematic (ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml ac op thd noise --corner slow --samples 0 --out DIR` wrote, run with `ngspice -b` in `DIR/spec/ac/slow` and `SPICE_USERINIT_DIR=DIR/spice`). Each mismatch sample of the tuning row costs the same run, so the row's 80 samples now take about 77 processor minutes. With the schematic's start the eight operating points still converge in about 40 iterations each. The record of the schematic's iteration counts and times is the earlier document Simulation size and time of the section on its schematic.
 
+## Extraction's shift
+
+This study was run on the first drawing, in which R2p stood above OA2 at 26.8 µm from the axis instead of mirroring R2n, and whose figures (the extracted row of each table) differ from those of Extracted figures by up to 0.016 in the pole Q and 0.5% in f-3dB. Moving R2p rerouted the nets that reach it (s2p, bpp, the code lines and vss), and the router may have moved others with them, so the shares are those of the first drawing.
+
+Against its schematic, the extracted section reads f-3dB 7.6 to 12.5% lower and the pole Q 0.11 to 0.18 lower at tt, slow and fast. Nearly all of it comes from the resistance of the section's own wiring on the signal nets, the outputs (bpp, bpn, lpp, lpn), the summing nodes (s1p to s2n) and the bottom plates (l1p to l2n). The router draws these nets as 0.2 µm tracks with single vias on Metal2 to Metal5 (`wintab.maze`). The cells' own extraction lowers f-3dB by 1.3 to 1.8% and raises the pole Q by up to 0.021.
+
+The figures come from `signoff sim signoff/biquad.toml ac --corner NAME --samples 0 --out DIR`, with `--schematic` for the schematic. Each swap is a copy of the deck that the run wrote (`DIR/spec/ac/NAME/run.sp`) whose `cells.spice` is rewritten by `python3 studies/extraction/swap.py MODE DIR/spec/ac/NAME/cells.spice COPY/cells.spice ...`. You run the copy with `ngspice -b run.sp` in its folder with `SPICE_USERINIT_DIR=DIR/spice`, and fit it with `python3 -m wintab.measure.polefit --dir COPY`. The cells' extracted netlists are the ones that `signoff run signoff/biquad.toml --only drc,lvs,pex` leaves in `build/signoff/biquad/netlists/`.
+
+| swap | deck | change (`swap.py` arguments) |
+| --- | --- | --- |
+| a | schematic | `cells --from build/signoff/biquad/netlists --cells opamp_oa1 opamp_oa2` |
+| b | schematic | `cells --from build/signoff/biquad/netlists --cells bank` |
+| c | schematic | `cells --from build/signoff/biquad/netlists --cells caparray_c1 caparray_c2` |
+| g | schematic | `cells --from build/signoff/biquad/netlists --cells opamp_oa1 opamp_oa2 bank caparray_c1 caparray_c2 bias decoder` |
+| d | extracted | `strip --nets s1p s1n s2p s2n`, every capacitor on a piece of the summing nodes removed (959 fF) |
+| e | extracted | `strip --nets l1p l1n l2p l2n`, every capacitor on a piece of the bottom plates removed (466 fF) |
+| f1 | extracted | `short --nets bpp bpn lpp lpn`, the pieces of each net joined and its wire resistors dropped |
+| f2 | extracted | `short --nets s1p s1n s2p s2n` |
+| f3 | extracted | `short --nets l1p l1n l2p l2n` |
+| f4 | extracted | `short` on the outputs and the summing nodes |
+| f5 | extracted | `short` on the outputs, the summing nodes and the bottom plates |
+| m | extracted | `noleads`, the four lead resistors shorted |
+| k1 | schematic | `cells --from studies/extraction/lumped --cells biquad --set wire_tops=0 wire_gate=0 wire_drive=0 wire_plates=0 wire_pins=0` |
+| k2 | schematic | `cells --from studies/extraction/lumped --cells biquad --set wire_heads=0 wire_switch=0 wire_gate=0 wire_pins=0` |
+| k3 | schematic | `cells --from studies/extraction/lumped --cells biquad` |
+
+A swap into the schematic explains (swap - schematic) / (extracted - schematic) of the shift, and a swap out of the extracted section explains (swap - extracted) / (schematic - extracted). A negative share works against the shift. The pole Q columns give the least and the greatest of the eight codes, which are not the same codes on both netlists.
+
+| tt | f-3dB code 0 (MHz) | f-3dB code 7 (MHz) | least pole Q | greatest pole Q | share of f-3dB shift, code 0 and 7 (%) | share of pole-Q shift, least and greatest (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| schematic | 50.13 | 33.20 | 1.296 | 1.305 | | |
+| extracted | 44.57 | 30.32 | 1.143 | 1.184 | | |
+| a, extracted op-amps | 50.13 | 33.20 | 1.310 | 1.327 | 0, 0 | -9, -18 |
+| b, extracted banks | 49.87 | 32.99 | 1.297 | 1.307 | 5, 7 | 0, -1 |
+| c, extracted arrays | 49.65 | 32.82 | 1.282 | 1.287 | 9, 13 | 9, 15 |
+| g, every cell extracted | 49.42 | 32.63 | 1.301 | 1.317 | 13, 20 | -3, -9 |
+| d, no capacitance on s | 44.87 | 30.65 | 1.139 | 1.184 | 5, 11 | -3, 0 |
+| e, no capacitance on l | 45.19 | 30.77 | 1.168 | 1.202 | 11, 15 | 17, 15 |
+| f1, outputs' wiring shorted | 46.97 | 31.29 | 1.212 | 1.229 | 43, 34 | 45, 37 |
+| f2, summing nodes' wiring shorted | 46.49 | 31.31 | 1.180 | 1.212 | 35, 34 | 24, 23 |
+| f3, bottom plates' wiring shorted | 45.23 | 30.70 | 1.198 | 1.224 | 12, 13 | 36, 33 |
+| f4, f1 and f2 | 49.06 | 32.33 | 1.257 | 1.262 | 81, 70 | 74, 65 |
+| f5, f1, f2 and f3 | 49.78 | 32.74 | 1.311 | 1.334 | 94, 84 | 110, 124 |
+| m, leads shorted | 46.96 | 31.77 | 1.386 | 1.439 | 43, 50 | 158, 210 |
+| k1, lumped wiring on the bank paths | 46.54 | 31.61 | 1.279 | 1.284 | 65, 55 | 11, 18 |
+| k2, lumped wiring in series with C1 and C2 | 47.07 | 31.52 | 1.074 | 1.134 | 55, 58 | 145, 141 |
+| k3, all lumped wiring | 43.75 | 30.06 | 1.072 | 1.131 | 115, 109 | 146, 143 |
+
+The leading swaps hold at slow and fast.
+
+| slow | f-3dB code 0 (MHz) | f-3dB code 7 (MHz) | least pole Q | greatest pole Q | share of f-3dB shift, code 0 and 7 (%) | share of pole-Q shift, least and greatest (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| schematic | 40.38 | 26.75 | 1.307 | 1.335 | | |
+| extracted | 36.49 | 24.71 | 1.193 | 1.211 | | |
+| a | 40.38 | 26.76 | 1.322 | 1.362 | 0, -1 | -13, -22 |
+| c | 40.07 | 26.49 | 1.298 | 1.321 | 8, 13 | 8, 12 |
+| g | 39.86 | 26.33 | 1.316 | 1.356 | 13, 21 | -7, -16 |
+| f3 | 36.93 | 24.98 | 1.244 | 1.248 | 11, 13 | 44, 30 |
+| f4 | 39.59 | 26.09 | 1.282 | 1.305 | 80, 68 | 77, 76 |
+| f5 | 40.06 | 26.38 | 1.326 | 1.375 | 92, 82 | 116, 132 |
+| m | 38.19 | 25.80 | 1.415 | 1.504 | 44, 53 | 194, 236 |
+| k1 | 37.77 | 25.60 | 1.293 | 1.309 | 67, 56 | 13, 21 |
+| k3 | 35.86 | 24.51 | 1.112 | 1.154 | 116, 110 | 171, 146 |
+
+| fast | f-3dB code 0 (MHz) | f-3dB code 7 (MHz) | least pole Q | greatest pole Q | share of f-3dB shift, code 0 and 7 (%) | share of pole-Q shift, least and greatest (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| schematic | 61.92 | 40.97 | 1.278 | 1.287 | | |
+| extracted | 54.18 | 37.01 | 1.102 | 1.158 | | |
+| a | 61.94 | 40.99 | 1.294 | 1.300 | 0, 0 | -9, -10 |
+| c | 61.21 | 40.44 | 1.259 | 1.273 | 9, 13 | 11, 11 |
+| g | 60.99 | 40.23 | 1.282 | 1.287 | 12, 19 | -2, 0 |
+| f3 | 55.15 | 37.55 | 1.159 | 1.201 | 12, 14 | 33, 33 |
+| f4 | 60.47 | 39.82 | 1.221 | 1.242 | 81, 71 | 68, 65 |
+| f5 | 61.52 | 40.40 | 1.294 | 1.302 | 95, 86 | 109, 112 |
+| m | 57.38 | 38.87 | 1.354 | 1.381 | 41, 47 | 143, 173 |
+| k1 | 57.03 | 38.82 | 1.259 | 1.273 | 63, 54 | 11, 11 |
+| k3 | 53.12 | 36.68 | 1.038 | 1.108 | 114, 108 | 136, 138 |
+
+With the wire resistance of the twelve signal nets shorted (f5), the extracted section gives back 92 to 95% of the f-3dB shift at code 0 and 82 to 86% at code 7, and its pole Q ends up 0.015 to 0.040 above the schematic. The remainder of f-3dB is the cells (g), mostly the arrays (c), which lower it by 0.8 to 1.3%, and the banks' own straps (b). The extracted op-amps raise the pole Q by 0.013 to 0.027 and leave f-3dB within 0.1% (a). The capacitance of the wiring matters little. Without that on the summing nodes (d) the pole Q moves by 0.004 at most, and most of the bottom plates' share (e) is the arrays' plate capacitance, which the drawn leads already allow for (see Phase lead).
+
+### Where the resistance is
+
+`python3 studies/extraction/paths.py build/signoff/biquad/netlists/biquad.spice` reduces each net's wire resistors between the pins that matter. A summing node is given as a tee from the code-0 switch of each bank to the input pair's gates and the array's top plates. A lead's wire to the bottom plates is the series resistance of a current that the unit plates share equally. The figures include each cell's own wiring to its pins.
+
+| path | p side (Ω) | n side (Ω) |
+| --- | --- | --- |
+| OA1's output stage to the RQ head | 93.7 | 69.0 |
+| OA1's output stage to the R2 head | 135.3 | 118.9 |
+| OA1's output stage to RL1 | 144.6 | 119.9 |
+| OA2's output stage to the R3 head (lpp to R3n, lpn to R3p) | 146.4 | 179.4 |
+| OA2's output stage to RL2 | 135.8 | 129.3 |
+| input pin to the R1 head | 44.1 | 44.1 |
+| s1 tee, R1, RQ and R3 switch arms | 75.1, 66.4, 57.2 | 75.0, 66.4, 57.0 |
+| s1 tee, gate arm and top-plate arm | 7.0, 92.2 | 5.9, 93.4 |
+| s2 tee, R2 switch arm | 70.4 | 10.9 |
+| s2 tee, gate arm and top-plate arm | 6.8, 95.0 | 70.6, 67.3 |
+| RL1 to C1's bottom plates | 70.0 | 70.6 |
+| RL2 to C2's bottom plates | 69.3 | 69.9 |
+
+The wiring acts in two ways. On each bank's path, the head wire and the switch arm add 119 Ω (R1) to 237 Ω (R3p) in series with the bank, 4.7 to 9.4% of R_0 at tt (see the bank document, section Results), and that lowers f0. In series with each array, the wire to the lead, the wire from the lead to the bottom plates and the top-plate arm add 266 to 307 Ω to the lead, and that lowers the pole Q. `studies/extraction/lumped/biquad.spice` puts these figures into the schematic as lumped resistors, one `.param` for each group. With all of them (k3) it overstates the shift, by 8 to 16% in f-3dB and 36 to 71% in the pole Q, because it lumps distributed wires and holds neither the wiring capacitance nor the extracted cells. Its split is therefore an estimate. The bank paths alone (k1) give 63 to 67% of the f-3dB shift at code 0 and 11 to 21% of the pole-Q shift, and the wiring in series with the arrays (k2, run at tt only) gives more than the whole pole-Q shift.
+
+### What must be mended
+
+No cell needs mending for this shift. The two kinds of wiring differ in what the next centring of the leads and the bank's unit width can absorb.
+
+- The pole Q can be re-centred by the leads. The shorted leads (m) raise the pole Q 0.22 to 0.29 above the extracted section, more than the 0.11 to 0.18 that it lost, so a shorter lead takes the lead-side wiring and the op-amps' extracted excess phase together. Interpolated linearly in the lead's resistance between the drawn and the shorted leads, the pole Q of the schematic comes back with 30 to 60% of the leads' resistance. RL1 is 1.58 µm long and the kit's shortest salicide block is 0.5 µm (Rppd.e), so a wider lead may be needed. Note that the metal part of the lead does not follow rppd over the corners.
+- f-3dB cannot be re-centred by the bank's unit width alone. The bank-path wiring is a fixed resistance that does not scale with the string, so it takes more from code 0 than from code 7. The tuning span, f-3dB at code 0 over code 7, falls from 1.510 to 1.470 at tt, from 1.510 to 1.477 at slow and from 1.511 to 1.464 at fast (1.32 V), a loss of 2.2 to 3.1%, and the lumped bank paths alone (k1) read 1.469 to 1.475. Shorting the leads (m) leaves it at 1.478 at tt. A unit width scales every code and gives none of it back, while the ladder leaves 2.79% and 3.04% at the two ends against 2% each (see the bank document, section Ladder), 1.8% of span in all. The bank-path wiring must therefore be cut, by wider or doubled tracks, more vias and banks nearer the op-amps' outputs, or taken out of the banks' base segments. The paths differ from bank to bank by up to 118 Ω, while the eight banks are one cell, so a shorter base alone would leave those differences.
+
+The two sides are not routed alike. On s2n the input pair's gates hang 70.6 Ω off the path from the R2 switch to the top plates, against 6.8 Ω on s2p, and the outputs' wires to the heads and leads differ by 6 to 33 Ω between the sides. Every lead and bank is drawn alike on both sides, so the mended routing should be symmetric too.
+
 ## Results on the schematic
 
 The figures are from the section with the ten-segment banks, the shared decoder, the mended op-amps, the compact bias, the one-via arrays and the leads of 1.58 µm and 2.82 µm. The rows at tt, slow and fast are from `signoff run signoff/biquad.toml -j 5` (6 min 41 s of wall time and 27 min of processor time on the machine's eight cores), which read 1 in every one of the 40 samples at slow and at fast at 1.08 V. The crossings are from `signoff sim signoff/biquad.toml ac op thd noise --schematic --corner NAME --samples 0`.
