@@ -68,7 +68,7 @@ The Miller capacitors stand over the op-amps rather than in an array of their ow
 
 ## Benches
 
-Each op-amp is measured in its own feedback network, the integrator it sits in, with the section's own cells so that the network follows the corners and the codes. OA1's summing node carries three banks (R1, R3, Rq) and C1 behind its lead resistor, and its output also drives R2's bank. OA2's summing node carries R2's bank and C2 behind its lead, and its output drives R3's bank and the bench load of 3.2 kΩ to vcm and 0.2 pF. The banks are the `bank` cell, extracted like the op-amp, with ideal sources on their eight gate lines, and the driven ends that the other op-amp holds in the section sit on sources at vcm. Each summing node also carries 50 fF for the section's wiring until the section is laid out. The references are ideal 25 µA sinks.
+Each op-amp is measured in its own feedback network, the integrator it sits in, with the section's own cells so that the network follows the corners and the codes. OA1's summing node carries three banks (R1, R3, Rq) and C1 behind its lead resistor, and its output also drives R2's bank. OA2's summing node carries R2's bank and C2 behind its lead, and its output drives R3's bank and the bench load of 3.2 kΩ to vcm and 0.2 pF. The banks are the `bank` cell, extracted like the op-amp, with ideal sources on their eight gate lines, and the driven ends that the other op-amp holds in the section sit on sources at vcm. Each summing node also carries 50 fF for the section's wiring. The laid-out section's summing nodes and the resistance of its wiring, which these benches do not hold, are in the section document, sections Summing nodes and Extraction's shift. The references are ideal 25 µA sinks.
 
 C1 and C2 and their leads are the section's own: the array cells `caparray_c1` and `caparray_c2` with their top plates on the summing nodes and their bottom plates behind rppd leads 2 µm wide, 1.58 µm long for C1 and 2.82 µm for C2. The loop benches and `benches/loop_recovery.sp` take them from `benches/branches.inc`, which `python -m wintab.blocks.biquad` (`make branches`) writes from the defaults of `Biquad`. When the section's leads or arrays change, you regenerate the file and commit it, and `tests/test_biquad.py` fails while the committed file differs from what the generator writes.
 
