@@ -270,8 +270,11 @@ each with the run or test that now covers it, or the work that will.
        generator's leads to the centring. Over tt, slow, fast and the four
        crossings the pole Q spans 1.210 to 1.390, which leaves 0.040 to
        each limit (the section's document, section Results on the
-       schematic). On the extracted section it comes with the section's
-       layout.
+       schematic). On the extracted section the pole Q reads 1.116 to
+       1.222 at tt, slow and fast, under the lower limit at tt and fast,
+       because of the resistance of the section's signal wiring (the
+       section's document, section Extraction's shift). The leads are
+       centred again on the extracted section by the next work item.
    * - 2\. A Metal4 plane under the arrays lengthens the lead
      - Serious
      - The kit gives 67.2 aF/µm² from Metal5 to Metal4, about 5 fF on each
@@ -324,8 +327,12 @@ each with the run or test that now covers it, or the work that will.
        fewer bank devices, and the 100 µs ramps and the crossings in
        ``make crossings`` outside CI. No sample count, corner or row is
        cut.
-     - Not yet. The time table and the shorter benches come with the
-       extracted section's rows, after the dense cells.
+     - Not yet. The extracted section has 6,613 circuit equations, and its
+       ac deck takes about 58 s a sample at slow against 3.9 s on the
+       schematic, so the tuning row's 80 samples alone now need about 77
+       processor minutes (the section's document, section Simulation
+       size). The time table and the shorter benches come with the
+       extracted section's rows.
 
 Review of the op-amp repair, the primitives and the yield study
 ---------------------------------------------------------------
