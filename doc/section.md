@@ -362,7 +362,7 @@ The row is met at every corner and crossing. It is lowest at fast_hot_low, altho
 
 ## Faults
 
-Both faults now run on the extracted section, and neither can be caught there yet, because each one's row already misses without it: q at tt and fast (least pole Q 1.159 and 1.116), and thd at slow, where no code tunes the corner. Both stay in the pending list until the next work item brings the extracted section back inside those rows. The table gives what each did on the schematic.
+Both faults now run on the extracted section, and neither is caught there yet. Each one's row already misses without it: q at tt and fast (least pole Q 1.159 and 1.116), and thd at slow, where no code tunes the corner. The quarter-width op-amps are also shorter, and with them the router finds no path for ibo2 from OA2's ibo pin (at 234.3, 56.1 µm on Metal4), so that fault's build fails in `signoff run`, which counts as no catch. The section's drawing must route any op-amp of the sizes its fields allow before the fault can be judged. Both stay in the pending list until the next work item brings the extracted section back inside those rows. The table gives what each did on the schematic.
 
 | fault | patch | must fail | on the schematic |
 | --- | --- | --- | --- |
