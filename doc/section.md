@@ -178,7 +178,7 @@ The tuning row misses at slow, where code 0 reaches only 36.75 MHz, 8.1% under 4
 
 ### Simulation size
 
-The extracted section has 6,613 circuit equations, against 2,316 on its schematic. The ac deck at slow took 324 Newton iterations for its eight operating points, 54.4 s of analysis and 57.6 s of wall time with other runs on the machine, against 315 iterations and 2.8 s on the schematic (ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml ac op thd noise --corner slow --samples 0 --out DIR` wrote, run with `ngspice -b` in `DIR/spec/ac/slow` and `SPICE_USERINIT_DIR=DIR/spice`). Each mismatch sample of the tuning row costs the same run, so the row's 80 samples now take about 77 processor minutes. `bash .ci/run` on a clean clone with an empty HOME, with the section extracted, took 3,753 s of wall time and 339 processor minutes on the machine's eight cores, of which the section's spec check took 3,408 s and its faults 69 s. Another sign-off run shared the machine for its first half hour. `signoff run signoff/biquad.toml -j 2` was started on the same machine and stopped after 94 minutes, 68 decks into its spec check, so its wall time was not measured. From the processor time it would need about 2.8 hours on two cores, against the hour that CI is given, and the next work item must bring it down. With the schematic's start the eight operating points still converge in about 40 iterations each. The record of the schematic's iteration counts and times is the earlier document Simulation size and time of the section on its schematic.
+The extracted section has 6,613 circuit equations, against 2,316 on its schematic. The ac deck at slow took 324 Newton iterations for its eight operating points, 54.4 s of analysis and 57.6 s of wall time with other runs on the machine, against 315 iterations and 2.8 s on the schematic (ngspice's `rusage equations totiter time`, added before `.endc` to a copy of the deck that `signoff sim signoff/biquad.toml ac op thd noise --corner slow --samples 0 --out DIR` wrote, run with `ngspice -b` in `DIR/spec/ac/slow` and `SPICE_USERINIT_DIR=DIR/spice`). Each mismatch sample of the tuning row costs the same run, so the row's 80 samples now take about 77 processor minutes. `bash .ci/run` on a clean clone with an empty HOME, with the section extracted, took 2,268 s of wall time and 155 processor minutes on the machine's eight cores with nothing else running, of which the section's spec check took 1,924 s and its faults 57 s. `signoff run signoff/biquad.toml -j 2` was started on the machine while another run shared it and was stopped after 94 minutes, 68 decks into its spec check, so its wall time was not measured. From the processor time it would need about 80 minutes on two cores, past the hour that CI is given, and the next work item must bring it down. With the schematic's start the eight operating points still converge in about 40 iterations each. The record of the schematic's iteration counts and times is the earlier document Simulation size and time of the section on its schematic.
 
 ## Extraction's shift
 
