@@ -99,13 +99,6 @@ class Assembly:
                 iterator.next()
         return placed
 
-    def block(self, layer, box):
-        """Shapes that the top cell draws itself, for no net."""
-        self.drawing.box(layer, *box)
-        self.index_cell.shapes(self.index_layers[layer]).insert(db.DBox(*box))
-        if layer in maze.LAYERS:
-            self.maze.block(layer, box)
-
     # Terminals
 
     def own_shape(self, placed, port):
@@ -200,7 +193,6 @@ class Assembly:
     def _pieces(self, net, placed, own, metal, layers, side, position, bounds, shape):
         """The shapes of one way from the pin to a node, or None where each is blocked."""
         grid = self.maze
-        target = layers[-1]
         if side in ("left", "right"):
             y = position
             start = shape.left if side == "left" else shape.right
