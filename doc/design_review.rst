@@ -58,7 +58,10 @@ fixed on paper but not yet exercised.
        tuned code and neither prints ``thd_dbc``. ``thd_nearest_dbc`` reads
        -81.5 and -70.3 dBc there, and fast still tunes at code 3 with
        -82.7 dBc (``signoff sim signoff/biquad.toml ac thd --schematic
-       --corner NAME --samples 0`` on a patched copy).
+       --corner NAME --samples 0`` on a patched copy). Near -80 dBc the
+       thd bench's figures are upper bounds set by the bench, whose
+       one-period average counts both end points of the period (the
+       section document, section Benches).
    * - 3\. Sign of H(s) and the Q reading (the design review of the
        architecture, finding 3)
      - Serious

@@ -106,6 +106,8 @@ Each bench drives the input from a source that follows the section's vcm pin, an
 
 The codes are stepped by `alter` on the three code sources inside one run, so a mismatch sample keeps its draw at every code. The times are measured as the next section describes.
 
+The thd bench's figures near -80 dBc are upper bounds on the section's distortion, set by the bench, and not the distortion itself. The bench linearizes the output from 1 µs to 2 µs at 0.5 ns, 2001 points that hold both ends of its one period, and takes each harmonic's sine and cosine sums as means over all of them. The last point repeats the phase of the first, so it adds the output's value at that instant, over 2001, to the cosine sum of every harmonic: the fundamental's phase lag and any output offset leak into each harmonic, and set a floor under the readings. A sine of 0.2 V without distortion, lagging 3 degrees with 2 mV of offset, reads -78.4 dBc through these sums (the bench's sums written out in numpy, a hand calculation). Each reading is the section's own harmonics with this leak added to them. A reading near the floor, as the rows' figures from -76.8 to -82.7 dBc are, says only that the distortion is no higher. A reading far above it, as at fast_hot_low and at the common-mode study's lowest outputs, is mostly the section's own distortion, which the leak moves only a little, either way. The bench is left as it is.
+
 ### Starting point
 
 Every deck sets the nodes below with `.nodeset`, and from that start every operating point of the section converges by Newton's method alone, without gmin or source stepping, at every corner and crossing, at fast at 1.08 V and in every mismatch sample that the rows draw. `benches/pair_gm.sp` carries the same lines. The values are fixed offsets from a rail, so they need no table per corner. The spread of each solution is from the op bench at the seven corners, with the nodes printed, and was taken with the op-amps before the phase-margin repair. With the mended op-amps no section deck stepped in the sign-off run.
@@ -170,11 +172,20 @@ Extraction lowers f-3dB by 7 to 12% and the pole Q by 7 to 13%, most at code 0 a
 | --- | --- | --- | --- | --- |
 | q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.159 to 1.195, missed | 1.209 to 1.222 | 1.116 to 1.168, missed |
 | supply_current (mA) | 3 or less | 2.061 | 1.922 | 2.220 |
-| thd (dBc), tuned code | -50 or less | -81.7, code 2 | no tuned code, missed (code 0 is 8.1% from 40 MHz, thd_nearest_dbc -72.3) | -82.1, code 6 |
+| thd (dBc), tuned code, an upper bound near -80 (see Benches) | -50 or less | -81.7, code 2 | no tuned code, missed (code 0 is 8.1% from 40 MHz, thd_nearest_dbc -72.3) | -82.1, code 6 |
 | noise (nV/rtHz), worst code | 40 or less | 29.9 | 36.8 | 24.7 |
 | loop_out_cm (mV), code 3 | -90 to 60 | 0.7 | -9.7 | 1.9 |
 
-The tuning row misses at slow, where code 0 reaches only 36.75 MHz, 8.1% under 40 MHz, so none of the 40 samples at 1.08 V has a code in the window.
+The tuning row misses at slow, where code 0 reaches only 36.75 MHz, 8.1% under 40 MHz, so none of the 40 samples at 1.08 V has a code in the window. The extracted section misses at two of the four crossings as well (`signoff sim signoff/biquad.toml ac --corner slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --samples 0`, one extraction of the mirrored drawing):
+
+| crossing | f-3dB, code 0 to code 7 (MHz) | pole Q, lowest to highest of the eight codes | against the rows |
+| --- | --- | --- | --- |
+| slow_cold | 37.07 to 25.17 | 1.192 to 1.221 | no code in the window: code 0 is 7.3% under 40 MHz, so the thd bench has no tuned code there either |
+| fast_hot_low | 50.02 to 34.18 | 1.171 to 1.178 | pole Q 0.0007 above the limit |
+| slow_mos_fast_rc | 52.90 to 35.52 | 1.236 to 1.240 | met |
+| fast_mos_slow_rc | 38.01 to 25.98 | 1.108 to 1.162 | pole Q under 1.17 at every code; code 0 is 4.99% under 40 MHz, just inside the window's edge |
+
+slow_cold misses the tuning row, and with it the thd row, and fast_mos_slow_rc misses the q row with its f-3dB at the edge of the window. Both have the cause found for tt, slow and fast in the section Extraction's shift: the signal wiring's resistance lowers f-3dB and the pole Q.
 
 ### Simulation size
 
@@ -299,7 +310,7 @@ The figures are from the section with the ten-segment banks, the shared decoder,
 | tuning_yield | 0.95 or more | | 1.00 (40 samples at 1.08 V) | 1.00 (40 samples at 1.08 V) |
 | q (pole Q), lowest to highest of the eight codes | 1.17 to 1.43 | 1.296 to 1.305 | 1.307 to 1.335 | 1.278 to 1.287 |
 | supply_current (mA) | 3 or less | 2.175 | 2.026 | 2.350 |
-| thd (dBc) | -50 or less | -82.2 | -76.8 | -82.7 |
+| thd (dBc), an upper bound near -80 (see Benches) | -50 or less | -82.2 | -76.8 | -82.7 |
 | noise (nV/rtHz), worst code | 40 or less | 29.2 | 35.9 | 24.1 |
 | psrr (dB), worst of 20 samples | 40 or more (stretch) | 58.3 | | |
 | loop_out_cm (mV), code 3 | -90 to 60 | 5.5 | 0.0 | 6.3 |
@@ -318,7 +329,7 @@ The table below gives both Q readings at every corner and crossing, lowest to hi
 
 The least pole Q is at fast_mos_slow_rc and the greatest at slow_mos_fast_rc, code 0, where the MOS and the RC corners pull the op-amps' excess phase against f0 in opposite directions. Under mismatch at 1.08 V the pole Q of the 40 samples spans 1.290 to 1.354 at slow and 1.296 to 1.358 at fast. Each end of the tuning span still keeps more than 2% at 1.08 V (`pytest tests/test_filter.py`, and the bank document), and the tuning row is met at both ends.
 
-| corner | supply current (mA) | output common mode against vcm (mV) | thd (dBc), tuned code | noise (nV/rtHz), worst code |
+| corner | supply current (mA) | output common mode against vcm (mV) | thd (dBc), tuned code, an upper bound near -80 (see Benches) | noise (nV/rtHz), worst code |
 | --- | --- | --- | --- | --- |
 | slow_cold | 1.759 | +7.3 | -82.7, code 0 | 27.4 |
 | fast_hot_low | 2.464 | -44.6 | -65.9, code 6 | 33.0 |
@@ -340,7 +351,7 @@ The row loop_out_cm holds the lowpass pair's common mode within -90 mV and +60 m
 
 The banks are from `signoff sim studies/outcm/outcm.toml switch_cm --schematic --corner NAME`, which forces 10 µA into a bank with its summing end held at 0.28 VDD plus the shift. At slow the code-0 bank has risen 2% at about +65 mV, so the upper limit is +60 mV. Taking every bank at the full shift overstates the cost a little, because s1 moves less than the outputs. slow_cold is no corner of the row, and there the same 2% is spent at about +46 mV.
 
-The lower limit was checked against distortion. `studies/outcm/thd_cm.sp` is the section with the op-amps' CMFB reference on its own node, offset from vcm in steps of 25 mV, and it reads THD at 1 MHz and 400 mVppd as the thd bench does, at code 3 (`signoff sim studies/outcm/outcm.toml thd_cm --schematic --corner NAME`).
+The lower limit was checked against distortion. `studies/outcm/thd_cm.sp` is the section with the op-amps' CMFB reference on its own node, offset from vcm in steps of 25 mV, and it reads THD at 1 MHz and 400 mVppd as the thd bench does, with the same floor (see Benches), at code 3 (`signoff sim studies/outcm/outcm.toml thd_cm --schematic --corner NAME`).
 
 | output common mode (mV), slow | -115.1 | -93.1 | -70.4 | -47.2 | -23.7 | -0.2 | 23.2 | 46.1 | 68.4 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -358,7 +369,7 @@ From `signoff sim signoff/biquad.toml op --schematic --corner NAME` the output c
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | out_cm_mv | 5.5 | 0.0 | 6.3 | 7.3 | -44.8 | -3.2 | 6.1 |
 
-The row is met at every corner and crossing. It is lowest at fast_hot_low, although each op-amp in its own network holds it within 7.3 mV there with ideal references. There the bias cell gives the first stages 36.3 µA a reference (1.46 times tt) and the output stages 22.0 µA. The first-stage loads then need 0.40 V of saturation voltage with their gates at 0.62 V, but their drains sit at the drivers' gates (0.28 V), so a load carries 0.84 times its drawn ratio to the CMFB diode, against 0.96 at tt. The CMFB pair makes up the difference by steering 80 µA and 63 µA instead of 47 µA and 50 µA, and the outputs settle 45 mV low (`signoff sim studies/outcm/outcm.toml section_op --schematic --corner NAME`). The op-amps were left as they are. With the offset removed THD at fast_hot_low would improve only from -65.2 to -68.4 dBc at code 3, and what remains against slow comes from the op-amps' DC gain of 34 dB there. The thd bench at that crossing (`signoff sim signoff/biquad.toml thd --schematic --corner fast_hot_low`) tunes to code 6, 2.8% from 40 MHz, and reads thd_dbc and thd_nearest_dbc of -66.0 dBc.
+The row is met at every corner and crossing. It is lowest at fast_hot_low, although each op-amp in its own network holds it within 7.3 mV there with ideal references. There the bias cell gives the first stages 36.3 µA a reference (1.46 times tt) and the output stages 22.0 µA. The first-stage loads then need 0.40 V of saturation voltage with their gates at 0.62 V, but their drains sit at the drivers' gates (0.28 V), so a load carries 0.84 times its drawn ratio to the CMFB diode, against 0.96 at tt. The CMFB pair makes up the difference by steering 80 µA and 63 µA instead of 47 µA and 50 µA, and the outputs settle 45 mV low (`signoff sim studies/outcm/outcm.toml section_op --schematic --corner NAME`). The op-amps were left as they are. With the offset removed THD at fast_hot_low would improve only from -65.2 to -68.4 dBc at code 3, and what remains against slow comes from the op-amps' DC gain of 34 dB there. The thd bench at that crossing (`signoff sim signoff/biquad.toml thd --schematic --corner fast_hot_low`) tunes to code 6, 2.8% from 40 MHz, and reads thd_dbc and thd_nearest_dbc of -66.0 dBc, far enough above the bench's floor to be mostly the section's own distortion (see Benches).
 
 ## Faults
 
@@ -367,7 +378,7 @@ Both faults now run on the extracted section, and neither is caught there yet. E
 | fault | patch | must fail | on the schematic |
 | --- | --- | --- | --- |
 | opamp_quarter_width | `tests/faults/opamp_quarter_width.patch` | spec:q | not caught: with the mended op-amps and the leads of 1.58 and 2.82 µm the pole Q reads 1.300 to 1.310 at tt, 1.306 to 1.332 at slow and 1.283 to 1.290 at fast, inside the row and close to the nominal 1.296 to 1.305, 1.307 to 1.335 and 1.278 to 1.287 |
-| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught in the sign-off run with the present cells; the figures that follow are from the former banks and leads. It is caught because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc |
+| switch_eighth_width | `tests/faults/switch_eighth_width.patch` | spec:thd | caught in the sign-off run with the present cells; the figures that follow are from the former banks and leads. It is caught because no code tunes the corner: code 0 reaches only 37.77 MHz at tt and 28.09 MHz at slow, so the thd bench prints no thd_dbc there and the row fails; thd_nearest_dbc reads -81.5 dBc at tt and -70.3 dBc at slow, and fast still tunes at code 3 with -82.7 dBc, the bench's readings, upper bounds near -80 dBc (see Benches) |
 
 The switch fault is not caught through distortion. Its switches sit at the summing nodes, where the signal is the op-amps' error voltage, so even at an eighth of the width they add little distortion. On the schematic it was caught because the larger switch resistance pulls every code below the tuning window at tt and slow, and a corner without a tuned code has no thd_dbc.
 
